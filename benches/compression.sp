@@ -1,0 +1,66 @@
+* scoutpa compression at 2.45 GHz, with a plain diode mirror beside it
+.include nominal.inc
+.include ../design/scoutpa.sp
+.options method=gear reltol=1e-4
+
+* pins
+VCC vcc 0 {vdd}
+VVBC vbcsource 0 {vbc}
+RVBC vbcsource vbc 1k
+VTEST test 0 {vtest}
+RITEST itest 0 1k
+RVPD vpd 0 1meg
+CVPD vpd 0 2p
+XDUT rfin rfout vbc test vpd itest vcc 0 scoutpa
+RLOAD rfout 0 50
+
+* stepped 2.45 GHz tone behind 50 ohm, available power from -24 to 4 dBm, finer near compression
+VENV env 0 pwl(0 0 0.5n 0.03991 10n 0.03991 10.5n 0.1002 17n 0.1002 17.5n 0.1589 24n 0.1589
++ 24.5n 0.2244 31n 0.2244 31.5n 0.2825 38n 0.2825 38.5n 0.3358 45n 0.3358 45.5n 0.3991 52n 0.3991
++ 52.5n 0.4477 59n 0.4477 59.5n 0.5024 66n 0.5024 66.5n 0.5637 73n 0.5637 73.5n 0.6325 80n 0.6325
++ 80.5n 0.7096 87n 0.7096 87.5n 0.8434 94n 0.8434 94.5n 1.002 101n 1.002)
+BSOURCE src 0 V = v(env)*sin(2*pi*2.45e9*time)
+RSOURCE src rfin 50
+
+* same cascode and match on a plain diode mirror, q2 of ten units for the same quiescent current
+.subckt plain_mirror IREF BASE VCC GND
+XR1 IREF X GND rppd w=2u l=1.2u
+XQ2_01 X B2 GND GND npn13G2 Nx=1
+XQ2_02 X B2 GND GND npn13G2 Nx=1
+XQ2_03 X B2 GND GND npn13G2 Nx=1
+XQ2_04 X B2 GND GND npn13G2 Nx=1
+XQ2_05 X B2 GND GND npn13G2 Nx=1
+XQ2_06 X B2 GND GND npn13G2 Nx=1
+XQ2_07 X B2 GND GND npn13G2 Nx=1
+XQ2_08 X B2 GND GND npn13G2 Nx=1
+XQ2_09 X B2 GND GND npn13G2 Nx=1
+XQ2_10 X B2 GND GND npn13G2 Nx=1
+XR2 X B2 GND rppd w=1u l=5.5u
+XCX X GND cap_cmim w=60u l=60u
+XRB1 X BASE GND rppd w=2u l=0.9u
+.ends plain_mirror
+
+VCCPLAIN vccplain 0 {vdd}
+XCASCODEPLAIN rfinplain baseplain outplain vccplain 0 pa_cascode
+XMIRRORPLAIN irefplain baseplain vccplain 0 plain_mirror
+XBIASPLAIN vbc irefplain vccplain 0 pa_bias_ref
+XLCHOKEPLAIN vccplain outplain coil l=2n
+XCOUTPLAIN outplain 0 cap_cmim w=36.5u l=36.5u
+XCBLOCKPLAIN outplain matchplain cap_cmim w=82u l=82u
+XLSERIESPLAIN matchplain rfoutplain coil l=1.8n
+XCSHUNTPLAIN rfoutplain 0 cap_cmim w=29.4u l=29.4u
+XCVCCPLAIN vccplain 0 cap_cmim w=120u l=120u
+RLOADPLAIN rfoutplain 0 50
+RSOURCEPLAIN src rfinplain 50
+
+.control
+save v(env) v(src) v(rfout) v(rfoutplain) v(xdut.xcore.base) v(baseplain) v(xdut.out) v(xdut.xcore.xcascode.mid) v(xdut.xcore.xcascode.cbb) v(xdut.iref) v(xdut.xcore.xlinearizer.y) i(vcc) i(vccplain) @q.xdut.xcore.xlinearizer.xq2_01.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_02.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_03.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_04.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_05.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_06.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_07.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_08.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_09.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_10.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_11.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_1.qnpn13g2[ib] @q.xdut.xcore.xlinearizer.xq3_2.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_2.qnpn13g2[ib] @q.xdut.xcore.xlinearizer.xq3_3.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_3.qnpn13g2[ib] @q.xdut.xcore.xlinearizer.xq3_4.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_4.qnpn13g2[ib] @q.xdut.xcore.xlinearizer.xq4.qnpn13g2[ib] @n.xdut.xcore.xlinearizer.xmr01.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr02.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr03.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr04.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr05.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr06.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr07.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr08.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr09.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr10.nsg13_hv_pmos[ids]
+tran 8p 101n 0 8p
+let i2 = @q.xdut.xcore.xlinearizer.xq2_01.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_02.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_03.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_04.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_05.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_06.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_07.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_08.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_09.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_10.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_11.qnpn13g2[ic]
+let iy = @q.xdut.xcore.xlinearizer.xq3_1.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq3_1.qnpn13g2[ib] + @q.xdut.xcore.xlinearizer.xq3_2.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq3_2.qnpn13g2[ib] + @q.xdut.xcore.xlinearizer.xq3_3.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq3_3.qnpn13g2[ib] + @q.xdut.xcore.xlinearizer.xq3_4.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq3_4.qnpn13g2[ib] + @q.xdut.xcore.xlinearizer.xq4.qnpn13g2[ib]
+let iret = abs(@n.xdut.xcore.xlinearizer.xmr01.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr02.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr03.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr04.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr05.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr06.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr07.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr08.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr09.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr10.nsg13_hv_pmos[ids])
+let icc = -i(vcc)
+let iccplain = -i(vccplain)
+wrdata compression.txt v(env) v(src) v(rfout) v(rfoutplain) v(xdut.xcore.base) v(baseplain) v(xdut.out) v(xdut.xcore.xcascode.mid) v(xdut.xcore.xcascode.cbb) v(xdut.iref) v(xdut.xcore.xlinearizer.y) icc iccplain i2 iy iret
+.endc
+.end

@@ -1,0 +1,42 @@
+* detector testbench: vpd against output power at five temperatures
+.include nominal.inc
+.include ../design/scoutpa.sp
+.options method=gear klu
+
+* supply, pins and loads
+VCC vcc 0 {vdd}
+VVBC vbcsource 0 {vbc}
+RVBC vbcsource vbc 1k
+VTEST test 0 {vtest}
+RITEST itest 0 1k
+RLOAD rfout 0 50
+RPD vpd 0 1meg
+CPD vpd 0 2p
+
+* stepped 2.45 GHz tone, -24 to -6 dBm available in 3 dB steps
+* the envelope is the open-circuit amplitude, so each level is 2*sqrt(100*P)
+VENV envelope 0 pwl(0 0 0.5n 0.039905
++ 40n 0.039905 40.5n 0.056368 80n 0.056368 80.5n 0.079621
++ 120n 0.079621 120.5n 0.11247 160n 0.11247 160.5n 0.15887
++ 200n 0.15887 200.5n 0.2244 240n 0.2244 240.5n 0.31698
++ 280n 0.31698)
+BRF rfsource 0 V = v(envelope)*sin(2*3.14159265*2.45e9*time)
+RSOURCE rfsource rfin 50
+
+XDUT RFIN RFOUT VBC TEST VPD ITEST VCC 0 scoutpa
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+save v(rfout) v(vpd)
+
+* every run starts from its own operating point
+foreach celsius -40 0 27 85 125
+  option temp = $celsius
+  tran 2p 280n 0 20p
+  wrdata detector_{$celsius}.txt v(rfout) v(vpd)
+  destroy all
+end
+.endc
+.end

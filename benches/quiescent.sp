@@ -1,0 +1,90 @@
+* scoutpa quiescent current from -40 to 125 C, no RF
+.include nominal.inc
+.include ../design/scoutpa.sp
+.options method=gear reltol=1e-6 abstol=1e-13
+
+* normal mode
+VCC vcc 0 {vdd}
+VVBC vbcsource 0 {vbc}
+RVBC vbcsource vbc 1k
+XNORMAL rfin rfout vbc 0 vpd itest vcc 0 scoutpa
+RIN rfin 0 50
+ROUT rfout 0 50
+RVPD vpd 0 1meg
+CVPD vpd 0 2p
+VITEST itest 0 {vitest}
+
+* test mode, for the bank and the return's loop gain
+VCCT vcct 0 {vdd}
+XTEST rfint rfoutt vbc vcct vpdt itestt vcct 0 scoutpa
+RINT rfint 0 50
+ROUTT rfoutt 0 50
+RVPDT vpdt 0 1meg
+CVPDT vpdt 0 2p
+VITESTT itestt 0 {vitest}
+
+* vbc pin left open
+VCCO vcco 0 {vdd}
+XOPEN rfino rfouto vbco 0 vpdo itesto vcco 0 scoutpa
+RINO rfino 0 50
+ROUTO rfouto 0 50
+RVPDO vpdo 0 1meg
+CVPDO vpdo 0 2p
+RITESTO itesto 0 1k
+
+.control
+set iqlist = ( )
+let vce_floor = 10
+let residual_worst = 0
+let loop_worst = 0
+foreach t -40 -25 -10 5 20 27 35 50 65 80 95 110 125
+  option temp=$t
+  op
+  let iq = -i(vcc)*1e3
+  set iqlist = ( $iqlist $&iq )
+  if $t = 27
+    set iqnominal = $&iq
+    let iqopen = -i(vcco)*1e3
+    echo iq_ma = $&iq
+    echo iq_open_ma = $&iqopen
+    let iqtest = -i(vcct)*1e3
+    echo iq_test_ma = $&iqtest
+  end
+
+  * rule (1) residual, q3 against q4
+  let vbe3 = v(xnormal.xcore.xlinearizer.b3)
+  let vbe4 = v(xnormal.xcore.xlinearizer.y) - v(xnormal.xcore.xlinearizer.e4)
+  let residual = (vbe3 - vbe4)*1e3
+  echo vbe_residual_mv = $&residual
+  echo temp_c = $t
+
+  * least vce of q1, q4 and the bank
+  let vce_q1 = v(xnormal.xcore.xcascode.mid)
+  let vce_q4 = v(xnormal.xcore.xlinearizer.d4) - v(xnormal.xcore.xlinearizer.e4)
+  let vce_bank = v(xtest.xcore.xreplica.col)
+  let vce_least = min(vce_q1, min(vce_q4, vce_bank))
+  if vce_least < vce_floor
+    let vce_floor = vce_least
+  end
+
+  * return loop gain from the bank's base current as the disturbance at x
+  let i2_normal = @q.xnormal.xcore.xlinearizer.xq2_01.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_02.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_03.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_04.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_05.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_06.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_07.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_08.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_09.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_10.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_11.qnpn13g2[ic]
+  let i2_test = @q.xtest.xcore.xlinearizer.xq2_01.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_02.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_03.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_04.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_05.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_06.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_07.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_08.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_09.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_10.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_11.qnpn13g2[ic]
+  let iret_normal = abs(@n.xnormal.xcore.xlinearizer.xmr01.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr02.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr03.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr04.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr05.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr06.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr07.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr08.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr09.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr10.nsg13_hv_pmos[ids])
+  let iret_test = abs(@n.xtest.xcore.xlinearizer.xmr01.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr02.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr03.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr04.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr05.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr06.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr07.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr08.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr09.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr10.nsg13_hv_pmos[ids])
+  let loop = (iret_normal - iret_test)/(i2_normal - i2_test)
+  echo loop_gain = $&loop
+end
+
+setplot new
+let drift = 0
+foreach iq $iqlist
+  let deviation = abs($iq/$iqnominal - 1)*100
+  if deviation > drift
+    let drift = deviation
+  end
+end
+echo drift_pct = $&drift
+echo vce_min_v = $&vce_floor
+.endc
+.end

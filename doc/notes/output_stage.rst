@@ -1,0 +1,45 @@
+Output stage and match
+======================
+
+Stability above 4 GHz
+---------------------
+
+The first cascode used a high-pass output match (series 2.3 pF, shunt 2.4 nH at
+RFOUT) and a 26 ohm series resistor in the common-base bypass. In an S-parameter
+run of the cascode and linearizer with an ideal 0.65 mA reference (schematic, tt,
+27 C) the gain stayed near 16 dB up to 10 GHz, and |S22| rose above 1 from
+5 GHz, so Rollett K fell to -1.03 at 9.4 GHz. The common-base stage with a
+resistive base and a capacitive emitter shows a negative output resistance at
+high frequency, and the high-pass match passed it to the port.
+
+The fix has three parts: the bypass series resistor was cut to 10 ohm, a 2 kohm
+and 0.2 pF shunt feedback path was placed from OUT to BASE, and the match was
+changed to a low-pass network (series coil, shunt capacitor at RFOUT) that
+removes the gain above 4 GHz. The same schematic run then gave K of at least 1.4.
+
+Ringing at the collector in saturation
+--------------------------------------
+
+With the low-pass match alone, the compression bench (schematic, tt, 27 C, the
+detector replaced by a 1 Mohm resistor) drove the collector from 0.1 V to 4.7 V
+at the P1dB drive, and the collector-base peak of Qcb reached 3.6 V against a
+BVcbo near 3.8 V. The waveform showed three spikes per cycle: the collector
+capacitance and the 1 nH series coil resonated near 3f0, and the clipped
+collector current excited that resonance.
+
+A 2 pF cap_cmim from OUT to ground now shorts the harmonics, the choke was cut
+to 2 nH to resonate it, and the series coil and shunt capacitor were tuned again
+for 22 ohm at the collector (1.8 nH, 1.3 pF). In the scratch sweep of the
+cascode, linearizer and match (schematic, ideal 0.65 mA reference) the collector
+peak fell to 2.6 V at tt and 3.0 V at fast, 125 C, with collector-base peaks of
+1.4 V and 1.8 V.
+
+Gain at slow, 125 C
+-------------------
+
+After the harmonic short, the S-parameter bench on scoutpa gave 10.7 dB at slow,
+125 C, below the 11 dB row, because gm falls with temperature at a fixed
+quiescent current. The stability margin was then ample (K of at least 1.8), so
+the input shunt resistor was raised from 83 to 160 ohm and the feedback resistor
+from 0.94 to 2 kohm. The same bench then gave 13.1 dB at slow, 125 C and K of
+1.84 at fast, -40 C.

@@ -1,0 +1,114 @@
+import numpy as np
+import pytest
+
+import compression
+from waveform import WaveformError
+from waveforms import FREQUENCY, stepped_time, write
+
+GAIN = 4.0
+CUBIC = 9.17
+
+
+def cubic_p1db(gain, cubic):
+    """Output P1dB of v = gain x - cubic x^3 driven by a matched 50 ohm source."""
+    amplitude = np.sqrt((1 - 10 ** (-1 / 20)) * 4 / 3 * gain / cubic)
+    return 10 * np.log10((gain * amplitude * 10 ** (-1 / 20)) ** 2 / 100 / 1e-3)
+
+
+def sweep(folder, cubic=CUBIC, plain_cubic=2 * CUBIC, phase_per_volt2=0.0):
+    powers = np.concatenate([[-30.0, -20.0], np.arange(-10, 4.01, 0.5)])
+    levels = np.sqrt(8 * 50 * 1e-3 * 10 ** (powers / 10))
+    time, envelope = stepped_time(levels, 3e-9, step=4e-12)
+    carrier = np.sin(2 * np.pi * FREQUENCY * time)
+    port = envelope * carrier / 2
+    shift = np.radians(phase_per_volt2) * (envelope / 2) ** 2
+    lagged = envelope * np.sin(2 * np.pi * FREQUENCY * time - shift) / 2
+    output = GAIN * lagged - cubic * lagged ** 3
+    plain = GAIN * port - plain_cubic * port ** 3
+    flat = np.ones_like(time)
+    columns = [envelope, envelope * carrier, output, plain, 0.78 + 0.01 * envelope, 0.78 - 0.01 * envelope,
+               1.5 + 0.6 * carrier, 0.5 * flat, 1.3 * flat, 0.9 * flat, 0.73 * flat,
+               8e-3 + 1e-3 * envelope, 8e-3 * flat, 0.8e-3 * flat, 44e-6 * flat, 100e-6 * (1 + envelope)]
+    write(folder / "compression.txt", time, columns)
+    return folder
+
+
+def figures(capsys, folder):
+    compression.main(folder)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}
+
+
+def test_p1db_of_a_known_cubic(tmp_path, capsys):
+    found = figures(capsys, sweep(tmp_path))
+    assert found["p1db_dbm"] == pytest.approx(cubic_p1db(GAIN, CUBIC), abs=0.1)
+    assert found["p1db_plain_dbm"] == pytest.approx(cubic_p1db(GAIN, 2 * CUBIC), abs=0.1)
+    assert found["p1db_gain_db"] == pytest.approx(10 * np.log10(2), abs=0.15)
+    assert found["gain_ss_db"] == pytest.approx(20 * np.log10(GAIN), abs=0.05)
+
+
+def test_levels_and_peaks(tmp_path, capsys):
+    found = figures(capsys, sweep(tmp_path))
+    assert found["vce_peak_v"] == pytest.approx(1.6, abs=0.01)
+    assert found["vcb_peak_v"] == pytest.approx(0.8, abs=0.01)
+    lowest, highest = np.sqrt(8 * 50 * 1e-3 * 10 ** np.array([-3.0, 0.4]))
+    assert found["iq_ma"] == pytest.approx(8 + lowest, rel=0.001)
+    assert found["base_lift_mv"] > 0 > found["base_lift_plain_mv"]
+    assert found["return_ratio_max"] == pytest.approx((1 + highest) / (1 + lowest), rel=0.001)
+
+
+def test_am_pm_of_a_known_lag(tmp_path, capsys):
+    found = figures(capsys, sweep(tmp_path, phase_per_volt2=20.0))
+    amplitude = np.sqrt((1 - 10 ** (-1 / 20)) * 4 / 3 * GAIN / CUBIC)
+    lowest = np.sqrt(8 * 50 * 1e-3 * 1e-3) / 2
+    assert found["ampm_deg"] == pytest.approx(20 * (amplitude ** 2 - lowest ** 2), abs=0.05)
+
+
+def test_base_lift_at_six_dbm_output(tmp_path, capsys):
+    found = figures(capsys, sweep(tmp_path))
+    wanted = np.sqrt(2 * 50 * 1e-3 * 10 ** (6 / 10))
+    lowest = np.sqrt(8 * 50 * 1e-3 * 1e-3)
+    for cubic, sign, name in ((CUBIC, 1, "base_lift_mv"), (2 * CUBIC, -1, "base_lift_plain_mv")):
+        port = min(root.real for root in np.roots([-0.75 * cubic, 0, GAIN, -wanted]) if abs(root.imag) < 1e-12 and root.real > 0)
+        assert found[name] == pytest.approx(sign * 10 * (2 * port - lowest), abs=0.05)
+
+
+def test_phase_spread_picks_the_worst_in_either_order():
+    pin = np.array([-10.0, -8.0, -6.0, -4.0])
+    assert compression.phase_spread(pin, [10.0, 12.0, 5.0, 40.0], -6) == pytest.approx(5.0)
+    assert compression.phase_spread(pin, [10.0, 5.0, 12.0, 40.0], -6) == pytest.approx(5.0)
+    assert compression.phase_spread(pin, [170.0, -175.0, 160.0, 0.0], -6) == pytest.approx(15.0)
+
+
+def test_compression_point_interpolates():
+    pin = np.array([-10.0, -5.0, 0.0, 5.0])
+    pout = pin + np.array([15.0, 15.5, 14.5, 12.0])
+    input_dbm, output_dbm = compression.compression_point(pin, pout)
+    assert input_dbm == pytest.approx(0 + 5 * 0.5 / 2.5)
+    assert output_dbm == pytest.approx(input_dbm + 14.0)
+
+
+def test_expansion_alone_is_no_compression(tmp_path):
+    with pytest.raises(WaveformError, match="never falls 1 dB"):
+        compression.main(sweep(tmp_path, cubic=-CUBIC))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        compression.main(tmp_path)
+
+
+def test_garbled_file_fails(tmp_path):
+    sweep(tmp_path)
+    text = (tmp_path / "compression.txt").read_text().split("\n")
+    text[100] = "1.0e-9 nan garbage"
+    (tmp_path / "compression.txt").write_text("\n".join(text))
+    with pytest.raises(WaveformError):
+        compression.main(tmp_path)
+
+
+def test_missing_column_fails(tmp_path):
+    time = np.linspace(0, 1e-8, 100)
+    write(tmp_path / "compression.txt", time, [time] * 15)
+    with pytest.raises(WaveformError, match="columns"):
+        compression.main(tmp_path)
