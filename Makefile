@@ -3,7 +3,7 @@ RUNS := build/run
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all bench test pytest signoff pending clean
+.PHONY: all bench test pytest pending clean
 
 all:
 	mkdir -p $(RUNS)
@@ -17,21 +17,22 @@ bench:
 	@grep -E '^[a-z_0-9]+ += +[-+0-9.eE]+$$' $(RUNS)/$(BENCH)-$(CORNER).log || true
 	@if [ -f measure/$(BENCH).py ]; then $(PYTHON) measure/$(BENCH).py $(RUNS)/$(BENCH)-$(CORNER); fi
 
-test: pytest signoff pending
+test:
+	$(PYTHON) -m pytest -q tests
+	@status=0; \
+	for config in $(CONFIGS); do \
+		start=$$(date +%s); \
+		signoff run $$config || status=1; \
+		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@for config in $(CONFIGS); do \
-		start=$$(date +%s); \
-		signoff run $$config; status=$$?; \
-		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
-		[ $$status -eq 0 ] || exit $$status; \
-	done
-
 pending:
-	@echo "open items (signoff/pending):"
+	@echo "open items in signoff/pending:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 clean:

@@ -13,13 +13,13 @@ RLOAD rfout 0 50
 RPD vpd 0 1meg
 CPD vpd 0 2p
 
-* stepped 2.45 GHz tone, -24 to -6 dBm available in 3 dB steps
+* stepped 2.45 GHz tone, -25 to -7 dBm available in 3 dB steps
 * the envelope is the open-circuit amplitude, so each level is 2*sqrt(100*P)
-VENV envelope 0 pwl(0 0 0.5n 0.039905
-+ 40n 0.039905 40.5n 0.056368 80n 0.056368 80.5n 0.079621
-+ 120n 0.079621 120.5n 0.11247 160n 0.11247 160.5n 0.15887
-+ 200n 0.15887 200.5n 0.2244 240n 0.2244 240.5n 0.31698
-+ 280n 0.31698)
+VENV envelope 0 pwl(0 0 0.5n 0.035566
++ 40n 0.035566 40.5n 0.050238 80n 0.050238 80.5n 0.070963
++ 120n 0.070963 120.5n 0.10024 160n 0.10024 160.5n 0.14159
++ 200n 0.14159 200.5n 0.2 240n 0.2 240.5n 0.28251
++ 280n 0.28251)
 BRF rfsource 0 V = v(envelope)*sin(2*3.14159265*2.45e9*time)
 RSOURCE rfsource rfin 50
 

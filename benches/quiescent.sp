@@ -56,7 +56,6 @@ foreach t -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   let vbe4 = v(xnormal.xcore.xlinearizer.y) - v(xnormal.xcore.xlinearizer.e4)
   let residual = (vbe3 - vbe4)*1e3
   echo vbe_residual_mv = $&residual
-  echo temp_c = $t
 
   * least vce of q1, q4 and the bank
   let vce_q1 = v(xnormal.xcore.xcascode.mid)

@@ -1,17 +1,18 @@
 .subckt pa_cascode IN BASE OUT VCC GND
 
-* input dc block and loss
-XCIN IN BASE cap_cmim w=40u l=40u
-XRIN IN GND GND rppd w=2u l=0.9u
+* input
+XCIN IN BASE cap_cmim w=40u l=40u ; 2.4 pF, 27 ohm at 2.45 GHz against about 200 ohm into the base
+XRIN IN GND GND rppd w=2u l=0.9u ; 150 ohm, input loss that holds k above 1 at low frequency
 
-* cb base, one vbe plus a resistive share of the supply above it
-XRTOP VCC CBB GND rppd w=2u l=4u
-XRBOT CBB DIODE GND rppd w=2u l=18u
-XQS DIODE DIODE GND GND npn13G2 Nx=1
-XRBYP CBB BYP GND rppd w=20u l=0.5u
-XCBYP BYP GND cap_cmim w=80u l=80u
+* common-base bias, one vbe plus 89% of the supply above it
+* a divider rather than a current source, so it still works with 0.1 V left at 1.4 V and -40 C
+XRTOP VCC CBB GND rppd w=2u l=2.0u ; 300 ohm
+XRBOT CBB DIODE GND rppd w=2u l=18u ; 2.4 kohm, about 0.25 mA through the stack
+XQS DIODE DIODE GND GND npn13G2 Nx=1 ; same current density as one qcb unit, so its vbe tracks qcb
+XRBYP CBB BYP GND rppd w=20u l=0.5u ; 10 ohm, damps the bypass against the base inductance
+XCBYP BYP GND cap_cmim w=80u l=80u ; 9.6 pF, holds the qcb base at rf ground
 
-* common base, 32 emitter units for 40 mA peaks
+* common base, 32 emitter units for collector peaks near 40 mA
 XQCB_1 OUT CBB MID GND npn13G2 Nx=4
 XQCB_2 OUT CBB MID GND npn13G2 Nx=4
 XQCB_3 OUT CBB MID GND npn13G2 Nx=4
@@ -123,9 +124,9 @@ XQ1_098 MID BASE GND GND npn13G2 Nx=1
 XQ1_099 MID BASE GND GND npn13G2 Nx=1
 XQ1_100 MID BASE GND GND npn13G2 Nx=1
 
-* shunt feedback, keeps k above 1 up to 10 ghz
-XRFB OUT FB GND rppd w=1u l=7.5u
-XCFB FB BASE cap_cmim w=11.5u l=11.5u
+* shunt feedback, holds k above 1 up to 10 ghz
+XRFB OUT FB GND rppd w=1u l=7.5u ; 2 kohm
+XCFB FB BASE cap_cmim w=11.5u l=11.5u ; 0.2 pF, blocks dc
 
 * wire loads
 XCW1 MID GND cparasitic c=60f

@@ -2,12 +2,12 @@
 .subckt pa_detector SENSE VPD VCC GND
 
 * bias divider with its compensating diode
-XRA VCC TAP GND rppd w=0.5u l=30.8u ; 16k, 35 to 60 uA over the corners, stiff enough to hold the slope
+XRA VCC TAP GND rppd w=0.5u l=30.8u ; 16k, block draws 38 to 61 uA over the corners, stiff enough to hold the slope
 XQDC GND TAP TAP GND npn13G2 Nx=2 ; twice the area of XQD, trims the ptat part of the quiescent level against the rectified part
 
 * sense path
 XCS SENSE ANODE cap_cmim w=4.8u l=4.8u ; 35 fF, below 0.8% of the output power at every level
-XR1 TAP ANODE GND rppd w=0.5u l=15.4u ; 8k, with XRL sets the 10 ns settling into the pin load
+XR1 TAP ANODE GND rppd w=0.5u l=15.4u ; 8k, with XRL sets about 10 ns of settling into the pin load
 
 * detecting diode and load
 XQD VPD ANODE ANODE GND npn13G2 Nx=1 ; base-collector junction, emitter shorted to the base

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the requirements
+and the plan. Their findings DR1 to DR8 were fixed in the plan, and a second
+reading of the plan gave R2-1. The table keeps each failing case, its severity,
+the fix that the circuit now carries, and the bench figure or test that covers
+it. Where the covering run belongs to a later part, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With the common-base base tied to VCC, the collector swings only 0.40 V
+       at 1.4 V, 125 C, slow, and P1dB at RFOUT falls below 5 dBm after the
+       match loss and the choke's DC drop.
+     - blocks p1db, vpd_drift
+     - The Qcb base sits one VBE (a diode at Qcb's current density) plus 89%
+       of the supply above it, from an rppd divider that needs no headroom of
+       its own. The load line is set at the port (22 ohm at the collector) and
+       the 2 nH choke's drop is in the headroom.
+     - compression bench at every corner and temperature: p1db_dbm, psat_dbm,
+       vce_peak_v, vcb_peak_v
+   * - DR2
+     - The folded linearizer's return loop gain follows beta, reaches 0.55 at
+       slow, 125 C, and crosses 1 under drive.
+     - blocks iq_drift
+     - The loop-free variant: Q4 is biased from its own diode Q3, fed by a
+       resistive share of IREF, so the return into X does not reach Q4's base.
+       The only loop left runs through the share resistor.
+     - quiescent bench: loop_gain (by perturbation, below 0.03); compression
+       bench: loop_gain_max and return_ratio_max at the strongest drive
+   * - DR3
+     - With X at one VBE, Q1's base current comes out of IREF; at A1/A2 = 100
+       the fall of beta at slow, 125 C costs 6% of Iq, and Q2's connection
+       was unstated.
+     - blocks iq_drift
+     - Q2 is diode-connected at X with R2 in its base lead, A1/A2 = 100/11,
+       and Q1's ballast is R2 A2/A1, so both base-current drops match.
+     - quiescent bench: drift_pct at every corner (iq_drift)
+   * - DR4
+     - A one-instance replica against 100 instances of Q1 has a sigma near
+       10% under the kit's per-instance area draw.
+     - blocks replica_error
+     - A test-mode bank of 100 unit instances at Q1's density, fed from X
+       through its own ballast equal to Q1's, divided 100:1 by a large PMOS
+       mirror. The common-centroid array comes with the layout.
+     - replica bench, 30 seeds at every corner and temperature (replica_error)
+   * - DR5
+     - sg13_hv switches have no overdrive at 1.4 V, -40 C, slow, with their
+       source near 0.8 V, and Q4 under a PMOS diode sits near saturation.
+     - blocks replica_error
+     - Switches sit with their source at a rail or are sized transmission
+       gates; every conducting HBT keeps at least 0.45 V of VCE at the slow,
+       cold corner.
+     - replica bench: switch_drop_mv; quiescent bench: vce_min_v (Q1, Q4 and
+       the bank)
+   * - DR6
+     - The quiescent grid has no 27 C point, the start-up window runs into the
+       RF and TEST events, and detector levels set by input power miss the
+       fixed output levels.
+     - blocks iq_drift, startup, vpd_drift
+     - 27 C is in the grid; start-up ends before the RF burst and each event
+       has its own recovery figure; detector levels are interpolated at
+       measured output powers.
+     - the quiescent, whole and detector benches
+   * - DR7
+     - Compression and whole runs with supply ramps and long RF windows take
+       35 to 60 minutes of CI on 8 cores.
+     - degrades margin
+     - RF benches start from the operating point; only the whole bench ramps
+       VCC, with no RF during the ramp; at most 1 us of RF per run.
+     - .ci/run prints the wall time of each signoff run
+   * - DR8
+     - VBC above the op-amp's input range at slow, -40 C, and an open VBC pin
+       leaves the bias undefined.
+     - degrades margin
+     - VBC range 0.10 to 0.30 V and an on-chip 100 kohm pull-down on VBC.
+     - refloop bench at VBC 0.10, 0.25 and 0.30 V at every corner;
+       quiescent bench: iq_open_ma with VBC open
+   * - R2-1
+     - With the folded linearizer's three loop limits, the return lifts X by
+       only 2 mV at 6 dBm while Q1's ballast drop grows by 4 mV, so Q1's base
+       bias falls with drive, and only p1db_plain_dbm would show it.
+     - blocks the technique
+     - The loop-free variant with a 1:10 return of 0.1 mA, and R2 with its
+       ballasts halved so that the rise of X outruns the ballast drop.
+     - project rows technique_p1db (p1db_gain_db above 0.1 dB) and
+       technique_lift (base_lift_mv at 6 dBm of output, at least 0) at every
+       corner and temperature

@@ -1,0 +1,129 @@
+Power detector
+==============
+
+Design
+------
+
+The detector senses the cascode collector (OUT) through a 35 fF sense capacitor
+XCS. The RF reaches node ANODE, the shorted base and emitter of XQD, so the
+base-collector junction of XQD conducts on the positive peaks. Its mean current
+flows through the load XRL and sets VPD, which the 0.1 pF XCF and the pin load
+filter. ANODE is biased from the tap of a divider, XRA from VCC over the
+compensating diode XQDC, through XR1. XQDC is also base-emitter shorted, so its
+base-collector drop follows that of XQD over temperature and the quiescent
+level of VPD is set by the ratio of the two current densities and by
+XRL/(XR1 + XRL).
+
+With no RF the quiescent level of VPD is a few tens of millivolts and
+proportional to absolute temperature. The rectified part falls with temperature, because the
+diode needs a few thermal voltages more of drive at 125 C than at -40 C.
+XQDC has twice the area of XQD and XRA is sized so that the two slopes
+cancel near 0 dBm output, which leaves the largest spread at the ends of the
+range.
+
+XR1 and XRL both lie in the path from the diode to the pin, and with the 2 pF
+of the pin load they set the settling time of VPD, about 10 ns. They also load
+the sense node, so they are the trade between settling and the power taken
+from the output.
+
+Ports
+-----
+
+=======  =========================================================
+Port     Function
+=======  =========================================================
+SENSE    cascode collector, DC near VCC and up to 0.9 V peak of RF
+VPD      detector output, drives 1 Mohm in parallel with 2 pF
+VCC      supply, 1.4 to 1.6 V
+GND      ground and substrate
+=======  =========================================================
+
+Devices
+-------
+
+=======  ===============================  ==========================================
+Device   Size                             Role
+=======  ===============================  ==========================================
+XQD      npn13G2, Nx = 1                  detecting base-collector diode
+XQDC     npn13G2, Nx = 2                  compensating diode in the divider
+XRA      rppd 0.5 um x 30.8 um, 16 kohm   divider
+XR1      rppd 0.5 um x 15.4 um, 8 kohm    bias feed to ANODE
+XRL      rppd 0.5 um x 15.4 um, 8 kohm    load
+XCS      cap_cmim 4.8 um x 4.8 um, 35 fF  sense capacitor
+XCF      cap_cmim 8.2 um x 8.2 um, 0.1 pF ripple filter
+XCW      cparasitic 50 fF                 estimated route to the pin
+=======  ===============================  ==========================================
+
+Results
+-------
+
+All figures come from schematic transistors. The block figures were taken with
+a block testbench that is not kept in the project. It drives SENSE from an
+ideal source of VCC - 40 mV plus a 2.45 GHz tone through 20 ohm, with 0.2 V of
+amplitude taken as -4 dBm at the output and 0.63 V as 6 dBm, and holds each
+level 40 ns. The spread is the largest change of VPD over -40, 0, 27, 85 and
+125 C at any level from -4 to 6 dBm. The power share is the RF power taken
+through XCS against the output power, at -4 dBm where it is largest.
+
+=======  =======  ===========  ==========  ===========  ==============
+Corner   VCC (V)  Spread (mV)  VPD at -4   VPD at 6     Power share
+                               dBm (mV)    dBm (mV)
+=======  =======  ===========  ==========  ===========  ==============
+tt       1.5      5.9          67.9        180.5        0.74%
+slow     1.4      6.8          67.2        177.4        0.70%
+fast     1.6      4.9          67.4        180.3        0.78%
+=======  =======  ===========  ==========  ===========  ==============
+
+The supply current is 48 uA at tt and 27 C, 38 uA at slow and 61 uA at fast.
+
+The detector testbench on the whole IP (benches/detector.sp at tt) gives the
+following VPD at 27 C: 56 mV at -4 dBm and 157 mV at 6 dBm, a slope of
+10 mV/dB. The collector swing at a given output power is lower in the IP than
+the 0.2 V assumed above, so VPD is lower. Over -40 to 85 C the spread is at
+most 2.4 mV from -4 to 6 dBm. At 125 C the run stops at the top input level
+(see below), and from -4 to 4 dBm the spread with 125 C included is at most
+3.5 mV. The measurement script therefore reports no vpd_drift_mv at tt. The
+runs from -40 to 85 C used -24 to -6 dBm of input and the pa_cascode that
+preceded its latest change, and the 125 C runs used the latest one. The slow
+and fast corners have not been run on the whole IP.
+
+Testbench
+---------
+
+The testbench steps a 2.45 GHz tone from -25 to -7 dBm available power in
+3 dB steps, 40 ns a level with 0.5 ns ramps, which covers -4 to 6 dBm at the
+output from the highest gain (tt, -40 C, 18.3 dB) to the lowest (slow, 125 C).
+It runs five temperatures in one deck and writes time, v(rfout) and v(vpd) for
+each. The measurement takes the fundamental of v(rfout) into 50 ohm and the
+mean of VPD over the last 10 cycles of each level and interpolates VPD at the
+fixed output levels, linearly in dBm.
+
+Each level settles VPD to within about 1 mV of its final value for a 2 dB
+step. A 3 dB step leaves a few millivolts more, which lowers VPD at all
+temperatures alike. In the block testbench the spread with 40 ns levels
+agreed with that of 200 ns levels within 0.3 mV. A run takes about 190 s of
+CPU for each temperature at tt on a loaded machine, about 16 minutes a corner.
+
+Problems met
+------------
+
+The first sizing had XR1 = 5 kohm, which took about 1% of the output power at
+-4 dBm, mostly as RF loss in XR1. XR1 and XRL were raised to 20 kohm.
+
+At 20 kohm the settling time into the 2 pF pin load was about 30 ns, and on
+the whole IP 40 ns levels left VPD 20 mV short of its final value. XR1 and XRL
+were lowered to 8 kohm. The greater detector current then tilted the drift
+upward at high levels, and XQDC was doubled in area and XRA lowered to 16 kohm
+to rebalance it.
+
+The first testbench used nine 60 ns levels in 2 dB steps, because the gain
+range at the corners was not known. It took about 220 s of CPU a temperature
+on the whole IP. It was cut to seven 40 ns levels in 3 dB steps once the gain range at the
+corners (12.3 to 18.3 dB at the low end) was measured.
+
+At tt and 125 C the whole IP stops with a timestep too small in the common-base
+bias diode of the cascode (XQS in pa_cascode) shortly after the input reaches
+-7 dBm, with gear and trapezoidal integration and with reltol at 1e-4 alike.
+The same run at -10 dBm gives 5.96 dBm at the output, and slow at 125 C
+reaches 6 dBm only near -8 dBm, so the top level cannot be lowered.
+This is open in the cascode.

@@ -1,0 +1,41 @@
+Linearizer
+==========
+
+The linearizer is the loop-free variant of the plan. IREF enters node X through
+R1 (190 ohm) and feeds Q2, the mirror reference of Q1 (11 units, diode-connected
+with R2 in its base lead). A fixed share of IREF leaves the same pin through RY
+(4.2 kohm) into Q3, a diode of 4 units at about 10 uA each, which biases Q4 (one
+unit). C1 holds the base of Q4 at RF ground and C2 couples the swing on BASE
+into Q4's emitter, so Q4's base-emitter junction rectifies the input. Q4's
+collector current is returned 1:10 into X by a PMOS mirror, so a rise in Q4's
+mean current raises Q2's current and with it the bias of Q1.
+
+The share into Q3 is set by R1, RY and the VBE difference of Q2 and Q3, and
+does not depend on the return, so Q4 never sees its own output. The only loop
+left runs through the share resistor: a rise of X moves the IREF pin and with it
+the share. The quiescent bench measures that loop gain by the change of the
+return against the change of Q2's current when the replica bank draws its base
+current from X in test mode. It stays below 0.033 at every corner and
+temperature (signoff sim, quiescent bench, schematic).
+
+Rule (1) is applied to the Q3 and Q4 pair: A_E(Q4)/A_E(Q3) = R2Y/((beta4 - 1) R3).
+With A_E(Q4)/A_E(Q3) = 1/4, R2Y = 58.5 kohm and R3 = 371 ohm it holds for a beta4
+of 632. The quiescent bench prints the VBE difference of Q3 and Q4 as the
+residual: 0.58 mV at tt, 27 C, from -1.4 to 1.8 mV at tt over -40 to 125 C, and
+down to -5.3 mV at the slow corner, where beta is lower.
+
+Design notes
+------------
+
+The folded form of the plan was not built. Its three limits on the loop (loop
+gain at most 0.1, IB2 R2 below 5 mV, the return capped at three times its
+quiescent value) leave a lift of X near 2 mV at 6 dBm of output, less than the
+growth of Q1's ballast drop, which is the case R2-1 of the design review table.
+
+In the first loop-free cut the return lifted X by 36 mV at the strongest drive,
+but at 6 dBm of output Q1's mean base voltage still fell by 0.4 mV at tt, since
+Q1's base current through the 332 ohm ballast grew faster than X rose
+(compression bench, schematic, tt, 27 C, the detector replaced by a resistor).
+R2 and both ballasts were halved (R2 1.48 kohm, ballasts 164 ohm, IB2 R2 near
+1.5 mV). The same run then gave a lift of +0.84 mV against -2.0 mV for the plain
+diode mirror, and P1dB of 13.4 dBm against 12.7 dBm.
