@@ -1,7 +1,7 @@
 * scoutpa compression at 2.45 GHz, with a plain diode mirror beside it
 .include nominal.inc
 .include ../design/scoutpa.sp
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * pins
 VCC vcc 0 {vdd}
@@ -54,11 +54,11 @@ RLOADPLAIN rfoutplain 0 50
 RSOURCEPLAIN src rfinplain 50
 
 .control
-save v(env) v(src) v(rfout) v(rfoutplain) v(xdut.xcore.base) v(baseplain) v(xdut.out) v(xdut.xcore.xcascode.mid) v(xdut.xcore.xcascode.cbb) v(xdut.iref) v(xdut.xcore.xlinearizer.y) i(vcc) i(vccplain) @q.xdut.xcore.xlinearizer.xq2_01.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_02.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_03.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_04.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_05.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_06.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_07.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_08.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_09.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_10.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_11.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_1.qnpn13g2[ib] @q.xdut.xcore.xlinearizer.xq3_2.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_2.qnpn13g2[ib] @q.xdut.xcore.xlinearizer.xq3_3.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_3.qnpn13g2[ib] @q.xdut.xcore.xlinearizer.xq3_4.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_4.qnpn13g2[ib] @q.xdut.xcore.xlinearizer.xq4.qnpn13g2[ib] @n.xdut.xcore.xlinearizer.xmr01.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr02.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr03.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr04.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr05.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr06.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr07.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr08.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr09.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr10.nsg13_hv_pmos[ids]
+save v(env) v(src) v(rfout) v(rfoutplain) v(xdut.xcore.base) v(baseplain) v(xdut.out) v(xdut.xcore.xcascode.mid) v(xdut.xcore.xcascode.cbb) v(xdut.iref) v(xdut.xcore.xlinearizer.y) i(vcc) i(vccplain) @q.xdut.xcore.xlinearizer.xq2_01.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_02.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_03.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_04.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_05.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_06.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_07.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_08.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_09.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_10.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_11.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_12.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_1.qnpn13g2[ib] @q.xdut.xcore.xlinearizer.xq3_2.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_2.qnpn13g2[ib] @q.xdut.xcore.xlinearizer.xq3_3.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_3.qnpn13g2[ib] @q.xdut.xcore.xlinearizer.xq3_4.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_4.qnpn13g2[ib] @q.xdut.xcore.xlinearizer.xq4.qnpn13g2[ib] @n.xdut.xcore.xlinearizer.xmr01.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr02.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr03.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr04.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr05.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr06.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr07.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr08.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr09.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr10.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr11.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr12.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr13.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr14.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr15.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr16.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr17.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr18.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr19.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr20.nsg13_hv_pmos[ids]
 tran 8p 101n 0 8p
-let i2 = @q.xdut.xcore.xlinearizer.xq2_01.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_02.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_03.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_04.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_05.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_06.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_07.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_08.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_09.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_10.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_11.qnpn13g2[ic]
+let i2 = @q.xdut.xcore.xlinearizer.xq2_01.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_02.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_03.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_04.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_05.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_06.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_07.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_08.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_09.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_10.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_11.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_12.qnpn13g2[ic]
 let iy = @q.xdut.xcore.xlinearizer.xq3_1.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq3_1.qnpn13g2[ib] + @q.xdut.xcore.xlinearizer.xq3_2.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq3_2.qnpn13g2[ib] + @q.xdut.xcore.xlinearizer.xq3_3.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq3_3.qnpn13g2[ib] + @q.xdut.xcore.xlinearizer.xq3_4.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq3_4.qnpn13g2[ib] + @q.xdut.xcore.xlinearizer.xq4.qnpn13g2[ib]
-let iret = abs(@n.xdut.xcore.xlinearizer.xmr01.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr02.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr03.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr04.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr05.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr06.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr07.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr08.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr09.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr10.nsg13_hv_pmos[ids])
+let iret = abs(@n.xdut.xcore.xlinearizer.xmr01.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr02.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr03.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr04.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr05.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr06.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr07.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr08.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr09.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr10.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr11.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr12.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr13.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr14.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr15.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr16.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr17.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr18.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr19.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr20.nsg13_hv_pmos[ids])
 let icc = -i(vcc)
 let iccplain = -i(vccplain)
 wrdata compression.txt v(env) v(src) v(rfout) v(rfoutplain) v(xdut.xcore.base) v(baseplain) v(xdut.out) v(xdut.xcore.xcascode.mid) v(xdut.xcore.xcascode.cbb) v(xdut.iref) v(xdut.xcore.xlinearizer.y) icc iccplain i2 iy iret

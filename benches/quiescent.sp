@@ -67,10 +67,10 @@ foreach t -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   end
 
   * return loop gain from the bank's base current as the disturbance at x
-  let i2_normal = @q.xnormal.xcore.xlinearizer.xq2_01.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_02.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_03.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_04.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_05.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_06.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_07.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_08.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_09.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_10.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_11.qnpn13g2[ic]
-  let i2_test = @q.xtest.xcore.xlinearizer.xq2_01.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_02.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_03.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_04.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_05.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_06.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_07.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_08.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_09.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_10.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_11.qnpn13g2[ic]
-  let iret_normal = abs(@n.xnormal.xcore.xlinearizer.xmr01.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr02.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr03.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr04.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr05.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr06.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr07.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr08.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr09.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr10.nsg13_hv_pmos[ids])
-  let iret_test = abs(@n.xtest.xcore.xlinearizer.xmr01.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr02.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr03.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr04.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr05.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr06.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr07.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr08.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr09.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr10.nsg13_hv_pmos[ids])
+  let i2_normal = @q.xnormal.xcore.xlinearizer.xq2_01.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_02.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_03.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_04.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_05.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_06.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_07.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_08.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_09.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_10.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_11.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_12.qnpn13g2[ic]
+  let i2_test = @q.xtest.xcore.xlinearizer.xq2_01.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_02.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_03.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_04.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_05.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_06.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_07.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_08.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_09.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_10.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_11.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_12.qnpn13g2[ic]
+  let iret_normal = abs(@n.xnormal.xcore.xlinearizer.xmr01.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr02.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr03.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr04.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr05.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr06.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr07.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr08.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr09.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr10.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr11.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr12.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr13.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr14.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr15.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr16.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr17.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr18.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr19.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr20.nsg13_hv_pmos[ids])
+  let iret_test = abs(@n.xtest.xcore.xlinearizer.xmr01.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr02.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr03.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr04.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr05.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr06.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr07.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr08.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr09.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr10.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr11.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr12.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr13.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr14.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr15.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr16.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr17.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr18.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr19.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr20.nsg13_hv_pmos[ids])
   let loop = (iret_normal - iret_test)/(i2_normal - i2_test)
   echo loop_gain = $&loop
 end

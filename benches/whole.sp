@@ -3,7 +3,7 @@
 .include ../design/scoutpa.sp
 .param rfstart=5u rfstop=5.04u teston=6u testoff=8u
 .param level=0.2
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * supply ramp from zero, 1 us edge
 VCC vcc 0 pwl(0 0 0.1u 0 1.1u {vdd})
@@ -12,7 +12,8 @@ RVBC vbcsource vbc 1k
 
 * test pin cycles after the burst, with 2 ns edges
 VTEST test 0 pwl(0 0 {teston} 0 {teston+2n} {vdd} {testoff} {vdd} {testoff+2n} 0)
-VITEST itestforce 0 {vitest}
+* the tester forces ITEST only in test mode and grounds it otherwise
+VITEST itestforce 0 pwl(0 0 {teston} 0 {teston+2n} {vitest} {testoff} {vitest} {testoff+2n} 0)
 RITEST itestforce itest 1
 RVPD vpd 0 1meg
 CVPD vpd 0 2p

@@ -1,10 +1,10 @@
 .subckt pa_linearizer IREF BASE BIAS VCC GND
 
 * reference split, a fixed share to the q3 diode
-XR1 IREF X GND rppd w=2u l=1.2u
-XRY IREF Y GND rppd w=1u l=16u
+XR1 IREF X GND rppd w=2u l=1.2u ; 190 ohm, lifts the pin above x so that ry draws its share
+XRY IREF Y GND rppd w=1u l=16u ; 4.2 kohm, about 44 ua to q3
 
-* q2, mirror reference of q1, 11 units so q1 runs near 7 ma from 0.75 ma
+* q2, mirror reference of q1, 12 units so q1 runs near 7.5 ma with the quiescent return
 XQ2_01 X B2 GND GND npn13G2 Nx=1
 XQ2_02 X B2 GND GND npn13G2 Nx=1
 XQ2_03 X B2 GND GND npn13G2 Nx=1
@@ -16,29 +16,30 @@ XQ2_08 X B2 GND GND npn13G2 Nx=1
 XQ2_09 X B2 GND GND npn13G2 Nx=1
 XQ2_10 X B2 GND GND npn13G2 Nx=1
 XQ2_11 X B2 GND GND npn13G2 Nx=1
-XR2 X B2 GND rppd w=1u l=5.5u
-XCX X GND cap_cmim w=60u l=60u
+XQ2_12 X B2 GND GND npn13G2 Nx=1
+XR2 X B2 GND rppd w=1u l=5.5u ; 1.5 kohm, ib2 r2 near 1.5 mv
+XCX X GND cap_cmim w=60u l=60u ; 5.4 pF, keeps rf off x
 
-* ballasts, r2 a2/a1 = 0.11 r2 for q1 and for the replica bank
-XRB1 X BASE GND rppd w=2u l=1.0u
-XRBT X BIAS GND rppd w=2u l=1.0u
+* ballasts, r2 a2/a1 = 0.12 r2 for q1 and for the replica bank
+XRB1 X BASE GND rppd w=2u l=1.1u ; 178 ohm
+XRBT X BIAS GND rppd w=2u l=1.1u ; equal to xrb1, the bank has q1's size
 
-* q3 diode, 10 ua per unit, biases q4 only
+* q3 diode, 11 ua per unit, biases q4 only
 XQ3_1 Y B3 GND GND npn13G2 Nx=1
 XQ3_2 Y B3 GND GND npn13G2 Nx=1
 XQ3_3 Y B3 GND GND npn13G2 Nx=1
 XQ3_4 Y B3 GND GND npn13G2 Nx=1
-XR2Y Y B3 GND rppd w=0.5u l=115u
-XC1 Y GND cap_cmim w=40u l=40u
+XR2Y Y B3 GND rppd w=0.5u l=115u ; 58.5 kohm, q3's base lead in rule (1)
+XC1 Y GND cap_cmim w=40u l=40u ; 2.4 pF, holds q4's base at rf ground
 
 * q4 rectifier, rule (1) sets r3 = r2y a3 / ((beta4 - 1) a4)
-XQ4 D4 Y E4 GND npn13G2 Nx=1
-XR3 E4 GND GND rppd w=2u l=2.6u
-XC2 BASE E4 cap_cmim w=25u l=25u
+XQ4 D4 Y E4 GND npn13G2 Nx=1 ; a quarter of q3, 10 ua quiescent
+XR3 E4 GND GND rppd w=2u l=2.6u ; 371 ohm, rule (1) for beta4 of 632
+XC2 BASE E4 cap_cmim w=25u l=25u ; 0.94 pF, 69 ohm against r3, so q4's emitter follows the base swing
 
-* return mirror, 1:10 into x
-XMD D4 D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR01 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+* return mirror, 1:20 into x, 0.2 ma quiescent
+XMD D4 D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u ; wide, near threshold at 10 ua, leaves q4 0.47 V at 1.4 V and -40 C
+XMR01 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u ; twenty copies of xmd
 XMR02 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
 XMR03 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
 XMR04 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
@@ -48,6 +49,17 @@ XMR07 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19
 XMR08 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
 XMR09 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
 XMR10 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR11 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR12 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR13 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR14 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR15 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR16 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR17 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR18 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR19 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR20 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
 
+* wire load
 XCW1 X GND cparasitic c=30f
 .ends pa_linearizer

@@ -1,10 +1,9 @@
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from waveform import WaveformError, available_dbm, figure, mean, peak, phasor, plateaus, power_dbm, read, window
+from waveform import WaveformError, command, available_dbm, figure, mean, peak, phasor, plateaus, power_dbm, read, window
 
 NAMES = ["env", "src", "rfout", "rfoutplain", "base", "baseplain", "out", "mid", "cbb", "iref", "y",
          "icc", "iccplain", "i2", "iy", "iret"]
@@ -96,16 +95,11 @@ def main(folder):
                                          - column["baseplain"][0]))
     figure("vce_peak_v", column["vce"].max())
     figure("vcb_peak_v", column["vcb"].max())
-    figure("iq_ma", 1e3 * column["icc"][0])
-    figure("iq_plain_ma", 1e3 * column["iccplain"][0])
+    figure("icc_low_drive_ma", 1e3 * column["icc"][0])
+    figure("icc_low_drive_plain_ma", 1e3 * column["iccplain"][0])
     figure("return_ratio_max", column["iret"].max() / column["iret"][0])
     figure("loop_gain_max", max(loop_gain(row, temperature) for row in rows))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: compression.py RUN_FOLDER")
-    try:
-        main(sys.argv[1])
-    except WaveformError as error:
-        sys.exit(f"compression: {error}")
+    command(main, "compression")

@@ -12,7 +12,7 @@ CYCLES = 10
 SAMPLES_PER_CYCLE = 64
 
 # end of every input level in the testbench source
-LEVEL_ENDS = tuple(40e-9 * (level + 1) for level in range(7))
+LEVEL_ENDS = tuple(28e-9 * (level + 1) for level in range(7))
 
 
 class MeasureError(Exception):

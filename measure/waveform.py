@@ -1,3 +1,5 @@
+import sys
+
 import numpy as np
 
 FREQUENCY = 2.45e9
@@ -83,3 +85,13 @@ def figure(name, value):
     if not np.isfinite(value):
         raise WaveformError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
+
+
+def command(main, name):
+    """Run a measurement on the run folder named on the command line; a failed measurement exits non-zero."""
+    if len(sys.argv) != 2:
+        sys.exit(f"usage: {name}.py RUN_FOLDER")
+    try:
+        main(sys.argv[1])
+    except WaveformError as error:
+        sys.exit(f"{name}: {error}")

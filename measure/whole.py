@@ -1,9 +1,8 @@
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from waveform import WaveformError, available_dbm, figure, mean, phasor, plateaus, power_dbm, read, window
+from waveform import WaveformError, command, available_dbm, figure, mean, phasor, plateaus, power_dbm, read, window
 
 NAMES = ["vcc", "env", "src", "rfout", "test", "icc"]
 BAND = 0.02
@@ -65,9 +64,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: whole.py RUN_FOLDER")
-    try:
-        main(sys.argv[1])
-    except WaveformError as error:
-        sys.exit(f"whole: {error}")
+    command(main, "whole")

@@ -3,7 +3,7 @@ import pytest
 
 import compression
 from waveform import WaveformError
-from waveforms import FREQUENCY, stepped_time, write
+from waveforms import FREQUENCY, printed, stepped_time, write
 
 GAIN = 4.0
 CUBIC = 9.17
@@ -34,9 +34,7 @@ def sweep(folder, cubic=CUBIC, plain_cubic=2 * CUBIC, phase_per_volt2=0.0):
 
 
 def figures(capsys, folder):
-    compression.main(folder)
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}
+    return printed(capsys, compression.main, folder)
 
 
 def test_p1db_of_a_known_cubic(tmp_path, capsys):
@@ -52,7 +50,7 @@ def test_levels_and_peaks(tmp_path, capsys):
     assert found["vce_peak_v"] == pytest.approx(1.6, abs=0.01)
     assert found["vcb_peak_v"] == pytest.approx(0.8, abs=0.01)
     lowest, highest = np.sqrt(8 * 50 * 1e-3 * 10 ** np.array([-3.0, 0.4]))
-    assert found["iq_ma"] == pytest.approx(8 + lowest, rel=0.001)
+    assert found["icc_low_drive_ma"] == pytest.approx(8 + lowest, rel=0.001)
     assert found["base_lift_mv"] > 0 > found["base_lift_plain_mv"]
     assert found["return_ratio_max"] == pytest.approx((1 + highest) / (1 + lowest), rel=0.001)
 

@@ -3,7 +3,7 @@ import pytest
 
 import whole
 from waveform import WaveformError
-from waveforms import FREQUENCY, write
+from waveforms import FREQUENCY, printed, write
 
 SUPPLY = 1.5
 SETTLED_NORMAL = 8e-3
@@ -31,9 +31,7 @@ def run(folder, tau=TAU, gain=GAIN, end=10e-6):
 
 
 def figures(capsys, folder):
-    whole.main(folder)
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}
+    return printed(capsys, whole.main, folder)
 
 
 def test_known_settling_and_gain(tmp_path, capsys):

@@ -17,3 +17,10 @@ def stepped_time(levels, dwell, step=2e-12, edge=0.5e-9):
     previous = np.concatenate([[0.0], levels])[index]
     share = np.clip((time - start) / edge, 0, 1)
     return time, previous + share * (np.asarray(levels)[index] - previous)
+
+
+def printed(capsys, main, folder):
+    """The figures that a measurement prints, as {name: value}."""
+    main(folder)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}

@@ -40,6 +40,19 @@ Gain at slow, 125 C
 After the harmonic short, the S-parameter bench on scoutpa gave 10.7 dB at slow,
 125 C, below the 11 dB row, because gm falls with temperature at a fixed
 quiescent current. The stability margin was then ample (K of at least 1.8), so
-the input shunt resistor was raised from 83 to 160 ohm and the feedback resistor
+the input shunt resistor was raised from 83 to about 150 ohm and the feedback resistor
 from 0.94 to 2 kohm. The same bench then gave 13.1 dB at slow, 125 C and K of
 1.84 at fast, -40 C.
+
+Time step at 125 C
+------------------
+
+The detector bench on scoutpa stopped at tt, 125 C, 253 ns into its sweep, with
+ngspice's "Timestep too small" on XQS, the diode under the common-base bias
+divider. The compression bench stopped in the same way on the plain-mirror copy
+of the cascode at tt, 125 C and +2.5 dBm of input. The node voltages were
+ordinary at that moment. A 2 pF capacitor across the diode did not help,
+while switching off the diode's self-heating network with the kit's instance
+parameter selft=0 let the same run finish. The diode carries 0.27 mA at 0.73 V,
+so the lost self-heating is about 2 K, or 3 mV on the common-base bias. Every
+other npn13G2 keeps its self-heating.
