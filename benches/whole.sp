@@ -1,18 +1,17 @@
-* scoutpa from power-up: supply ramp, an RF burst, then a test-mode cycle
+* scoutpa from power-up: supply ramp and a test-mode cycle, then an RF burst
 .include nominal.inc
 .include ../design/scoutpa.sp
-.param rfstart=5u rfstop=5.04u teston=6u testoff=8u
-.param level=0.2
+.param teston=4u testoff=6u rfstart=5n rfstop=45n
+.param level=0.2 ramp=1 tone=0
 .options method=gear reltol=1e-4 klu
 
-* supply ramp from zero, 1 us edge
-VCC vcc 0 pwl(0 0 0.1u 0 1.1u {vdd})
+* supply ramp from zero with a 1 us edge, flat once ramp is 0
+VCC vcc 0 pwl(0 {vdd*(1-ramp)} 0.1u {vdd*(1-ramp)} 1.1u {vdd})
 VVBC vbcsource 0 {vbc}
 RVBC vbcsource vbc 1k
 
-* test pin cycles after the burst, with 2 ns edges
+* test pin cycles after start-up, with 2 ns edges; the tester forces ITEST only in test mode
 VTEST test 0 pwl(0 0 {teston} 0 {teston+2n} {vdd} {testoff} {vdd} {testoff+2n} 0)
-* the tester forces ITEST only in test mode and grounds it otherwise
 VITEST itestforce 0 pwl(0 0 {teston} 0 {teston+2n} {vitest} {testoff} {vitest} {testoff+2n} 0)
 RITEST itestforce itest 1
 RVPD vpd 0 1meg
@@ -21,19 +20,25 @@ CVPD vpd 0 2p
 XDUT rfin rfout vbc test vpd itest vcc 0 scoutpa
 RLOAD rfout 0 50
 
-* -10 dBm available tone behind 50 ohm, open-circuit amplitude 0.2 V
-VENV env 0 pwl(0 0 {rfstart} 0 {rfstart+1n} {level} {rfstop} {level} {rfstop+1n} 0)
+* -10 dBm available tone behind 50 ohm, open-circuit amplitude 0.2 V, on only in the second run
+VENV env 0 pwl(0 0 {rfstart} 0 {rfstart+1n} {level*tone} {rfstop} {level*tone} {rfstop+1n} 0)
 BSOURCE src 0 V = v(env)*sin(2*pi*2.45e9*(time - rfstart))
 RSOURCE src rfin 50
 
-* breakpoints every 10 ps through the burst only, so the tone is resolved while the rest of the run takes long steps
-VSTEP stepclock 0 pulse(0 1 {rfstart} 10p 10p 10p 40p 1100)
-RSTEP stepclock 0 1k
-
 .control
 save v(vcc) v(env) v(src) v(rfout) v(test) i(vcc)
-tran 10p 10u 0 1n
+
+* power-up and test-mode cycle, no RF
+tran 10p 8u 0 1n
 let icc = -i(vcc)
-wrdata whole.txt v(vcc) v(env) v(src) v(rfout) v(test) icc
+wrdata whole_power.txt v(vcc) v(test) icc
+
+* the burst starts from the operating point that the power-up run settled to
+alterparam ramp = 0
+alterparam tone = 1
+reset
+tran 8p 200n 0 8p
+let icc = -i(vcc)
+wrdata whole_rf.txt v(env) v(src) v(rfout) icc
 .endc
 .end

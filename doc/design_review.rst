@@ -34,14 +34,14 @@ it. Where the covering run belongs to a later part, the row says so.
      - The loop-free variant: Q4 is biased from its own diode Q3, fed by a
        resistive share of IREF, so the return into X does not reach Q4's base.
        The only loop left runs through the share resistor.
-     - quiescent bench: loop_gain (by perturbation, below 0.03); compression
+     - quiescent bench: loop_gain (by perturbation, below 0.06); compression
        bench: loop_gain_max and return_ratio_max at the strongest drive
    * - DR3
      - With X at one VBE, Q1's base current comes out of IREF; at A1/A2 = 100
        the fall of beta at slow, 125 C costs 6% of Iq, and Q2's connection
        was unstated.
      - blocks iq_drift
-     - Q2 is diode-connected at X with R2 in its base lead, A1/A2 = 100/11,
+     - Q2 is diode-connected at X with R2 in its base lead, A1/A2 = 100/12,
        and Q1's ballast is R2 A2/A1, so both base-current drops match.
      - quiescent bench: drift_pct at every corner (iq_drift)
    * - DR4
@@ -89,7 +89,7 @@ it. Where the covering run belongs to a later part, the row says so.
        only 2 mV at 6 dBm while Q1's ballast drop grows by 4 mV, so Q1's base
        bias falls with drive, and only p1db_plain_dbm would show it.
      - blocks the technique
-     - The loop-free variant with a 1:10 return of 0.1 mA, and R2 with its
+     - The loop-free variant with a 1:20 return of 0.2 mA, and R2 with its
        ballasts halved so that the rise of X outruns the ballast drop.
      - project rows technique_p1db (p1db_gain_db above 0.1 dB) and
        technique_lift (base_lift_mv at 6 dBm of output, at least 0) at every

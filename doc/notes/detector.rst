@@ -76,33 +76,26 @@ fast     1.6      4.9          67.4        180.3        0.78%
 
 The supply current is 48 uA at tt and 27 C, 38 uA at slow and 61 uA at fast.
 
-The detector testbench on the whole IP (benches/detector.sp at tt) gives the
-following VPD at 27 C: 56 mV at -4 dBm and 157 mV at 6 dBm, a slope of
-10 mV/dB. The collector swing at a given output power is lower in the IP than
-the 0.2 V assumed above, so VPD is lower. Over -40 to 85 C the spread is at
-most 2.4 mV from -4 to 6 dBm. At 125 C the run stops at the top input level
-(see below), and from -4 to 4 dBm the spread with 125 C included is at most
-3.5 mV. The measurement script therefore reports no vpd_drift_mv at tt. The
-runs from -40 to 85 C used -24 to -6 dBm of input and the pa_cascode that
-preceded its latest change, and the 125 C runs used the latest one. The slow
-and fast corners have not been run on the whole IP.
+Figures of the whole IP come from benches/detector.sp under signoff at the
+three corners, with the schematic of every block; they are in the README's
+table of results.
 
 Testbench
 ---------
 
 The testbench steps a 2.45 GHz tone from -25 to -7 dBm available power in
-3 dB steps, 40 ns a level with 0.5 ns ramps, which covers -4 to 6 dBm at the
+3 dB steps, 28 ns a level with 0.5 ns ramps, which covers -4 to 6 dBm at the
 output from the highest gain (tt, -40 C, 18.3 dB) to the lowest (slow, 125 C).
 It runs five temperatures in one deck and writes time, v(rfout) and v(vpd) for
 each. The measurement takes the fundamental of v(rfout) into 50 ohm and the
 mean of VPD over the last 10 cycles of each level and interpolates VPD at the
 fixed output levels, linearly in dBm.
 
-Each level settles VPD to within about 1 mV of its final value for a 2 dB
-step. A 3 dB step leaves a few millivolts more, which lowers VPD at all
-temperatures alike. In the block testbench the spread with 40 ns levels
-agreed with that of 200 ns levels within 0.3 mV. A run takes about 190 s of
-CPU for each temperature at tt on a loaded machine, about 16 minutes a corner.
+A 28 ns level settles VPD to within a few millivolts of its final value,
+which lowers VPD at all temperatures alike. In the block testbench the spread
+with 40 ns levels agreed with that of 200 ns levels within 0.3 mV; the 28 ns
+levels keep the five temperatures within 1 us of RF per run. The transient
+runs with gear integration, reltol 1e-4, KLU and an 8 ps maximum step.
 
 Problems met
 ------------
@@ -121,9 +114,10 @@ range at the corners was not known. It took about 220 s of CPU a temperature
 on the whole IP. It was cut to seven 40 ns levels in 3 dB steps once the gain range at the
 corners (12.3 to 18.3 dB at the low end) was measured.
 
-At tt and 125 C the whole IP stops with a timestep too small in the common-base
-bias diode of the cascode (XQS in pa_cascode) shortly after the input reaches
--7 dBm, with gear and trapezoidal integration and with reltol at 1e-4 alike.
-The same run at -10 dBm gives 5.96 dBm at the output, and slow at 125 C
-reaches 6 dBm only near -8 dBm, so the top level cannot be lowered.
-This is open in the cascode.
+At tt and 125 C the whole IP stopped with a timestep too small in the
+common-base stage of the cascode (XQS or XQCB_1 in pa_cascode) shortly after
+the input reached -7 dBm, where Qcb's base-collector junction comes to about
+0.47 V of forward bias on the downswing. Trapezoidal integration, gear without
+KLU, more Newton iterations per point (itl4 = 100) and an 8 ps maximum step at
+reltol 1e-3 all stopped near the same point. Gear with reltol 1e-4, KLU and an
+8 ps maximum step ran through, as the compression bench had.

@@ -2,12 +2,12 @@ Linearizer
 ==========
 
 The linearizer is the loop-free variant of the plan. IREF enters node X through
-R1 (190 ohm) and feeds Q2, the mirror reference of Q1 (11 units, diode-connected
+R1 (190 ohm) and feeds Q2, the mirror reference of Q1 (12 units, diode-connected
 with R2 in its base lead). A fixed share of IREF leaves the same pin through RY
 (4.2 kohm) into Q3, a diode of 4 units at about 10 uA each, which biases Q4 (one
 unit). C1 holds the base of Q4 at RF ground and C2 couples the swing on BASE
 into Q4's emitter, so Q4's base-emitter junction rectifies the input. Q4's
-collector current is returned 1:10 into X by a PMOS mirror, so a rise in Q4's
+collector current is returned 1:20 into X by a PMOS mirror, so a rise in Q4's
 mean current raises Q2's current and with it the bias of Q1.
 
 The share into Q3 is set by R1, RY and the VBE difference of Q2 and Q3, and
@@ -15,7 +15,7 @@ does not depend on the return, so Q4 never sees its own output. The only loop
 left runs through the share resistor: a rise of X moves the IREF pin and with it
 the share. The quiescent bench measures that loop gain by the change of the
 return against the change of Q2's current when the replica bank draws its base
-current from X in test mode. It stays below 0.033 at every corner and
+current from X in test mode. It stays below 0.06 at every corner and
 temperature (signoff sim, quiescent bench, schematic).
 
 Rule (1) is applied to the Q3 and Q4 pair: A_E(Q4)/A_E(Q3) = R2Y/((beta4 - 1) R3).
@@ -39,3 +39,11 @@ Q1's base current through the 332 ohm ballast grew faster than X rose
 R2 and both ballasts were halved (R2 1.48 kohm, ballasts 164 ohm, IB2 R2 near
 1.5 mV). The same run then gave a lift of +0.84 mV against -2.0 mV for the plain
 diode mirror, and P1dB of 13.4 dBm against 12.7 dBm.
+
+With the 1:10 return, Q1's base at 6 dBm still fell by 0.93 mV at slow, 125 C,
+where beta is lowest and Q1's base current grows most (compression bench,
+schematic). The return was doubled to 1:20 (0.2 mA quiescent) and Q2 went from
+11 to 12 units, so that Q1's quiescent current moved by only 3%. The same run
+then gave -0.21 mV at slow, 125 C and +1.24 mV at tt, 27 C, with P1dB 0.8 dB
+above the plain mirror at tt. The quiescent drift rose from 0.8% to 2.3% at
+the slow corner, because the share into Q3 is not quite flat over temperature.

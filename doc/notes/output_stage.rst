@@ -56,3 +56,15 @@ while switching off the diode's self-heating network with the kit's instance
 parameter selft=0 let the same run finish. The diode carries 0.27 mA at 0.73 V,
 so the lost self-heating is about 2 K, or 3 mV on the common-base bias. Every
 other npn13G2 keeps its self-heating.
+
+Headroom of Q1 at slow, -40 C
+-----------------------------
+
+The first common-base bias divider put one VBE plus 81% of the supply above it
+on the Qcb base. At 1.4 V and -40 C that left Q1 with a VCE of 0.418 V
+(quiescent bench, schematic, slow corner), below the 0.45 V floor of the model's
+valid range. The top resistor was cut from 560 to 300 ohm, so the share is now
+89% and Q1 keeps 0.46 V there. Note that the divider follows the supply, so at
+1.6 V and 125 C the Qcb base sits higher than one VBE plus 0.45 V, and Qcb
+reaches the edge of saturation on the downswing at a lower output power than
+at the cold corner.
