@@ -9,15 +9,16 @@ XBIASREF VBC IREF VCC GND pa_bias_ref
 XDETECTOR OUT VPD VCC GND pa_detector
 
 * output match, low pass from 50 ohm to 22 ohm at the collector
-* the 2 pF at the collector shorts the harmonics; without it the collector rang near 3f0 and peaked at 4.7 V in saturation
-XLCHOKE VCC OUT coil l=2n
-XCOUT OUT GND cap_cmim w=36.5u l=36.5u
-XCBLOCK OUT MATCH cap_cmim w=82u l=82u
-XLSERIES MATCH RFOUT coil l=1.8n
-XCSHUNT RFOUT GND cap_cmim w=29.4u l=29.4u
+* the 2 pF at the collector shorts the harmonics, since without it the collector rang near 3f0 and peaked at 4.7 V in saturation
+XLCHOKE VCC OUT coil l=2n ; resonates the 2 pF, 3 ohm of dc drop
+XCOUT OUT GND cap_cmim w=36.5u l=36.5u ; 2 pF
+XCBLOCK OUT MATCH cap_cmim w=82u l=82u ; 10 pF dc block, its 6.5 ohm is part of the series arm
+XLSERIES MATCH RFOUT coil l=1.8n ; with the shunt capacitor, 50 ohm to 22 ohm at 2.45 GHz
+XCSHUNT RFOUT GND cap_cmim w=29.4u l=29.4u ; 1.3 pF
 
 * supply decoupling
-XCVCC VCC GND cap_cmim w=120u l=120u
+XCVCC VCC GND cap_cmim w=120u l=120u ; 21.6 pF, rf ground for the choke
 
+* wire load
 XCW1 IREF GND cparasitic c=20f
 .ends scoutpa

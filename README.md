@@ -27,7 +27,37 @@ current to ITEST.
 
 ## Results at typical
 
-RESULTS_TABLE
+Every figure below comes from the schematic transistors of every block (no
+layout is drawn yet), at the typical corner: tt process, typical passives and
+HBT, VCC 1.5 V, VBC 0.25 V, 27 C. Each was printed by the named bench under
+`signoff sim` on this netlist, and `signoff run` in CI runs the same decks.
+
+| Figure | Value | Limit | Bench |
+|---|---|---|---|
+| Small-signal gain at 2.45 GHz | 16.3 dB | at least 11 dB | sparam |
+| Least Rollett K, 0.1 to 10 GHz | 2.42 | above 1 | sparam |
+| Output P1dB into 50 ohm | 13.9 dBm | at least 5 dBm | compression |
+| Output P1dB under a plain diode mirror | 13.1 dBm | below the linearized P1dB | compression |
+| Saturated output power | 14.1 dBm | | compression |
+| AM-PM up to P1dB | 10.1 deg | at most 5 deg (stretch, missed) | compression |
+| Rise of Q1's mean base voltage at 6 dBm of output | +1.24 mV (plain mirror: -2.01 mV) | at least 0 | compression |
+| Peak collector voltage, peak Qcb collector-base voltage | 2.20 V, 1.51 V | well below BVcbo | compression |
+| Quiescent supply current, no RF | 8.78 mA | at most 10 mA | quiescent |
+| Largest quiescent drift from its 27 C value, -40 to 125 C | 1.88% | at most 8% | quiescent |
+| Largest VPD change over -40 to 125 C, -4 to 6 dBm of output | 3.9 mV | at most 80 mV | detector |
+| VPD at -4 and 6 dBm of output | 55 mV, 153 mV | | detector |
+| Replica error, worst of 30 fixed-seed mismatch samples | 3.22% | at most 5% | replica |
+| Phase margin of the reference loop, VBC 0.10 to 0.30 V | 73.4 deg | at least 45 deg | refloop |
+| Large-signal gain at -10 dBm of input, from power-up | 19.6 dB | at least 11 dB | whole |
+| Start-up, VCC at 90% until the current stays within 2% | 0.12 us | at most 10 us | whole |
+| Gain of the model at the P1dB drive against the transistors | not built | within 0.5 dB | model |
+| EVM of 64-QAM OFDM at 3 dB back-off | not built | at most 4% (stretch) | model |
+
+Over all three corners and -40, 27 and 125 C, the same runs give a gain of at
+least 13.1 dB, K of at least 1.97, P1dB of at least 11.6 dBm (slow, 125 C),
+a drift of at most 2.3%, a VPD change of at most 4.7 mV, a replica error of at
+most 3.61% (270 samples), a phase margin of at least 70.3 deg and a start-up of
+at most 0.28 us. The rows still open are listed in signoff/pending.
 
 ## Pins
 
