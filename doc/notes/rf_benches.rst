@@ -4,13 +4,25 @@ RF benches
 Time step through an RF burst
 -----------------------------
 
-The whole bench ramps the supply and runs for about 10 us, so its transient
-cannot take a 10 ps maximum step throughout. With a 1 ns maximum step and the
-tone made by a B source (envelope times sine), ngspice took steps of about
-380 ps during the burst, one per cycle, since nothing in the truncation-error
-control followed the tone. A pulse source on a dummy resistor now places
-breakpoints every 10 ps through the burst only, so the burst is resolved while
-the rest of the run takes long steps.
+The whole bench ramps the supply and runs for several microseconds, so its
+transient cannot take a 10 ps maximum step throughout. With a 1 ns maximum step
+and the tone made by a B source (envelope times sine), ngspice took steps of
+about 380 ps during the burst, one per cycle, since nothing in the
+truncation-error control followed the tone.
+
+A pulse source on a dummy resistor then placed breakpoints every 10 ps through
+the burst only. Each breakpoint restarts the integrator, and under signoff the
+run stopped with a timestep too small in Qcb or in the detector's XQDC at tt,
+27 C, at fast, -40 C and at slow, -40 C, a few tens of nanoseconds into the
+burst. Breakpoints every 5 ps failed the same way.
+
+The bench now makes two runs. The first ramps the supply with a 1 ns maximum
+step and cycles TEST, with no RF. The second starts from the operating point,
+with the supply flat, and runs the -10 dBm burst and its recovery with the
+compression bench's settings (gear, reltol 1e-4, KLU, 8 ps maximum step).
+measure/whole.py fails when the current before the burst differs by more than
+0.5% from the current that the first run settled to. Under signoff all nine
+corner and temperature points then ran through.
 
 Cost of the compression sweep
 -----------------------------
