@@ -1,23 +1,32 @@
 CORNER ?= tt
 RUNS := build/run
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all bench test pytest pending clean
+.PHONY: all bench test pytest layout crossings pending clean
 
-all:
-	mkdir -p $(RUNS)
-	benches/run_deck.sh benches/whole.sp $(RUNS)/whole-$(CORNER) $(CORNER) > $(RUNS)/whole-$(CORNER).log 2>&1 || (tail -20 $(RUNS)/whole-$(CORNER).log; exit 1)
-	cd measure && $(PYTHON) whole.py ../$(RUNS)/whole-$(CORNER)
+all: $(PYTHON) layout
+	signoff sim signoff/scoutpa.toml whole --corner tt --at temp=27 --out $(RUNS)/whole > $(RUNS)/whole.log 2>&1 || (tail -20 $(RUNS)/whole.log; exit 1)
+	@grep -hE '^[a-z_0-9]+ = ' $(RUNS)/whole/spec/whole/*/run.log
 
-bench:
+bench: $(PYTHON) layout
 	@test -n "$(BENCH)" || (echo "usage: make bench BENCH=name [CORNER=tt|slow|fast]"; exit 2)
-	mkdir -p $(RUNS)
-	benches/run_deck.sh benches/$(BENCH).sp $(RUNS)/$(BENCH)-$(CORNER) $(CORNER) > $(RUNS)/$(BENCH)-$(CORNER).log 2>&1 || (tail -20 $(RUNS)/$(BENCH)-$(CORNER).log; exit 1)
-	@grep -E '^[a-z_0-9]+ += +[-+0-9.eE]+$$' $(RUNS)/$(BENCH)-$(CORNER).log || true
-	@if [ -f measure/$(BENCH).py ]; then $(PYTHON) measure/$(BENCH).py $(RUNS)/$(BENCH)-$(CORNER); fi
+	signoff sim signoff/scoutpa.toml $(BENCH) --corner $(CORNER) --out $(RUNS)/$(BENCH)-$(CORNER)
 
-test:
+$(PYTHON):
+	python3 -m venv $(VENV) || (apt-get update && apt-get install -y python3-venv && python3 -m venv $(VENV))
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy pytest matplotlib
+
+layout: build/gds/pa_core.gds
+
+build/gds/pa_core.gds: layout/pa_core.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/pa_core.py $@
+
+test: $(PYTHON) layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -28,8 +37,11 @@ test:
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
-pytest:
+pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
+
+crossings: $(PYTHON) layout
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out $(RUNS)/crossings
 
 pending:
 	@echo "open items in signoff/pending:"

@@ -1,6 +1,7 @@
 * scoutpa compression at 2.45 GHz, with a plain diode mirror beside it
 .include nominal.inc
 .include ../design/scoutpa.sp
+.include resistors.inc
 .options method=gear reltol=1e-4 klu
 
 * pins
@@ -23,6 +24,7 @@ BSOURCE src 0 V = v(env)*sin(2*pi*2.45e9*time)
 RSOURCE src rfin 50
 
 * same cascode and match on a plain diode mirror, q2 of ten units for the same quiescent current
+* it stays a schematic, since the drawn core holds the linearizer
 .subckt plain_mirror IREF BASE VCC GND
 XR1 IREF X GND rppd w=2u l=1.2u
 XQ2_01 X B2 GND GND npn13G2 Nx=1
@@ -41,7 +43,11 @@ XRB1 X BASE GND rppd w=2u l=0.9u
 .ends plain_mirror
 
 VCCPLAIN vccplain 0 {vdd}
-XCASCODEPLAIN rfinplain baseplain outplain vccplain 0 pa_cascode
+XCASCODEPLAIN rfinplain baseplain outplain vccplain 0 midplain cbbplain pa_cascode
+* the schematic's wire loads, which the drawn core carries as extracted capacitance
+XCWPLAIN1 midplain 0 cparasitic c=60f
+XCWPLAIN2 baseplain 0 cparasitic c=60f
+XCWPLAIN3 outplain 0 cparasitic c=30f
 XMIRRORPLAIN irefplain baseplain vccplain 0 plain_mirror
 XBIASPLAIN vbc irefplain vccplain 0 pa_bias_ref
 XLCHOKEPLAIN vccplain outplain coil l=2n
@@ -54,13 +60,19 @@ RLOADPLAIN rfoutplain 0 50
 RSOURCEPLAIN src rfinplain 50
 
 .control
-save v(env) v(src) v(rfout) v(rfoutplain) v(xdut.xcore.base) v(baseplain) v(xdut.out) v(xdut.xcore.xcascode.mid) v(xdut.xcore.xcascode.cbb) v(xdut.iref) v(xdut.xcore.xlinearizer.y) i(vcc) i(vccplain) @q.xdut.xcore.xlinearizer.xq2_01.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_02.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_03.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_04.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_05.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_06.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_07.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_08.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_09.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_10.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_11.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq2_12.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_1.qnpn13g2[ib] @q.xdut.xcore.xlinearizer.xq3_2.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_2.qnpn13g2[ib] @q.xdut.xcore.xlinearizer.xq3_3.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_3.qnpn13g2[ib] @q.xdut.xcore.xlinearizer.xq3_4.qnpn13g2[ic] @q.xdut.xcore.xlinearizer.xq3_4.qnpn13g2[ib] @q.xdut.xcore.xlinearizer.xq4.qnpn13g2[ib] @n.xdut.xcore.xlinearizer.xmr01.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr02.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr03.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr04.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr05.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr06.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr07.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr08.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr09.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr10.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr11.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr12.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr13.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr14.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr15.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr16.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr17.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr18.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr19.nsg13_hv_pmos[ids] @n.xdut.xcore.xlinearizer.xmr20.nsg13_hv_pmos[ids]
+save v(env) v(src) v(rfout) v(rfoutplain) v(xdut.xcore.base) v(baseplain) v(xdut.out) v(xdut.xcore.mid) v(xdut.xcore.cbb) v(xdut.iref) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.b2) v(xdut.xcore.bias) v(xdut.xcore.ret) i(vcc) i(vccplain) v(r1copy) v(r2copy) v(rbcopy) v(rycopy)
 tran 8p 101n 0 8p
-let i2 = @q.xdut.xcore.xlinearizer.xq2_01.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_02.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_03.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_04.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_05.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_06.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_07.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_08.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_09.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_10.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_11.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq2_12.qnpn13g2[ic]
-let iy = @q.xdut.xcore.xlinearizer.xq3_1.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq3_1.qnpn13g2[ib] + @q.xdut.xcore.xlinearizer.xq3_2.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq3_2.qnpn13g2[ib] + @q.xdut.xcore.xlinearizer.xq3_3.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq3_3.qnpn13g2[ib] + @q.xdut.xcore.xlinearizer.xq3_4.qnpn13g2[ic] + @q.xdut.xcore.xlinearizer.xq3_4.qnpn13g2[ib] + @q.xdut.xcore.xlinearizer.xq4.qnpn13g2[ib]
-let iret = abs(@n.xdut.xcore.xlinearizer.xmr01.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr02.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr03.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr04.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr05.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr06.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr07.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr08.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr09.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr10.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr11.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr12.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr13.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr14.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr15.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr16.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr17.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr18.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr19.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xlinearizer.xmr20.nsg13_hv_pmos[ids])
+
+* currents from the drops across the core's resistors
+let r1 = v(r1copy)[0]/0.5m
+let r2 = v(r2copy)[0]/20u
+let rb = v(rbcopy)[0]/0.2m
+let ry = v(rycopy)[0]/40u
+let iret = (v(xdut.xcore.ret) - v(xdut.xcore.x))/rb
+let iy = (v(xdut.iref) - v(xdut.xcore.y))/ry
+let i2 = (v(xdut.iref) - v(xdut.xcore.x))/r1 + iret - (v(xdut.xcore.x) - v(xdut.xcore.b2))/r2 - (v(xdut.xcore.x) - v(xdut.xcore.base))/rb - (v(xdut.xcore.x) - v(xdut.xcore.bias))/rb
 let icc = -i(vcc)
 let iccplain = -i(vccplain)
-wrdata compression.txt v(env) v(src) v(rfout) v(rfoutplain) v(xdut.xcore.base) v(baseplain) v(xdut.out) v(xdut.xcore.xcascode.mid) v(xdut.xcore.xcascode.cbb) v(xdut.iref) v(xdut.xcore.xlinearizer.y) icc iccplain i2 iy iret
+wrdata compression.txt v(env) v(src) v(rfout) v(rfoutplain) v(xdut.xcore.base) v(baseplain) v(xdut.out) v(xdut.xcore.mid) v(xdut.xcore.cbb) v(xdut.iref) v(xdut.xcore.y) icc iccplain i2 iy iret
 .endc
 .end

@@ -1,4 +1,4 @@
-* detector testbench: vpd against output power at five temperatures
+* detector testbench: vpd against output power at -40, 27 and 125 C
 .include nominal.inc
 .include ../design/scoutpa.sp
 .options method=gear reltol=1e-4 klu
@@ -13,11 +13,11 @@ RLOAD rfout 0 50
 RPD vpd 0 1meg
 CPD vpd 0 2p
 
-* stepped 2.45 GHz tone, -25 to -7 dBm available in 3 dB steps of 28 ns, which measure/detector.py expects
+* stepped 2.45 GHz tone, -25 to -7 dBm available in 3 dB steps of 40 ns, long enough for VPD to settle
 * the envelope is the open-circuit amplitude, so each level is 2*sqrt(100*P)
-VENV envelope 0 pwl(0 0 0.5n 0.035566 28n 0.035566 28.5n 0.050238 56n 0.050238
-+ 56.5n 0.070963 84n 0.070963 84.5n 0.100237 112n 0.100237 112.5n 0.141589
-+ 140n 0.141589 140.5n 0.200000 168n 0.200000 168.5n 0.282508 196n 0.282508)
+VENV envelope 0 pwl(0 0 0.5n 0.035566 40n 0.035566 40.5n 0.050238 80n 0.050238 80.5n 0.070963
++ 120n 0.070963 120.5n 0.100237 160n 0.100237 160.5n 0.141589 200n 0.141589 200.5n 0.2 240n 0.2
++ 240.5n 0.282508 280n 0.282508)
 BRF rfsource 0 V = v(envelope)*sin(2*3.14159265*2.45e9*time)
 RSOURCE rfsource rfin 50
 
@@ -25,15 +25,13 @@ XDUT RFIN RFOUT VBC TEST VPD ITEST VCC 0 scoutpa
 
 .control
 set noaskquit
-set wr_singlescale
-set wr_vecnames
-save v(rfout) v(vpd)
+save v(envelope) v(rfout) v(vpd)
 
 * every run starts from its own operating point
-foreach celsius -40 0 27 85 125
+foreach celsius -40 27 125
   option temp = $celsius
-  tran 8p 196n 0 8p
-  wrdata detector_{$celsius}.txt v(rfout) v(vpd)
+  tran 8p 280n 0 8p
+  wrdata detector_{$celsius}.txt v(envelope) v(rfout) v(vpd)
   destroy all
 end
 .endc

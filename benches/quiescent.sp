@@ -1,6 +1,7 @@
 * scoutpa quiescent current from -40 to 125 C, no RF
 .include nominal.inc
 .include ../design/scoutpa.sp
+.include resistors.inc
 .options method=gear reltol=1e-6 abstol=1e-13
 
 * normal mode
@@ -52,25 +53,29 @@ foreach t -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   end
 
   * rule (1) residual, q3 against q4
-  let vbe3 = v(xnormal.xcore.xlinearizer.b3)
-  let vbe4 = v(xnormal.xcore.xlinearizer.y) - v(xnormal.xcore.xlinearizer.e4)
+  let vbe3 = v(xnormal.xcore.b3)
+  let vbe4 = v(xnormal.xcore.y) - v(xnormal.xcore.e4)
   let residual = (vbe3 - vbe4)*1e3
   echo vbe_residual_mv = $&residual
 
   * least vce of q1, q4 and the bank
-  let vce_q1 = v(xnormal.xcore.xcascode.mid)
-  let vce_q4 = v(xnormal.xcore.xlinearizer.d4) - v(xnormal.xcore.xlinearizer.e4)
-  let vce_bank = v(xtest.xcore.xreplica.col)
+  let vce_q1 = v(xnormal.xcore.mid)
+  let vce_q4 = v(xnormal.xcore.d4) - v(xnormal.xcore.e4)
+  let vce_bank = v(xtest.xcore.col)
   let vce_least = min(vce_q1, min(vce_q4, vce_bank))
   if vce_least < vce_floor
     let vce_floor = vce_least
   end
 
-  * return loop gain from the bank's base current as the disturbance at x
-  let i2_normal = @q.xnormal.xcore.xlinearizer.xq2_01.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_02.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_03.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_04.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_05.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_06.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_07.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_08.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_09.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_10.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_11.qnpn13g2[ic] + @q.xnormal.xcore.xlinearizer.xq2_12.qnpn13g2[ic]
-  let i2_test = @q.xtest.xcore.xlinearizer.xq2_01.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_02.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_03.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_04.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_05.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_06.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_07.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_08.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_09.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_10.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_11.qnpn13g2[ic] + @q.xtest.xcore.xlinearizer.xq2_12.qnpn13g2[ic]
-  let iret_normal = abs(@n.xnormal.xcore.xlinearizer.xmr01.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr02.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr03.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr04.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr05.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr06.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr07.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr08.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr09.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr10.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr11.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr12.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr13.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr14.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr15.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr16.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr17.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr18.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr19.nsg13_hv_pmos[ids]) + abs(@n.xnormal.xcore.xlinearizer.xmr20.nsg13_hv_pmos[ids])
-  let iret_test = abs(@n.xtest.xcore.xlinearizer.xmr01.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr02.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr03.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr04.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr05.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr06.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr07.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr08.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr09.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr10.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr11.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr12.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr13.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr14.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr15.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr16.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr17.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr18.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr19.nsg13_hv_pmos[ids]) + abs(@n.xtest.xcore.xlinearizer.xmr20.nsg13_hv_pmos[ids])
+  * return loop gain, with the bank's base current at x as the disturbance
+  * currents come from the drops across the core's resistors
+  let r1 = v(r1copy)/0.5m
+  let r2 = v(r2copy)/20u
+  let rb = v(rbcopy)/0.2m
+  let iret_normal = (v(xnormal.xcore.ret) - v(xnormal.xcore.x))/rb
+  let iret_test = (v(xtest.xcore.ret) - v(xtest.xcore.x))/rb
+  let i2_normal = (v(xnormal.iref) - v(xnormal.xcore.x))/r1 + iret_normal - (v(xnormal.xcore.x) - v(xnormal.xcore.b2))/r2 - (v(xnormal.xcore.x) - v(xnormal.xcore.base))/rb - (v(xnormal.xcore.x) - v(xnormal.xcore.bias))/rb
+  let i2_test = (v(xtest.iref) - v(xtest.xcore.x))/r1 + iret_test - (v(xtest.xcore.x) - v(xtest.xcore.b2))/r2 - (v(xtest.xcore.x) - v(xtest.xcore.base))/rb - (v(xtest.xcore.x) - v(xtest.xcore.bias))/rb
   let loop = (iret_normal - iret_test)/(i2_normal - i2_test)
   echo loop_gain = $&loop
 end

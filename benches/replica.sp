@@ -1,6 +1,7 @@
 * scoutpa replica current in test mode, no RF
 .include nominal.inc
 .include ../design/scoutpa.sp
+.include resistors.inc
 .options method=gear reltol=1e-4
 
 VCC vcc 0 {vdd}
@@ -22,26 +23,25 @@ op
 let ichoke = l.xdut.xlchoke.l1#branch
 let itest = i(vitest)
 let error_pct = abs(100*itest/ichoke - 1)*100
-let switch_drop_mv = abs(v(xdut.xcore.bias) - v(xdut.xcore.xreplica.bankb))*1e3
+let switch_drop_mv = abs(v(xdut.xcore.bias) - v(xdut.xcore.bankb))*1e3
 let itest_ua = itest*1e6
 let iq_test_ma = -i(vcc)*1e3
-let vce_bank_v = v(xdut.xcore.xreplica.col)
+let vce_bank_v = v(xdut.xcore.col)
 echo error_pct = $&error_pct
 echo switch_drop_mv = $&switch_drop_mv
 echo itest_ua = $&itest_ua
 echo iq_test_ma = $&iq_test_ma
 echo vce_bank_v = $&vce_bank_v
 
-* ballast value at this corner, from the bank's base current through the switch
-let ibase = abs(@n.xdut.xcore.xreplica.xswp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xreplica.xswn.nsg13_hv_nmos[ids])
-let ballast = (v(xdut.xcore.xlinearizer.x) - v(xdut.xcore.bias))/ibase
+* ballast value at this corner, from its rppd copy
+let ballast = v(rbcopy)/0.2m
 set ballast_ohm = $&ballast
 
 * normal mode
 alter vtest dc = 0
 op
 let itest_off_ua = i(vitest)*1e6
-let bias_load_ua = (v(xdut.xcore.xlinearizer.x) - v(xdut.xcore.bias))/$ballast_ohm*1e6
+let bias_load_ua = (v(xdut.xcore.x) - v(xdut.xcore.bias))/$ballast_ohm*1e6
 echo itest_off_ua = $&itest_off_ua
 echo bias_load_ua = $&bias_load_ua
 .endc

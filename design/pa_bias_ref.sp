@@ -1,4 +1,3 @@
-* pa_bias_ref: vbc to current reference for the linearizer
 .include pa_opamp.sp
 
 * pass device, rref and output mirror, kept apart from the op-amp so that the

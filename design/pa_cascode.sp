@@ -1,4 +1,4 @@
-.subckt pa_cascode IN BASE OUT VCC GND
+.subckt pa_cascode IN BASE OUT VCC GND MID CBB
 
 * input
 XCIN IN BASE cap_cmim w=40u l=40u ; 2.4 pF, 27 ohm at 2.45 GHz against about 200 ohm into the base
@@ -130,8 +130,4 @@ XQ1_100 MID BASE GND GND npn13G2 Nx=1
 XRFB OUT FB GND rppd w=1u l=7.5u ; 2 kohm
 XCFB FB BASE cap_cmim w=11.5u l=11.5u ; 0.2 pF, blocks dc
 
-* wire loads
-XCW1 MID GND cparasitic c=60f
-XCW2 BASE GND cparasitic c=60f
-XCW3 OUT GND cparasitic c=30f
 .ends pa_cascode

@@ -1,4 +1,3 @@
-* pa_detector: base-collector diode detector on the cascode collector
 .subckt pa_detector SENSE VPD VCC GND
 
 * bias divider with its compensating diode
@@ -7,11 +6,11 @@ XQDC GND TAP TAP GND npn13G2 Nx=2 ; twice the area of XQD, trims the ptat part o
 
 * sense path
 XCS SENSE ANODE cap_cmim w=4.8u l=4.8u ; 35 fF, below 0.8% of the output power at every level
-XR1 TAP ANODE GND rppd w=0.5u l=15.4u ; 8k, with XRL sets about 10 ns of settling into the pin load
+XR1 TAP ANODE GND rppd w=0.5u l=15.4u ; 8k, keeps the rf loss of the sense path below 1% of the output power
 
 * detecting diode and load
 XQD VPD ANODE ANODE GND npn13G2 Nx=1 ; base-collector junction, emitter shorted to the base
-XRL VPD GND GND rppd w=0.5u l=15.4u ; 8k, equal to XR1
+XRL VPD GND GND rppd w=0.5u l=7.7u ; 4k, about 9 ns of settling into the 2 pF pin load
 XCF VPD GND cap_cmim w=8.2u l=8.2u ; 0.1 pF, keeps the ripple off the pin route
 
 * route to the pin

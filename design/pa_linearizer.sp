@@ -1,4 +1,4 @@
-.subckt pa_linearizer IREF BASE BIAS VCC GND
+.subckt pa_linearizer IREF BASE BIAS VCC GND X Y B2 B3 E4 D4 RET
 
 * reference split, a fixed share to the q3 diode
 XR1 IREF X GND rppd w=2u l=1.2u ; 190 ohm, lifts the pin above x so that ry draws its share
@@ -38,28 +38,28 @@ XR3 E4 GND GND rppd w=2u l=2.6u ; 371 ohm, rule (1) for beta4 of 632
 XC2 BASE E4 cap_cmim w=25u l=25u ; 0.94 pF, 69 ohm against r3, so q4's emitter follows the base swing
 
 * return mirror, 1:20 into x, 0.2 ma quiescent
+* the return enters x through its own resistor, so that its current can be read on the extracted core
+XRRET RET X GND rppd w=2u l=1.1u ; equal to the ballasts, 36 mv at the quiescent 0.2 ma
 XMD D4 D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u ; wide, near threshold at 10 ua, leaves q4 0.47 V at 1.4 V and -40 C
-XMR01 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u ; twenty copies of xmd
-XMR02 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR03 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR04 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR05 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR06 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR07 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR08 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR09 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR10 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR11 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR12 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR13 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR14 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR15 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR16 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR17 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR18 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR19 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR20 X D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR01 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u ; twenty copies of xmd
+XMR02 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR03 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR04 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR05 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR06 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR07 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR08 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR09 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR10 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR11 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR12 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR13 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR14 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR15 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR16 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR17 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR18 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR19 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMR20 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
 
-* wire load
-XCW1 X GND cparasitic c=30f
 .ends pa_linearizer

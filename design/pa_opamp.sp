@@ -1,4 +1,3 @@
-* pa_opamp: sg13_hv ota with pmos input pair
 .subckt pa_opamp INP INN OUT VCC GND
 
 * bias

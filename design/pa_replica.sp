@@ -1,4 +1,4 @@
-.subckt pa_replica BIAS TEST ITEST VCC GND
+.subckt pa_replica BIAS TEST ITEST VCC GND BANKB COL
 
 * test buffer
 XINV1P TESTB TEST VCC VCC sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; switches the wide XSWP gate within a few ns
@@ -222,8 +222,4 @@ XMD COL COL SD VCC sg13_hv_pmos w=30000u l=1u ng=600 as=5715p ad=5700p ps=30328.
 XMO ITEST COL SO VCC sg13_hv_pmos w=300u l=1u ng=6 as=72p ad=57p ps=402.88u pd=302.28u ; 300 um2 of gate for 0.26 mV of threshold sigma
 XOFFG COL TESTON VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; turns the divider off in normal mode, ITEST below 1 uA within 50 ns
 
-* wire loads
-XCW1 BANKB GND cparasitic c=60f
-XCW2 COL GND cparasitic c=60f
-XCW3 ITEST GND cparasitic c=50f
 .ends pa_replica
