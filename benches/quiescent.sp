@@ -2,7 +2,7 @@
 .include nominal.inc
 .include ../design/scoutpa.sp
 .include resistors.inc
-.options method=gear reltol=1e-6 abstol=1e-13
+.options method=gear reltol=1e-6 abstol=1e-13 klu
 
 * normal mode
 VCC vcc 0 {vdd}

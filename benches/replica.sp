@@ -2,7 +2,7 @@
 .include nominal.inc
 .include ../design/scoutpa.sp
 .include resistors.inc
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 VCC vcc 0 {vdd}
 VVBC vbcsource 0 {vbc}

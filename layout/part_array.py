@@ -1,12 +1,12 @@
 import os
 import sys
 
-sys.path.insert(0, "/work/main/layout")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 import klayout.db as db  # noqa: E402
 
 PITCH_X, PITCH_Y, ROWS = 7.11, 6.7, 10
-# columns west to east: dummies (D), q1 (A), bank (B), q2 (C)
+# columns west to east: edge taps (D), q1 (A), bank (B), q2 (C)
 COLUMNS = "D" + "BAABBAABBA" + "CC" + "ABBAABBAAB" + "D"
 Q2_ROWS = range(2, 8)
 WIDTH = 186.0
@@ -90,7 +90,8 @@ def draw(layout, cell, x, y):
         rect("Metal3", xc - 3.9, array_bottom, xc + 2.3, top)
         for j in range(ROWS):
             yr = row(j)
-            if kind == "C" and j not in Q2_ROWS:
+            # the dummy columns hold taps, since an npn13G2 with no current stalls the self-heating model
+            if kind == "D" or kind == "C" and j not in Q2_ROWS:
                 put(tap_long, xc - 0.5, yr - 2.5)
                 vias("Via1", xc - 0.32, yr - 2.2, xc + 0.32, yr + 2.2)
             else:

@@ -156,19 +156,18 @@ def draw(layout, cell, x, y):
         pen.cuts("Via2", x1, 327, x2, 337)
 
     # divider rows, XMO at the centroid of XMD
-    finger = 50.0
+    # 150 um fingers keep the extracted divider to 202 devices, which sets the cost of every transient
+    finger = 150.0
     bars = bar_rows(finger)
-    outer = [22] * 9
-    middle = [25, 26, 26, 25, 6, 25, 26, 26, 25]
-    row_y = [96.5, 149.5, 202.5]
+    sizes = [25, 25, 25, 25, 2, 25, 25, 25, 25]
+    row_y = [96.5]
     offsets = [9 + 15 * k for k in range(10)]
     columns = [(CENTER + s * d - 2, CENTER + s * d + 2, 1 - k % 2) for k, d in enumerate(offsets) for s in (-1, 1)]
     so_column, itest_column = (170.8, 174.6), (175.4, 179.2)
     for row, y0 in enumerate(row_y):
-        sizes = middle if row == 1 else outer
         left = CENTER - row_width(1.0, sizes) / 2
-        # XMO, the only ng=6 device, keeps its drains off the comb
-        tied = [index for index, ng in enumerate(sizes) if ng != 6]
+        # XMO, the only ng=2 device, keeps its drains off the comb
+        tied = [index for index, ng in enumerate(sizes) if ng != 2]
         devices, taps = tapped_row(pen, "pmosHV", 1.0, finger, sizes, left, y0, tied)
         box("Metal2", vcc_west[0], y0 + 1, vcc_east[1], y0 + 2.5)
         for tap in taps:
@@ -179,7 +178,7 @@ def draw(layout, cell, x, y):
             for by1, by2, parity in bars:
                 pen.strip_cuts(strips, parity, y0 + by1, y0 + by2)
         spans = [(start - 0.1, end + 0.1) for start, end, _, _ in devices]
-        if row == 1:
+        if row == 0:
             pieces, output = [(spans[0][0], spans[3][1]), (spans[5][0], spans[-1][1])], [spans[4]]
             column_vias(pen, [(*so_column, 0), (*itest_column, 1)], bars, y0, output)
 
@@ -235,13 +234,14 @@ def draw(layout, cell, x, y):
         else:
             box("Metal3", cx1, row_y[0] + 4, cx2, array_y[-1] - 0.13 if inside else 261)
             pen.cuts("Via2", cx1, 255, cx2, 261)
-    box("Metal3", so_column[0], row_y[1] + 4, so_column[1], array_y[1] - 0.13)
-    box("Metal3", itest_column[0], 0, itest_column[1], row_y[1] + 46.5)
+    box("Metal3", so_column[0], row_y[0] + 4, so_column[1], array_y[1] - 0.13)
+    box("Metal3", itest_column[0], 0, itest_column[1], row_y[0] + finger - 3.5)
 
     # base switch XSWP, its well on BIAS
-    finger = 30.0
+    # one row of 60 um fingers, for 200 extracted devices
+    finger = 60.0
     bars = bar_rows(finger)
-    for y0 in (11.0, 44.0):
+    for y0 in (11.0,):
         devices, taps = tapped_row(pen, "pmosHV", 0.45, finger, [40] * 5, 60, y0)
         box("Metal2", 60, y0 + 1, 239.5, y0 + 2.5)
         for tap in taps:
@@ -258,15 +258,15 @@ def draw(layout, cell, x, y):
         column_vias(pen, switch_columns, bars + [(1, 2.5, 0)], y0, [(60, 239.5)])
     for cx1, cx2, parity in switch_columns:
         if parity == 1:
-            box("Metal3", cx1, 4, cx2, 44 + bars[-1][1])
+            box("Metal3", cx1, 4, cx2, 11 + bars[-1][1])
             pen.cuts("Via2", cx1, 4, cx2, 8)
         else:
             box("Metal3", cx1, 12, cx2, 81)
             pen.cuts("Via2", cx1, 77, cx2, 81)
     box("NWell", 59, 10, 240.5, 76)
     box("ThickGateOx", 59, 10, 240.5, 76)
-    box("Metal3", 57, 24.2, 58.5, 74.9)  # TESTB to both comb lines
-    for y1, y2 in ((24.2, 25.2), (41.1, 41.9), (74.1, 74.9)):
+    box("Metal3", 57, 24.2, 58.5, 71.9)  # TESTB to the comb line
+    for y1, y2 in ((24.2, 25.2), (71.1, 71.9)):
         pen.cuts("Via2", 57, y1, 58.5, y2)
 
     # XSWN
