@@ -2,11 +2,11 @@ CORNER ?= tt
 RUNS := build/run
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all bench test pytest layout crossings pending clean
+.PHONY: all bench test pytest layout picture crossings pending clean
 
 all: $(PYTHON) layout
 	signoff sim signoff/scoutpa.toml whole --corner tt --at temp=27 --out $(RUNS)/whole > $(RUNS)/whole.log 2>&1 || (tail -20 $(RUNS)/whole.log; exit 1)
@@ -25,6 +25,10 @@ layout: build/gds/pa_core.gds
 build/gds/pa_core.gds: layout/pa_core.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/pa_core.py $@
+
+picture: layout/pa_core.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/pa_core.py build/gds/pa_core.gds doc/plots/pa_core_layout.png
 
 test: $(PYTHON) layout
 	$(PYTHON) -m pytest -q tests

@@ -21,7 +21,23 @@ VENV envelope 0 pwl(0 0 0.5n 0.035566 40n 0.035566 40.5n 0.050238 80n 0.050238 8
 BRF rfsource 0 V = v(envelope)*sin(2*3.14159265*2.45e9*time)
 RSOURCE rfsource rfin 50
 
-XDUT RFIN RFOUT VBC TEST VPD ITEST VCC 0 scoutpa
+* the specification holds VPD on schematic transistors, so this bench builds scoutpa around the core's
+* schematic, with the wire loads that the schematic estimates
+XCORE rfin out iref test itest vcc 0 pa_core_schematic
+XSHELL out iref rfout vbc vpd vcc 0 pa_shell
+
+.subckt pa_core_schematic IN OUT IREF TEST ITEST VCC GND
+XCASCODE IN BASE OUT VCC GND MID CBB pa_cascode
+XLINEARIZER IREF BASE BIAS VCC GND X Y B2 B3 E4 D4 RET pa_linearizer
+XREPLICA BIAS TEST ITEST VCC GND BANKB COL pa_replica
+XCW1 MID GND cparasitic c=60f
+XCW2 BASE GND cparasitic c=60f
+XCW3 OUT GND cparasitic c=30f
+XCW4 X GND cparasitic c=30f
+XCW5 BANKB GND cparasitic c=60f
+XCW6 COL GND cparasitic c=60f
+XCW7 ITEST GND cparasitic c=50f
+.ends pa_core_schematic
 
 .control
 set noaskquit

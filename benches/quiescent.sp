@@ -35,7 +35,9 @@ RITESTO itesto 0 1k
 
 .control
 set iqlist = ( )
-let vce_floor = 10
+let q1_floor = 10
+let q4_floor = 10
+let bank_floor = 10
 let residual_worst = 0
 let loop_worst = 0
 foreach t -40 -25 -10 5 20 27 35 50 65 80 95 110 125
@@ -62,9 +64,14 @@ foreach t -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   let vce_q1 = v(xnormal.xcore.mid)
   let vce_q4 = v(xnormal.xcore.d4) - v(xnormal.xcore.e4)
   let vce_bank = v(xtest.xcore.col)
-  let vce_least = min(vce_q1, min(vce_q4, vce_bank))
-  if vce_least < vce_floor
-    let vce_floor = vce_least
+  if vce_q1 < q1_floor
+    let q1_floor = vce_q1
+  end
+  if vce_q4 < q4_floor
+    let q4_floor = vce_q4
+  end
+  if vce_bank < bank_floor
+    let bank_floor = vce_bank
   end
 
   * return loop gain, with the bank's base current at x as the disturbance
@@ -89,6 +96,10 @@ foreach iq $iqlist
   end
 end
 echo drift_pct = $&drift
+let vce_floor = min(q1_floor, min(q4_floor, bank_floor))
 echo vce_min_v = $&vce_floor
+echo vce_q1_min_v = $&q1_floor
+echo vce_q4_min_v = $&q4_floor
+echo vce_bank_min_v = $&bank_floor
 .endc
 .end

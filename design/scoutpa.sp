@@ -5,6 +5,11 @@
 
 .subckt scoutpa RFIN RFOUT VBC TEST VPD ITEST VCC GND
 XCORE RFIN OUT IREF TEST ITEST VCC GND pa_core
+XSHELL OUT IREF RFOUT VBC VPD VCC GND pa_shell
+.ends scoutpa
+
+* everything around the drawn core
+.subckt pa_shell OUT IREF RFOUT VBC VPD VCC GND
 XBIASREF VBC IREF VCC GND pa_bias_ref
 XDETECTOR OUT VPD VCC GND pa_detector
 
@@ -21,4 +26,4 @@ XCVCC VCC GND cap_cmim w=120u l=120u ; 21.6 pF, rf ground for the choke
 
 * wire load
 XCW1 IREF GND cparasitic c=20f
-.ends scoutpa
+.ends pa_shell
