@@ -44,8 +44,14 @@ test: $(PYTHON) layout
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+# each block's shortest bench at the crossings that the locked corners leave out
+CROSSINGS := ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high,ff_bcs_low,ss_wcs_high
+CROSSING_BENCHES := sparam quiescent replica refloop detector
+
 crossings: $(PYTHON) layout
-	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out $(RUNS)/crossings
+	mkdir -p $(RUNS)
+	status=0; signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		--out $(RUNS)/crossings > $(RUNS)/crossings.log 2>&1 || status=$$?; cat $(RUNS)/crossings.log; exit $$status
 
 pending:
 	@echo "open items in signoff/pending:"

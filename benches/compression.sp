@@ -16,10 +16,10 @@ XDUT rfin rfout vbc test vpd itest vcc 0 scoutpa
 RLOAD rfout 0 50
 
 * stepped 2.45 GHz tone behind 50 ohm, available power from -24 to 4 dBm, finer near compression
-VENV env 0 pwl(0 0 0.5n 0.03991 10n 0.03991 10.5n 0.1002 17n 0.1002 17.5n 0.1589 24n 0.1589
-+ 24.5n 0.2244 31n 0.2244 31.5n 0.2825 38n 0.2825 38.5n 0.3358 45n 0.3358 45.5n 0.3991 52n 0.3991
-+ 52.5n 0.4477 59n 0.4477 59.5n 0.5024 66n 0.5024 66.5n 0.5637 73n 0.5637 73.5n 0.6325 80n 0.6325
-+ 80.5n 0.7096 87n 0.7096 87.5n 0.8434 94n 0.8434 94.5n 1.002 101n 1.002)
+VENV env 0 pwl(0 0 0.5n 0.03991 7n 0.03991 7.5n 0.1589 14n 0.1589 14.5n 0.2825 21n 0.2825
++ 21.5n 0.3358 28n 0.3358 28.5n 0.3991 35n 0.3991 35.5n 0.4477 42n 0.4477 42.5n 0.5024 49n 0.5024
++ 49.5n 0.5637 56n 0.5637 56.5n 0.6325 63n 0.6325 63.5n 0.7096 70n 0.7096 70.5n 0.8434 77n 0.8434
++ 77.5n 1.002 84n 1.002)
 BSOURCE src 0 V = v(env)*sin(2*pi*2.45e9*time)
 RSOURCE src rfin 50
 
@@ -60,17 +60,18 @@ RLOADPLAIN rfoutplain 0 50
 RSOURCEPLAIN src rfinplain 50
 
 .control
-save v(env) v(src) v(rfout) v(rfoutplain) v(xdut.xcore.base) v(baseplain) v(xdut.out) v(xdut.xcore.mid) v(xdut.xcore.cbb) v(xdut.iref) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.b2) v(xdut.xcore.bias) v(xdut.xcore.ret) i(vcc) i(vccplain) v(r1copy) v(r2copy) v(rbcopy) v(rycopy)
-tran 8p 101n 0 8p
+save v(env) v(src) v(rfout) v(rfoutplain) v(xdut.xcore.base) v(baseplain) v(xdut.out) v(xdut.xcore.mid) v(xdut.xcore.cbb) v(xdut.iref) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.b2) v(xdut.xcore.bias) v(xdut.xcore.ret) i(vcc) i(vccplain) v(r1copy) v(r2copy) v(rbcopy) v(rycopy) v(balcopy)
+tran 8p 84n 0 8p
 
 * currents from the drops across the core's resistors
 let r1 = v(r1copy)[0]/0.5m
 let r2 = v(r2copy)[0]/20u
 let rb = v(rbcopy)[0]/0.2m
 let ry = v(rycopy)[0]/40u
+let rbal = v(balcopy)[0]/0.2m
 let iret = (v(xdut.xcore.ret) - v(xdut.xcore.x))/rb
 let iy = (v(xdut.iref) - v(xdut.xcore.y))/ry
-let i2 = (v(xdut.iref) - v(xdut.xcore.x))/r1 + iret - (v(xdut.xcore.x) - v(xdut.xcore.b2))/r2 - (v(xdut.xcore.x) - v(xdut.xcore.base))/rb - (v(xdut.xcore.x) - v(xdut.xcore.bias))/rb
+let i2 = (v(xdut.iref) - v(xdut.xcore.x))/r1 + iret - (v(xdut.xcore.x) - v(xdut.xcore.b2))/r2 - (v(xdut.xcore.x) - v(xdut.xcore.base))/rbal - (v(xdut.xcore.x) - v(xdut.xcore.bias))/rbal
 let icc = -i(vcc)
 let iccplain = -i(vccplain)
 wrdata compression.txt v(env) v(src) v(rfout) v(rfoutplain) v(xdut.xcore.base) v(baseplain) v(xdut.out) v(xdut.xcore.mid) v(xdut.xcore.cbb) v(xdut.iref) v(xdut.xcore.y) icc iccplain i2 iy iret

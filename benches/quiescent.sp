@@ -52,6 +52,8 @@ foreach t -40 -25 -10 5 20 27 35 50 65 80 95 110 125
     echo iq_open_ma = $&iqopen
     let iqtest = -i(vcct)*1e3
     echo iq_test_ma = $&iqtest
+    let bias_load_ua = (v(xnormal.xcore.x) - v(xnormal.xcore.bias))/(v(balcopy)/0.2m)*1e6
+    echo bias_load_ua = $&bias_load_ua
   end
 
   * rule (1) residual, q3 against q4
@@ -79,10 +81,11 @@ foreach t -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   let r1 = v(r1copy)/0.5m
   let r2 = v(r2copy)/20u
   let rb = v(rbcopy)/0.2m
+  let rbal = v(balcopy)/0.2m
   let iret_normal = (v(xnormal.xcore.ret) - v(xnormal.xcore.x))/rb
   let iret_test = (v(xtest.xcore.ret) - v(xtest.xcore.x))/rb
-  let i2_normal = (v(xnormal.iref) - v(xnormal.xcore.x))/r1 + iret_normal - (v(xnormal.xcore.x) - v(xnormal.xcore.b2))/r2 - (v(xnormal.xcore.x) - v(xnormal.xcore.base))/rb - (v(xnormal.xcore.x) - v(xnormal.xcore.bias))/rb
-  let i2_test = (v(xtest.iref) - v(xtest.xcore.x))/r1 + iret_test - (v(xtest.xcore.x) - v(xtest.xcore.b2))/r2 - (v(xtest.xcore.x) - v(xtest.xcore.base))/rb - (v(xtest.xcore.x) - v(xtest.xcore.bias))/rb
+  let i2_normal = (v(xnormal.iref) - v(xnormal.xcore.x))/r1 + iret_normal - (v(xnormal.xcore.x) - v(xnormal.xcore.b2))/r2 - (v(xnormal.xcore.x) - v(xnormal.xcore.base))/rbal - (v(xnormal.xcore.x) - v(xnormal.xcore.bias))/rbal
+  let i2_test = (v(xtest.iref) - v(xtest.xcore.x))/r1 + iret_test - (v(xtest.xcore.x) - v(xtest.xcore.b2))/r2 - (v(xtest.xcore.x) - v(xtest.xcore.base))/rbal - (v(xtest.xcore.x) - v(xtest.xcore.bias))/rbal
   let loop = (iret_normal - iret_test)/(i2_normal - i2_test)
   echo loop_gain = $&loop
 end

@@ -1,7 +1,6 @@
 * scoutpa replica current in test mode, no RF
 .include nominal.inc
 .include ../design/scoutpa.sp
-.include resistors.inc
 .options method=gear reltol=1e-4 klu
 
 VCC vcc 0 {vdd}
@@ -33,16 +32,12 @@ echo itest_ua = $&itest_ua
 echo iq_test_ma = $&iq_test_ma
 echo vce_bank_v = $&vce_bank_v
 
-* ballast value at this corner, from its rppd copy
-let ballast = v(rbcopy)/0.2m
-set ballast_ohm = $&ballast
-
-* normal mode
+* normal mode, for the quiescent current under the same mismatch sample
 alter vtest dc = 0
 op
+let iq_ma = -i(vcc)*1e3
 let itest_off_ua = i(vitest)*1e6
-let bias_load_ua = (v(xdut.xcore.x) - v(xdut.xcore.bias))/$ballast_ohm*1e6
+echo iq_ma = $&iq_ma
 echo itest_off_ua = $&itest_off_ua
-echo bias_load_ua = $&bias_load_ua
 .endc
 .end

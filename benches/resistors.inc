@@ -3,8 +3,10 @@
 IR1COPY 0 r1copy 0.5m
 XR1COPY r1copy 0 0 rppd w=2u l=1.2u
 IR2COPY 0 r2copy 20u
-XR2COPY r2copy 0 0 rppd w=1u l=5.5u
+XR2COPY r2copy 0 0 rppd w=2u l=5.5u
 IRBCOPY 0 rbcopy 0.2m
 XRBCOPY rbcopy 0 0 rppd w=2u l=1.1u
 IRYCOPY 0 rycopy 40u
 XRYCOPY rycopy 0 0 rppd w=1u l=16u
+IBALCOPY 0 balcopy 0.2m
+XBALCOPY balcopy 0 0 rppd w=4u l=1.1u

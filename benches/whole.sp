@@ -1,7 +1,7 @@
 * scoutpa from power-up: supply ramp and a test-mode cycle, then an RF burst
 .include nominal.inc
 .include ../design/scoutpa.sp
-.param teston=4u testoff=6u rfstart=5n rfstop=45n
+.param teston=2.5u testoff=3.5u rfstart=5n rfstop=45n
 .param level=0.2 ramp=1 tone=0
 .options method=gear reltol=1e-4 klu
 
@@ -29,7 +29,7 @@ RSOURCE src rfin 50
 save v(vcc) v(env) v(src) v(rfout) v(test) i(vcc)
 
 * power-up and test-mode cycle, no RF
-tran 10p 8u 0 1n
+tran 10p 5u 0 1n
 let icc = -i(vcc)
 wrdata whole_power.txt v(vcc) v(test) icc
 
@@ -37,7 +37,7 @@ wrdata whole_power.txt v(vcc) v(test) icc
 alterparam ramp = 0
 alterparam tone = 1
 reset
-tran 8p 200n 0 8p
+tran 8p 150n 0 8p
 let icc = -i(vcc)
 wrdata whole_rf.txt v(env) v(src) v(rfout) icc
 .endc

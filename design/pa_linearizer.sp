@@ -17,12 +17,13 @@ XQ2_09 X B2 GND GND npn13G2 Nx=1
 XQ2_10 X B2 GND GND npn13G2 Nx=1
 XQ2_11 X B2 GND GND npn13G2 Nx=1
 XQ2_12 X B2 GND GND npn13G2 Nx=1
-XR2 X B2 GND rppd w=1u l=5.5u ; 1.5 kohm, ib2 r2 near 1.5 mv
+XR2 X B2 GND rppd w=2u l=5.5u ; 0.75 kohm, ib2 r2 near 0.8 mv
 XCX X GND cap_cmim w=60u l=60u ; 5.4 pF, keeps rf off x
 
 * ballasts, r2 a2/a1 = 0.12 r2 for q1 and for the replica bank
-XRB1 X BASE GND rppd w=2u l=1.1u ; 178 ohm
-XRBT X BIAS GND rppd w=2u l=1.1u ; equal to xrb1, the bank has q1's size
+* halved with r2 so that the ballast drop of q1's rising base current stays below the rise of x at slow, 125 c
+XRB1 X BASE GND rppd w=4u l=1.1u ; 89 ohm
+XRBT X BIAS GND rppd w=4u l=1.1u ; equal to xrb1, the bank has q1 size
 
 * q3 diode, 11 ua per unit, biases q4 only
 XQ3_1 Y B3 GND GND npn13G2 Nx=1

@@ -115,107 +115,107 @@ XQB_099 COL BANKB GND GND npn13G2 Nx=1
 XQB_100 COL BANKB GND GND npn13G2 Nx=1
 
 * divider source degeneration, 100 units against one
-XRD_001 VCC SD GND rppd w=5u l=16.5u
-XRD_002 VCC SD GND rppd w=5u l=16.5u
-XRD_003 VCC SD GND rppd w=5u l=16.5u
-XRD_004 VCC SD GND rppd w=5u l=16.5u
-XRD_005 VCC SD GND rppd w=5u l=16.5u
-XRD_006 VCC SD GND rppd w=5u l=16.5u
-XRD_007 VCC SD GND rppd w=5u l=16.5u
-XRD_008 VCC SD GND rppd w=5u l=16.5u
-XRD_009 VCC SD GND rppd w=5u l=16.5u
-XRD_010 VCC SD GND rppd w=5u l=16.5u
-XRD_011 VCC SD GND rppd w=5u l=16.5u
-XRD_012 VCC SD GND rppd w=5u l=16.5u
-XRD_013 VCC SD GND rppd w=5u l=16.5u
-XRD_014 VCC SD GND rppd w=5u l=16.5u
-XRD_015 VCC SD GND rppd w=5u l=16.5u
-XRD_016 VCC SD GND rppd w=5u l=16.5u
-XRD_017 VCC SD GND rppd w=5u l=16.5u
-XRD_018 VCC SD GND rppd w=5u l=16.5u
-XRD_019 VCC SD GND rppd w=5u l=16.5u
-XRD_020 VCC SD GND rppd w=5u l=16.5u
-XRD_021 VCC SD GND rppd w=5u l=16.5u
-XRD_022 VCC SD GND rppd w=5u l=16.5u
-XRD_023 VCC SD GND rppd w=5u l=16.5u
-XRD_024 VCC SD GND rppd w=5u l=16.5u
-XRD_025 VCC SD GND rppd w=5u l=16.5u
-XRD_026 VCC SD GND rppd w=5u l=16.5u
-XRD_027 VCC SD GND rppd w=5u l=16.5u
-XRD_028 VCC SD GND rppd w=5u l=16.5u
-XRD_029 VCC SD GND rppd w=5u l=16.5u
-XRD_030 VCC SD GND rppd w=5u l=16.5u
-XRD_031 VCC SD GND rppd w=5u l=16.5u
-XRD_032 VCC SD GND rppd w=5u l=16.5u
-XRD_033 VCC SD GND rppd w=5u l=16.5u
-XRD_034 VCC SD GND rppd w=5u l=16.5u
-XRD_035 VCC SD GND rppd w=5u l=16.5u
-XRD_036 VCC SD GND rppd w=5u l=16.5u
-XRD_037 VCC SD GND rppd w=5u l=16.5u
-XRD_038 VCC SD GND rppd w=5u l=16.5u
-XRD_039 VCC SD GND rppd w=5u l=16.5u
-XRD_040 VCC SD GND rppd w=5u l=16.5u
-XRD_041 VCC SD GND rppd w=5u l=16.5u
-XRD_042 VCC SD GND rppd w=5u l=16.5u
-XRD_043 VCC SD GND rppd w=5u l=16.5u
-XRD_044 VCC SD GND rppd w=5u l=16.5u
-XRD_045 VCC SD GND rppd w=5u l=16.5u
-XRD_046 VCC SD GND rppd w=5u l=16.5u
-XRD_047 VCC SD GND rppd w=5u l=16.5u
-XRD_048 VCC SD GND rppd w=5u l=16.5u
-XRD_049 VCC SD GND rppd w=5u l=16.5u
-XRD_050 VCC SD GND rppd w=5u l=16.5u
-XRD_051 VCC SD GND rppd w=5u l=16.5u
-XRD_052 VCC SD GND rppd w=5u l=16.5u
-XRD_053 VCC SD GND rppd w=5u l=16.5u
-XRD_054 VCC SD GND rppd w=5u l=16.5u
-XRD_055 VCC SD GND rppd w=5u l=16.5u
-XRD_056 VCC SD GND rppd w=5u l=16.5u
-XRD_057 VCC SD GND rppd w=5u l=16.5u
-XRD_058 VCC SD GND rppd w=5u l=16.5u
-XRD_059 VCC SD GND rppd w=5u l=16.5u
-XRD_060 VCC SD GND rppd w=5u l=16.5u
-XRD_061 VCC SD GND rppd w=5u l=16.5u
-XRD_062 VCC SD GND rppd w=5u l=16.5u
-XRD_063 VCC SD GND rppd w=5u l=16.5u
-XRD_064 VCC SD GND rppd w=5u l=16.5u
-XRD_065 VCC SD GND rppd w=5u l=16.5u
-XRD_066 VCC SD GND rppd w=5u l=16.5u
-XRD_067 VCC SD GND rppd w=5u l=16.5u
-XRD_068 VCC SD GND rppd w=5u l=16.5u
-XRD_069 VCC SD GND rppd w=5u l=16.5u
-XRD_070 VCC SD GND rppd w=5u l=16.5u
-XRD_071 VCC SD GND rppd w=5u l=16.5u
-XRD_072 VCC SD GND rppd w=5u l=16.5u
-XRD_073 VCC SD GND rppd w=5u l=16.5u
-XRD_074 VCC SD GND rppd w=5u l=16.5u
-XRD_075 VCC SD GND rppd w=5u l=16.5u
-XRD_076 VCC SD GND rppd w=5u l=16.5u
-XRD_077 VCC SD GND rppd w=5u l=16.5u
-XRD_078 VCC SD GND rppd w=5u l=16.5u
-XRD_079 VCC SD GND rppd w=5u l=16.5u
-XRD_080 VCC SD GND rppd w=5u l=16.5u
-XRD_081 VCC SD GND rppd w=5u l=16.5u
-XRD_082 VCC SD GND rppd w=5u l=16.5u
-XRD_083 VCC SD GND rppd w=5u l=16.5u
-XRD_084 VCC SD GND rppd w=5u l=16.5u
-XRD_085 VCC SD GND rppd w=5u l=16.5u
-XRD_086 VCC SD GND rppd w=5u l=16.5u
-XRD_087 VCC SD GND rppd w=5u l=16.5u
-XRD_088 VCC SD GND rppd w=5u l=16.5u
-XRD_089 VCC SD GND rppd w=5u l=16.5u
-XRD_090 VCC SD GND rppd w=5u l=16.5u
-XRD_091 VCC SD GND rppd w=5u l=16.5u
-XRD_092 VCC SD GND rppd w=5u l=16.5u
-XRD_093 VCC SD GND rppd w=5u l=16.5u
-XRD_094 VCC SD GND rppd w=5u l=16.5u
-XRD_095 VCC SD GND rppd w=5u l=16.5u
-XRD_096 VCC SD GND rppd w=5u l=16.5u
-XRD_097 VCC SD GND rppd w=5u l=16.5u
-XRD_098 VCC SD GND rppd w=5u l=16.5u
-XRD_099 VCC SD GND rppd w=5u l=16.5u
-XRD_100 VCC SD GND rppd w=5u l=16.5u
-XRO VCC SO GND rppd w=5u l=16.5u ; 61 mV at 70 uA cuts the effect of threshold mismatch and drain voltage by 2.5
+XRD_001 VCC SD GND rppd w=5u l=11u
+XRD_002 VCC SD GND rppd w=5u l=11u
+XRD_003 VCC SD GND rppd w=5u l=11u
+XRD_004 VCC SD GND rppd w=5u l=11u
+XRD_005 VCC SD GND rppd w=5u l=11u
+XRD_006 VCC SD GND rppd w=5u l=11u
+XRD_007 VCC SD GND rppd w=5u l=11u
+XRD_008 VCC SD GND rppd w=5u l=11u
+XRD_009 VCC SD GND rppd w=5u l=11u
+XRD_010 VCC SD GND rppd w=5u l=11u
+XRD_011 VCC SD GND rppd w=5u l=11u
+XRD_012 VCC SD GND rppd w=5u l=11u
+XRD_013 VCC SD GND rppd w=5u l=11u
+XRD_014 VCC SD GND rppd w=5u l=11u
+XRD_015 VCC SD GND rppd w=5u l=11u
+XRD_016 VCC SD GND rppd w=5u l=11u
+XRD_017 VCC SD GND rppd w=5u l=11u
+XRD_018 VCC SD GND rppd w=5u l=11u
+XRD_019 VCC SD GND rppd w=5u l=11u
+XRD_020 VCC SD GND rppd w=5u l=11u
+XRD_021 VCC SD GND rppd w=5u l=11u
+XRD_022 VCC SD GND rppd w=5u l=11u
+XRD_023 VCC SD GND rppd w=5u l=11u
+XRD_024 VCC SD GND rppd w=5u l=11u
+XRD_025 VCC SD GND rppd w=5u l=11u
+XRD_026 VCC SD GND rppd w=5u l=11u
+XRD_027 VCC SD GND rppd w=5u l=11u
+XRD_028 VCC SD GND rppd w=5u l=11u
+XRD_029 VCC SD GND rppd w=5u l=11u
+XRD_030 VCC SD GND rppd w=5u l=11u
+XRD_031 VCC SD GND rppd w=5u l=11u
+XRD_032 VCC SD GND rppd w=5u l=11u
+XRD_033 VCC SD GND rppd w=5u l=11u
+XRD_034 VCC SD GND rppd w=5u l=11u
+XRD_035 VCC SD GND rppd w=5u l=11u
+XRD_036 VCC SD GND rppd w=5u l=11u
+XRD_037 VCC SD GND rppd w=5u l=11u
+XRD_038 VCC SD GND rppd w=5u l=11u
+XRD_039 VCC SD GND rppd w=5u l=11u
+XRD_040 VCC SD GND rppd w=5u l=11u
+XRD_041 VCC SD GND rppd w=5u l=11u
+XRD_042 VCC SD GND rppd w=5u l=11u
+XRD_043 VCC SD GND rppd w=5u l=11u
+XRD_044 VCC SD GND rppd w=5u l=11u
+XRD_045 VCC SD GND rppd w=5u l=11u
+XRD_046 VCC SD GND rppd w=5u l=11u
+XRD_047 VCC SD GND rppd w=5u l=11u
+XRD_048 VCC SD GND rppd w=5u l=11u
+XRD_049 VCC SD GND rppd w=5u l=11u
+XRD_050 VCC SD GND rppd w=5u l=11u
+XRD_051 VCC SD GND rppd w=5u l=11u
+XRD_052 VCC SD GND rppd w=5u l=11u
+XRD_053 VCC SD GND rppd w=5u l=11u
+XRD_054 VCC SD GND rppd w=5u l=11u
+XRD_055 VCC SD GND rppd w=5u l=11u
+XRD_056 VCC SD GND rppd w=5u l=11u
+XRD_057 VCC SD GND rppd w=5u l=11u
+XRD_058 VCC SD GND rppd w=5u l=11u
+XRD_059 VCC SD GND rppd w=5u l=11u
+XRD_060 VCC SD GND rppd w=5u l=11u
+XRD_061 VCC SD GND rppd w=5u l=11u
+XRD_062 VCC SD GND rppd w=5u l=11u
+XRD_063 VCC SD GND rppd w=5u l=11u
+XRD_064 VCC SD GND rppd w=5u l=11u
+XRD_065 VCC SD GND rppd w=5u l=11u
+XRD_066 VCC SD GND rppd w=5u l=11u
+XRD_067 VCC SD GND rppd w=5u l=11u
+XRD_068 VCC SD GND rppd w=5u l=11u
+XRD_069 VCC SD GND rppd w=5u l=11u
+XRD_070 VCC SD GND rppd w=5u l=11u
+XRD_071 VCC SD GND rppd w=5u l=11u
+XRD_072 VCC SD GND rppd w=5u l=11u
+XRD_073 VCC SD GND rppd w=5u l=11u
+XRD_074 VCC SD GND rppd w=5u l=11u
+XRD_075 VCC SD GND rppd w=5u l=11u
+XRD_076 VCC SD GND rppd w=5u l=11u
+XRD_077 VCC SD GND rppd w=5u l=11u
+XRD_078 VCC SD GND rppd w=5u l=11u
+XRD_079 VCC SD GND rppd w=5u l=11u
+XRD_080 VCC SD GND rppd w=5u l=11u
+XRD_081 VCC SD GND rppd w=5u l=11u
+XRD_082 VCC SD GND rppd w=5u l=11u
+XRD_083 VCC SD GND rppd w=5u l=11u
+XRD_084 VCC SD GND rppd w=5u l=11u
+XRD_085 VCC SD GND rppd w=5u l=11u
+XRD_086 VCC SD GND rppd w=5u l=11u
+XRD_087 VCC SD GND rppd w=5u l=11u
+XRD_088 VCC SD GND rppd w=5u l=11u
+XRD_089 VCC SD GND rppd w=5u l=11u
+XRD_090 VCC SD GND rppd w=5u l=11u
+XRD_091 VCC SD GND rppd w=5u l=11u
+XRD_092 VCC SD GND rppd w=5u l=11u
+XRD_093 VCC SD GND rppd w=5u l=11u
+XRD_094 VCC SD GND rppd w=5u l=11u
+XRD_095 VCC SD GND rppd w=5u l=11u
+XRD_096 VCC SD GND rppd w=5u l=11u
+XRD_097 VCC SD GND rppd w=5u l=11u
+XRD_098 VCC SD GND rppd w=5u l=11u
+XRD_099 VCC SD GND rppd w=5u l=11u
+XRD_100 VCC SD GND rppd w=5u l=11u
+XRO VCC SO GND rppd w=5u l=11u ; 41 mV of degeneration at 70 uA against threshold mismatch, 20 mV less than 16.5 um left the bank at 0.448 V
 
 * divider, 100 to 1
 XMD COL COL SD VCC sg13_hv_pmos w=30000u l=1u ng=200 as=5715p ad=5700p ps=30328.6u pd=30228u ; moderate inversion, leaves the bank 0.46 V at 1.4 V, slow, -40 C

@@ -256,14 +256,14 @@ def draw_linearizer(layout, cell, x, y):
     resistors = [
         (2.0, 1.2, "X", "IREF", 148.0, 155.4),
         (1.0, 16.0, "Y", "IREF", 146.8, 167.5),
-        (1.0, 5.5, "B2", "X", 145.6, 157.8),
-        (2.0, 1.1, "BASE", "X", 144.4, 153.0),
-        (2.0, 1.1, "BIAS", "X", 143.2, 154.2),
+        (2.0, 5.5, "B2", "X", 145.6, 157.8),
+        (4.0, 1.1, "BASE", "X", 144.4, 153.0),
+        (4.0, 1.1, "BIAS", "X", 143.2, 154.2),
         (2.0, 2.6, "GND", "E4", 142.0, 156.6),
         (2.0, 1.1, "X", "RET", 140.8, 159.0),
     ]
     for k, (w, l, low, high, low_stub, high_stub) in enumerate(resistors):
-        resistor(cell, router, 4.0 + 5.0 * k, 150.0, w, l, low, high, low_stub, high_stub)
+        resistor(cell, router, 4.0 + 6.0 * k, 150.0, w, l, low, high, low_stub, high_stub)
 
     # q3's base lead r2y, two 57.5 um halves in series along the top
     half = pcell(layout, "rppd", w="0.5u", l="57.5u")
@@ -706,14 +706,15 @@ def draw_replica(layout, cell, x, y):
     box("ThickGateOx", REPLICA_CENTRE - 157.65, row_y[0] - 1.0, REPLICA_CENTRE + 157.65, top + 1.6)
 
     # resistor array, XRO at its centre
-    unit = pcell(layout, "rppd", w="5u", l="16.5u")
+    length = 11.0
+    unit = pcell(layout, "rppd", w="5u", l=f"{length:g}u")
     array_y = [265.0, 286.0, 307.0]
     for row, y0 in enumerate(array_y):
         count = 33 if row == 1 else 34
         left = REPLICA_CENTRE - 3 * count
         for index in range(count):
             pen.place(unit, left + 6 * index + 0.5, y0)
-        box("Metal1", left + 0.5, y0 + 16.63, left + 6 * count - 0.5, y0 + 18.5)
+        box("Metal1", left + 0.5, y0 + length + 0.13, left + 6 * count - 0.5, y0 + length + 2.0)
         if row == 1:
             box("Metal1", left + 0.5, y0 - 1.9, REPLICA_CENTRE - 3.1, y0 - 0.13)
             box("Metal1", REPLICA_CENTRE + 3.1, y0 - 1.9, left + 6 * count - 0.5, y0 - 0.13)
@@ -727,7 +728,7 @@ def draw_replica(layout, cell, x, y):
             if parity == 0:
                 pen.stack(cx1, y0 - 1.9, cx2, y0 - 0.13)
             else:
-                pen.stack(cx1, y0 + 16.63, cx2, y0 + 18.5)
+                pen.stack(cx1, y0 + length + 0.13, cx2, y0 + length + 2.0)
 
     # divider columns
     for cx1, cx2, parity in columns:
@@ -736,7 +737,7 @@ def draw_replica(layout, cell, x, y):
             box("Metal3", cx1, 83, cx2, top - 3.5)
             pen.cuts("Via2", cx1, 83, cx2, 93)
             if inside:
-                box("Metal3", cx1, array_y[0] + 16.63, cx2, 337)
+                box("Metal3", cx1, array_y[0] + length + 0.13, cx2, 337)
                 pen.cuts("Via2", cx1, 327, cx2, 337)
         else:
             box("Metal3", cx1, row_y[0] + 4, cx2, array_y[-1] - 0.13 if inside else 261)
