@@ -2,7 +2,8 @@
 .include nominal.inc
 .include ../design/scoutpa.sp
 .include resistors.inc
-.options method=gear reltol=1e-6 abstol=1e-13 klu
+* reltol 1e-6 with abstol 1e-13 lost the operating point of the extracted core at slow, 65 C and at fast, 95 C
+.options method=gear reltol=1e-5 abstol=1e-12 klu
 
 * normal mode
 VCC vcc 0 {vdd}

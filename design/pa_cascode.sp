@@ -8,9 +8,10 @@ XRIN IN GND GND rppd w=2u l=0.9u ; 150 ohm, input loss that holds k above 1 at l
 * a divider rather than a current source, so it still works with 0.1 V left at 1.4 V and -40 C
 XRTOP VCC CBB GND rppd w=2u l=2.0u ; 300 ohm
 XRBOT CBB DIODE GND rppd w=2u l=18u ; 2.4 kohm, about 0.25 mA through the stack
-* the kit's self-heating network on this diode stalled the transient step at 125 c under drive, so it is
-* switched off here, at a cost of about 2 k and 3 mv of vbe at 0.2 mw
-XQS DIODE DIODE GND GND npn13G2 Nx=1 selft=0 ; same current density as one qcb unit, so its vbe tracks qcb
+* under strong drive qcb's base current pulls cbb down and starved the diode, which stalled the time step
+* at 125 c, so the diode has a feed of its own that keeps it conducting
+XRDIODE VCC DIODE GND rppd w=0.5u l=6.3u ; 3.3 kohm, about 0.2 mA more, 2 mV on cbb
+XQS DIODE DIODE GND GND npn13G2 Nx=1 ; one emitter at about 1.5 times the current of a qcb unit, so its vbe tracks qcb
 XRBYP CBB BYP GND rppd w=20u l=0.5u ; 10 ohm, damps the bypass against the base inductance
 XCBYP BYP GND cap_cmim w=80u l=80u ; 9.6 pF, holds the qcb base at rf ground
 

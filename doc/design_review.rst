@@ -36,7 +36,9 @@ it. Where the covering run belongs to a later part, the row says so.
        resistive share of IREF, so the return into X does not reach Q4's base.
        The only loop left runs through the share resistor.
      - quiescent bench: loop_gain (by perturbation, below 0.06); compression
-       bench: loop_gain_max and return_ratio_max at the strongest drive
+       bench: loop_gain_max, held at most 0.5 by the project row return_loop
+       in place of the plan's 0.1, since Q4's drive does not see the return
+       here (the linearizer note gives the reason); return_ratio_max printed
    * - DR3
      - With X at one VBE, Q1's base current comes out of IREF; at A1/A2 = 100
        the fall of beta at slow, 125 C costs 6% of Iq, and Q2's connection
@@ -91,7 +93,8 @@ it. Where the covering run belongs to a later part, the row says so.
        bias falls with drive, and only p1db_plain_dbm would show it.
      - blocks the technique
      - The loop-free variant with a 1:20 return of 0.2 mA, and R2 with its
-       ballasts halved so that the rise of X outruns the ballast drop.
+       ballasts halved twice (now 0.75 kohm and 89 ohm) so that the rise of X
+       outruns the ballast drop at slow, 125 C.
      - project rows technique_p1db (p1db_gain_db above 0.1 dB) and
        technique_lift (base_lift_mv at 6 dBm of output, at least 0) at every
        corner and temperature

@@ -448,6 +448,14 @@ def draw_array(layout, cell, x, y):
     stack("Metal2", "Metal5", diode_x - 0.77, diode_y - 0.925, diode_x + 0.785, diode_y + 0.925)
     put(tap_short, 138.5, top + 32.3)
     stack("Metal1", "Metal5", 138.58, top + 32.46, 139.42, top + 34.14)
+
+    # the diode's own feed from the supply, up to the vcc line
+    put(pcell(layout, "rppd", w="0.5u", l="6.3u"), 143, top + 36)
+    rect("Metal1", 135.0, top + 35.0, 143.48, top + 35.4)
+    rect("Metal1", 143.02, top + 35.0, 143.48, top + 35.87)
+    rect("Metal1", 142.9, top + 42.43, 143.6, top + 43.2)
+    vias("Via1", 143.0, top + 42.75, 143.5, top + 43.1)
+    rect("Metal2", 142.9, top + 42.6, 143.6, vcc_line[1])
     put(tap_long, 20.4, top + 30.5)
     stack("Metal1", "Metal5", 20.48, top + 30.66, 21.32, top + 35.34)
 
