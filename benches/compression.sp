@@ -2,7 +2,8 @@
 .include nominal.inc
 .include ../design/scoutpa.sp
 .include resistors.inc
-.options method=gear reltol=1e-4 klu
+* reltol 5e-5: at 1e-4 the plain-mirror copy stopped with a time step too small at tt, 125 C
+.options method=gear reltol=5e-5 klu rshunt=1e12
 
 * pins
 VCC vcc 0 {vdd}

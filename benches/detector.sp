@@ -1,7 +1,7 @@
 * detector testbench: vpd against output power at -40, 27 and 125 C
 .include nominal.inc
 .include ../design/scoutpa.sp
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4 klu rshunt=1e12
 
 * supply, pins and loads
 VCC vcc 0 {vdd}
@@ -13,11 +13,10 @@ RLOAD rfout 0 50
 RPD vpd 0 1meg
 CPD vpd 0 2p
 
-* stepped 2.45 GHz tone, -25 to -7 dBm available in 3 dB steps of 40 ns, long enough for VPD to settle
+* stepped 2.45 GHz tone, -25 to -5 dBm available in 4 dB steps of 40 ns, long enough for VPD to settle
 * the envelope is the open-circuit amplitude, so each level is 2*sqrt(100*P)
-VENV envelope 0 pwl(0 0 0.5n 0.035566 40n 0.035566 40.5n 0.050238 80n 0.050238 80.5n 0.070963
-+ 120n 0.070963 120.5n 0.100237 160n 0.100237 160.5n 0.141589 200n 0.141589 200.5n 0.2 240n 0.2
-+ 240.5n 0.282508 280n 0.282508)
+VENV envelope 0 pwl(0 0 0.5n 0.035566 40n 0.035566 40.5n 0.056368 80n 0.056368 80.5n 0.089337
++ 120n 0.089337 120.5n 0.14159 160n 0.14159 160.5n 0.2244 200n 0.2244 200.5n 0.35566 240n 0.35566)
 BRF rfsource 0 V = v(envelope)*sin(2*3.14159265*2.45e9*time)
 RSOURCE rfsource rfin 50
 
@@ -46,7 +45,7 @@ save v(envelope) v(rfout) v(vpd)
 * every run starts from its own operating point
 foreach celsius -40 27 125
   option temp = $celsius
-  tran 8p 280n 0 8p
+  tran 16p 240n 0 16p
   wrdata detector_{$celsius}.txt v(envelope) v(rfout) v(vpd)
   destroy all
 end

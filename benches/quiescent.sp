@@ -2,8 +2,10 @@
 .include nominal.inc
 .include ../design/scoutpa.sp
 .include resistors.inc
-* reltol 1e-6 with abstol 1e-13 lost the operating point of the extracted core at slow, 65 C and at fast, 95 C
-.options method=gear reltol=1e-5 abstol=1e-12 klu
+
+* rshunt gives every node a 1 Tohm path to ground, without which an npn13G2 of the replica bank stalled the
+* operating point of the extracted core at some corners and mismatch samples
+.options method=gear reltol=1e-6 abstol=1e-13 klu rshunt=1e12
 
 * normal mode
 VCC vcc 0 {vdd}
@@ -53,6 +55,8 @@ foreach t -40 -25 -10 5 20 27 35 50 65 80 95 110 125
     echo iq_open_ma = $&iqopen
     let iqtest = -i(vcct)*1e3
     echo iq_test_ma = $&iqtest
+    let itest_off_ua = i(vitest)*1e6
+    echo itest_off_ua = $&itest_off_ua
     let bias_load_ua = (v(xnormal.xcore.x) - v(xnormal.xcore.bias))/(v(balcopy)/0.2m)*1e6
     echo bias_load_ua = $&bias_load_ua
   end

@@ -62,7 +62,8 @@ foreach vset 0.10 0.25 0.30
   let loop_gain_db = loopdb[0]
   meas ac ugf_hz when loopdb=0
   meas ac phase_ugf find loopph at=ugf_hz
-  let pm_deg = 180 + phase_ugf
+  * a loop with positive feedback at dc shows its phase past 0, which must not read as margin
+  let pm_deg = 180 + phase_ugf - 360*(phase_ugf gt 0)
   let ugf_mhz = ugf_hz/1e6
   echo pm_deg = $&pm_deg
   echo ugf_mhz = $&ugf_mhz

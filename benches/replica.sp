@@ -1,7 +1,9 @@
 * scoutpa replica current in test mode, no RF
 .include nominal.inc
 .include ../design/scoutpa.sp
-.options method=gear reltol=1e-4 klu
+* rshunt gives every node a 10 Gohm path to ground, without which an npn13G2 of the replica bank stalled the
+* operating point of the extracted core at some corners and mismatch samples
+.options method=gear reltol=1e-4 klu rshunt=1e10
 
 VCC vcc 0 {vdd}
 VVBC vbcsource 0 {vbc}
@@ -32,12 +34,5 @@ echo itest_ua = $&itest_ua
 echo iq_test_ma = $&iq_test_ma
 echo vce_bank_v = $&vce_bank_v
 
-* normal mode, for the quiescent current under the same mismatch sample
-alter vtest dc = 0
-op
-let iq_ma = -i(vcc)*1e3
-let itest_off_ua = i(vitest)*1e6
-echo iq_ma = $&iq_ma
-echo itest_off_ua = $&itest_off_ua
 .endc
 .end

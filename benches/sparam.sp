@@ -1,7 +1,7 @@
 * scoutpa small-signal s-parameters, 0.1 to 10 GHz
 .include nominal.inc
 .include ../design/scoutpa.sp
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * supplies and pins
 VCC vcc 0 {vdd}

@@ -1,9 +1,11 @@
 * scoutpa from power-up: supply ramp and a test-mode cycle, then an RF burst
 .include nominal.inc
 .include ../design/scoutpa.sp
-.param teston=2.5u testoff=3.5u rfstart=5n rfstop=45n
+.param teston=2u testoff=3u rfstart=5n rfstop=45n
 .param level=0.2 ramp=1 tone=0
-.options method=gear reltol=1e-4 klu
+* rshunt gives every node a 1 Tohm path to ground, without which an npn13G2 of the replica bank stalled the
+* operating point of the extracted core at some corners and mismatch samples
+.options method=gear reltol=1e-4 klu rshunt=1e12
 
 * supply ramp from zero with a 1 us edge, flat once ramp is 0
 VCC vcc 0 pwl(0 {vdd*(1-ramp)} 0.1u {vdd*(1-ramp)} 1.1u {vdd})
@@ -29,7 +31,7 @@ RSOURCE src rfin 50
 save v(vcc) v(env) v(src) v(rfout) v(test) i(vcc)
 
 * power-up and test-mode cycle, no RF
-tran 10p 5u 0 1n
+tran 10p 4u 0 1n
 let icc = -i(vcc)
 wrdata whole_power.txt v(vcc) v(test) icc
 
@@ -37,7 +39,8 @@ wrdata whole_power.txt v(vcc) v(test) icc
 alterparam ramp = 0
 alterparam tone = 1
 reset
-tran 8p 150n 0 8p
+* a -10 dBm tone needs no finer step than 16 ps, and the run is the longest part of this bench
+tran 16p 150n 0 16p
 let icc = -i(vcc)
 wrdata whole_rf.txt v(env) v(src) v(rfout) icc
 .endc

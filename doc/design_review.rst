@@ -125,10 +125,11 @@ it. Where the covering run belongs to a later part, the row says so.
        pa_replica.sp moves nothing that is simulated, and drc and lvs exist
        only in kind analog.
      - blocks landing
-     - fault_circuit is planted in pa_bias_ref (Rref drawn as rsil) and caught
-       by iq_drift; fault_layout is planted in layout/pa_core.py (a Q1 column
-       of the array typed as a bank column), rebuilt by its build and caught
-       by lvs in the pa_core configuration.
+     - fault_circuit is planted in pa_opamp (the input pair wired to the
+       opposite inputs) and caught by ref_stability on the refloop bench;
+       fault_layout is planted in layout/pa_core.py (a Q1 column of the array
+       typed as a bank column), rebuilt by its build and caught by lvs in the
+       pa_core configuration.
      - the faults check of both configurations
    * - DR12
      - The model's fault cannot be caught by model_gain, which compares the

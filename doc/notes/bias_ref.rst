@@ -118,3 +118,7 @@ They were widened and lengthened to 20u/2u, which lowers the diode voltage to 0.
 
 The power-up transient failed its operating point at slow, -40 C, with VCC at 0 V at time zero, because the self-heating HBT stalls at zero current.
 The transient now starts with uic from all nodes at zero, which is also the physical start of a supply ramp.
+
+The refloop testbench first took the phase margin as 180 degrees plus the loop phase at the unity-gain frequency.
+With the op-amp's inputs swapped, which makes the loop positive at DC, that read 250 degrees at fast, -40 C and passed the 45 degree row.
+The margin is now wrapped into -180 to 180 degrees, so such a loop reads about -110 degrees and fails.

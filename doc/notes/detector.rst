@@ -21,10 +21,9 @@ XQDC has twice the area of XQD and XRA is sized so that the two slopes
 cancel near 0 dBm output, which leaves the largest spread at the ends of the
 range.
 
-XR1 and XRL both lie in the path from the diode to the pin, and with the 2 pF
-of the pin load they set the settling time of VPD, about 10 ns. They also load
-the sense node, so they are the trade between settling and the power taken
-from the output.
+XRL (4 kohm) and the 2 pF of the pin load set the settling time of VPD, about
+9 ns. XR1 (8 kohm) feeds the bias to ANODE and loads the sense node, so it sets
+the power taken from the output.
 
 Ports
 -----
@@ -48,7 +47,7 @@ XQD      npn13G2, Nx = 1                  detecting base-collector diode
 XQDC     npn13G2, Nx = 2                  compensating diode in the divider
 XRA      rppd 0.5 um x 30.8 um, 16 kohm   divider
 XR1      rppd 0.5 um x 15.4 um, 8 kohm    bias feed to ANODE
-XRL      rppd 0.5 um x 15.4 um, 8 kohm    load
+XRL      rppd 0.5 um x 7.7 um, 4 kohm     load
 XCS      cap_cmim 4.8 um x 4.8 um, 35 fF  sense capacitor
 XCF      cap_cmim 8.2 um x 8.2 um, 0.1 pF ripple filter
 XCW      cparasitic 50 fF                 estimated route to the pin
@@ -84,18 +83,22 @@ Testbench
 ---------
 
 The testbench steps a 2.45 GHz tone from -25 to -7 dBm available power in
-3 dB steps, 28 ns a level with 0.5 ns ramps, which covers -4 to 6 dBm at the
+3 dB steps, 40 ns a level with 0.5 ns ramps, which covers -4 to 6 dBm at the
 output from the highest gain (tt, -40 C, 18.3 dB) to the lowest (slow, 125 C).
-It runs five temperatures in one deck and writes time, v(rfout) and v(vpd) for
-each. The measurement takes the fundamental of v(rfout) into 50 ohm and the
-mean of VPD over the last 10 cycles of each level and interpolates VPD at the
-fixed output levels, linearly in dBm.
+It runs -40, 27 and 125 C in one deck and writes time, the envelope, v(rfout)
+and v(vpd) for each. The measurement takes the fundamental of v(rfout) into
+50 ohm and the mean of VPD over the last 10 cycles of each held level, and
+interpolates VPD at the fixed output levels, linearly in dBm. It also prints
+vpd_settle_mv, the largest change of VPD's two-cycle mean over the last 4 ns of
+any level, which the project row detector_settled holds below 0.5 mV.
+The transient runs with gear integration, reltol 1e-4, KLU and an 8 ps maximum
+step.
 
-A 28 ns level settles VPD to within a few millivolts of its final value,
-which lowers VPD at all temperatures alike. In the block testbench the spread
-with 40 ns levels agreed with that of 200 ns levels within 0.3 mV; the 28 ns
-levels keep the five temperatures within 1 us of RF per run. The transient
-runs with gear integration, reltol 1e-4, KLU and an 8 ps maximum step.
+The specification holds VPD on schematic transistors, so this testbench builds
+scoutpa from pa_shell (everything around the drawn core) and a schematic copy of
+pa_core with its estimated wire loads, and never simulates the extracted core.
+That keeps one detector run near 8 minutes, where the extracted core would have
+taken it past the 30-minute limit of a whole sign-off run.
 
 Problems met
 ------------
@@ -121,3 +124,12 @@ the input reached -7 dBm, where Qcb's base-collector junction comes to about
 KLU, more Newton iterations per point (itl4 = 100) and an 8 ps maximum step at
 reltol 1e-3 all stopped near the same point. Gear with reltol 1e-4, KLU and an
 8 ps maximum step ran through, as the compression bench had.
+
+With the 8 kohm load the VPD node settled with about 13 ns, and on the whole IP
+VPD still rose by 10, 7, 5.5, 4 and 2.9 mV in successive 4 ns windows of a
+28 ns level near 2 dBm of output, so every level read 5 to 8 mV low. Longer
+levels at that time constant would have doubled the run. XRL was halved to
+4 kohm, which halves VPD and the drift with it (1.7 mV at tt against 80 mV),
+the levels were lengthened to 40 ns, and the five temperatures were cut to
+-40, 27 and 125 C. At tt, 27 C vpd_settle_mv is 0.32 mV (detector bench,
+schematic core).

@@ -54,8 +54,19 @@ of the cascode at tt, 125 C and +2.5 dBm of input. The node voltages were
 ordinary at that moment. A 2 pF capacitor across the diode did not help,
 while switching off the diode's self-heating network with the kit's instance
 parameter selft=0 let the same run finish. The diode carries 0.27 mA at 0.73 V,
-so the lost self-heating is about 2 K, or 3 mV on the common-base bias. Every
-other npn13G2 keeps its self-heating.
+so the lost self-heating is about 2 K, or 3 mV on the common-base bias.
+
+That switch does not survive extraction, and it only hid the cause. With the
+12-level compression sweep the plain-mirror copy stopped again at tt, 125 C,
+50 ns into the sweep, on XQS with selft=0, and at the ss_bcs_low crossing
+(ss MOS, bcs passives and HBT, 1.4 V, 125 C) 47 to 66 ns in. Under strong drive
+Qcb's mean base current rises and pulls the common-base node down, and the diode,
+fed only from that node through XRBOT, loses its current; the kit's model then
+stalls the time step. The diode now has a feed of its own from VCC, XRDIODE
+(3.3 kohm), which keeps about 0.2 mA in it whatever the common-base node does.
+It raises the node by about 2 mV. The same tt, 125 C compression run, with
+XRDIODE added to the plain-mirror copy, ran through both with and without
+selft=0, so selft=0 was removed and every npn13G2 keeps the kit's self-heating.
 
 Headroom of Q1 at slow, -40 C
 -----------------------------

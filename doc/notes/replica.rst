@@ -161,3 +161,10 @@ These runs used a scratch testbench with an ideal 0.65 mA IREF and the linearize
 
 The degeneration resistors first had their body terminal on VCC, and r3_cmc warned about their terminal voltages during the normal-mode operating point.
 The body terminal is the substrate, so it now goes to GND like that of every other rppd.
+
+The divider and the base switch were first drawn in 50 um and 30 um fingers (XMD ng = 600, XMO ng = 6, XSWP ng = 400).
+Magic extracts every finger as a device, and those 1000 fingers made the extracted core three times slower in every transient.
+XMD and XMO now have 150 um fingers (ng = 200 and ng = 2) in one row, and XSWP has 60 um fingers (ng = 200), with the same widths and lengths.
+
+At the ss_bcs_low crossing (ss MOS, bcs passives and HBT, 1.4 V) the bank sat at 0.448 V in test mode, under the 0.45 V floor, because 61 mV of degeneration sat in series with the diode's source-gate drop.
+The degeneration units were shortened from 16.5 um to 11 um (41 mV), which raised the bank to 0.490 V at slow, 27 C with nominal models (replica bench, extracted core).
