@@ -3,7 +3,7 @@
 .include ../design/scoutpa.sp
 * rshunt gives every node a 10 Gohm path to ground, without which an npn13G2 of the replica bank stalled the
 * operating point of the extracted core at some corners and mismatch samples
-.options method=gear reltol=1e-4 klu rshunt=1e10
+.options method=gear reltol=1e-4 rshunt=1e10
 
 VCC vcc 0 {vdd}
 VVBC vbcsource 0 {vbc}
