@@ -13,10 +13,10 @@ RLOAD rfout 0 50
 RPD vpd 0 1meg
 CPD vpd 0 2p
 
-* stepped 2.45 GHz tone, -25 to -5 dBm available in 4 dB steps of 40 ns, long enough for VPD to settle
+* stepped 2.45 GHz tone, -25 to -7 dBm available in 3.6 dB steps of 40 ns, long enough for VPD to settle
 * the envelope is the open-circuit amplitude, so each level is 2*sqrt(100*P)
-VENV envelope 0 pwl(0 0 0.5n 0.035566 40n 0.035566 40.5n 0.056368 80n 0.056368 80.5n 0.089337
-+ 120n 0.089337 120.5n 0.14159 160n 0.14159 160.5n 0.2244 200n 0.2244 200.5n 0.35566 240n 0.35566)
+VENV envelope 0 pwl(0 0 0.5n 0.035566 40n 0.035566 40.5n 0.053831 80n 0.053831 80.5n 0.081477
++ 120n 0.081477 120.5n 0.12332 160n 0.12332 160.5n 0.18665 200n 0.18665 200.5n 0.282508 240n 0.282508)
 BRF rfsource 0 V = v(envelope)*sin(2*3.14159265*2.45e9*time)
 RSOURCE rfsource rfin 50
 
@@ -45,7 +45,7 @@ save v(envelope) v(rfout) v(vpd)
 * every run starts from its own operating point
 foreach celsius -40 27 125
   option temp = $celsius
-  tran 16p 240n 0 16p
+  tran 8p 240n 0 8p
   wrdata detector_{$celsius}.txt v(envelope) v(rfout) v(vpd)
   destroy all
 end
