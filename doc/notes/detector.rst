@@ -83,7 +83,7 @@ Testbench
 ---------
 
 The testbench steps a 2.45 GHz tone from -25 to -7 dBm available power in
-3 dB steps, 40 ns a level with 0.5 ns ramps, which covers -4 to 6 dBm at the
+six levels 3.6 dB apart, 40 ns a level with 0.5 ns ramps, which covers -4 to 6 dBm at the
 output from the highest gain (tt, -40 C, 18.3 dB) to the lowest (slow, 125 C).
 It runs -40, 27 and 125 C in one deck and writes time, the envelope, v(rfout)
 and v(vpd) for each. The measurement takes the fundamental of v(rfout) into
@@ -130,6 +130,9 @@ VPD still rose by 10, 7, 5.5, 4 and 2.9 mV in successive 4 ns windows of a
 28 ns level near 2 dBm of output, so every level read 5 to 8 mV low. Longer
 levels at that time constant would have doubled the run. XRL was halved to
 4 kohm, which halves VPD and the drift with it (1.7 mV at tt against 80 mV),
-the levels were lengthened to 40 ns, and the five temperatures were cut to
--40, 27 and 125 C. At tt, 27 C vpd_settle_mv is 0.32 mV (detector bench,
+the levels were lengthened to 40 ns, the seven levels became six, and the
+five temperatures were cut to -40, 27 and 125 C. A sweep that went on to
+-5 dBm with a 16 ps maximum step stopped with a time step too small on the
+schematic core's XQS at slow, -40 C, so the top level stays at -7 dBm and the
+step at 8 ps. At tt, 27 C vpd_settle_mv is 0.32 mV (detector bench,
 schematic core).

@@ -58,12 +58,14 @@ Three attempts were made at slow, 125 C, where beta is lowest and Q1's base curr
 Attempt Change                                                            base_lift_mv at slow, 125 C (compression bench)
 ======= ================================================================= ================================================
 1       return doubled from 1:10 to 1:20, Q2 from 11 to 12 units          -0.21 (schematic), -0.16 (extracted core)
-2       ballasts XRB1 and XRBT halved to 89 ohm, R2 halved to 0.75 kohm    +1.03 (schematic)
+2       ballasts XRB1 and XRBT halved to 89 ohm, R2 halved to 0.75 kohm    +1.03 (schematic), +1.18 (extracted core)
 ======= ================================================================= ================================================
 
 Attempt 2 keeps R2 A2/A1 equal to the ballast, so the base-current drops of Q1 and Q2 still match, and halves the drop that Q1's rising base current leaves across its ballast.
 The same run gave +1.76 mV at tt, 125 C, and P1dB 0.8 to 1.3 dB above the plain diode mirror.
-The figures of the extracted core at every corner come from the sign-off run and are in the README.
+In the sign-off run on the extracted core the lift is +1.18 to +2.20 mV over the nine points, so no third attempt was needed.
+The halved ballast costs small-signal gain, because X is held at RF ground by CX and the ballast loads the base.
+The small-signal gain that the compression bench reads at slow, 125 C fell from 12.4 dB to 11.6 dB (extracted core), and the sign-off run's sparam gain there is 11.6 dB against the 11 dB row.
 
 Loop gain under drive
 ---------------------

@@ -1,0 +1,44 @@
+CI budget
+=========
+
+Every configuration in signoff/ is run whole by `make test`, one after another: crossing_ss_bcs, pa_core and scoutpa.
+The limit is 30 minutes of wall time on 8 cores and 180 CPU-minutes for all of them together, faults included, so that a 2-core machine still lands inside CI's two hours.
+.ci/run prints the wall and CPU time of `make test`, and `make test` prints the wall time of each sign-off run.
+
+The figures below come from one run of .ci/run in a clean clone of the landed netlists on this 8-core machine.
+`make test` took 2075 s of wall time (34.6 minutes) and 192.8 CPU-minutes (11515 s user and 53 s system), so it misses both limits, by 4.6 minutes and by 12.8 CPU-minutes.
+
+================================ ========= ============ ====================================================
+Configuration and bench          Runs      CPU-minutes  Longest run (minutes, with eight runs sharing cores)
+================================ ========= ============ ====================================================
+scoutpa, compression             9         94.1         13.4
+scoutpa, whole                   9         37.8         5.0
+scoutpa, replica                 270       23.2         0.6
+scoutpa, detector                3         20.6         7.4
+scoutpa, quiescent               3         4.9          1.8
+scoutpa, sparam                  9         1.0          0.2
+scoutpa, refloop                 9         0.1          below 0.1
+scoutpa, fault_circuit           9         below 0.1    below 0.1
+pa_core, DRC, extraction, LVS    1 each    about 4 wall 1.6
+pa_core, sparam                  9         1.0          0.2
+pa_core, fault_layout            1         about 2 wall 1.7
+crossing_ss_bcs, quiescent       1         2.0          2.0
+================================ ========= ============ ====================================================
+
+The CPU-minutes of a bench are the summed run times of its runs, read from the run folders under build/signoff; with eight runs at once each run is slower than alone, so they add up to about the CPU time that .ci/run printed.
+The sign-off runs took 1609 s (scoutpa), 210 s (pa_core) and 217 s (crossing_ss_bcs).
+
+The compression bench is the cause of the overrun.
+Each run simulates the extracted core and a plain-diode-mirror copy of the cascode beside it, which takes about a third of its time, and the copy needs a relative tolerance of 5e-5, which made the nine runs 35% longer than at 1e-4 (70 CPU-minutes in an earlier run).
+The copy is needed by the technique rows, which compare the two in one run.
+The row order of the locked limits makes signoff start the compression runs first and the detector and whole runs after them, so the long runs do not overlap as well as they could.
+A cause fix for the copy's time step at 1e-4, or a cheaper reference for the technique rows, is what remains to bring CI back under both limits; it is listed in signoff/pending.
+
+Costs that were cut on the way:
+
+- The extracted core first held 1099 MOS, one per finger. Redrawing the divider and the base switch with longer fingers brought it to 495, which made every transient on the core about three times faster.
+- The detector bench runs on the core's schematic (its row is a schematic row), with six levels of 40 ns at three temperatures.
+- The whole bench's power-up run is 4 us and its RF run 150 ns with a 16 ps step.
+- The compression sweep has 12 levels of 7 ns.
+- The replica bench makes one operating point a sample.
+

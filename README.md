@@ -27,7 +27,42 @@ current to ITEST.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/scoutpa.toml` (and
+signoff/pa_core.toml for the core's own row) in a clean clone through .ci/run.
+pa_core is simulated from its extracted layout (Magic, with wiring capacitance),
+and the blocks around it (pa_bias_ref, pa_opamp, pa_detector, the coils and the
+match) from their schematics, except in the detector bench, which uses the
+core's schematic because the specification holds VPD on schematic
+transistors. Typical is tt at 1.5 V and 27 C; the worst value is over the three
+corners and -40, 27 and 125 C.
+
+| Figure | Typical | Worst | Limit | Bench | Source |
+|---|---|---|---|---|---|
+| Small-signal gain at 2.45 GHz | 14.9 dB | 11.6 dB (slow, 125 C) | at least 11 dB | sparam | extracted core |
+| Small-signal gain of the pa_core configuration | | 11.6 dB (slow, 125 C) | at least 11 dB | sparam | extracted core |
+| Least Rollett K, 0.1 to 10 GHz | 3.17 | 2.48 (fast, -40 C) | above 1 | sparam | extracted core |
+| Output P1dB into 50 ohm | 14.0 dBm | 11.8 dBm (slow, 125 C) | at least 5 dBm | compression | extracted core |
+| P1dB gain over a plain diode mirror | 0.96 dB | 0.63 dB (fast, -40 C) | at least 0.1 dB (project row) | compression | extracted core, schematic reference |
+| Rise of Q1's mean base voltage at 6 dBm of output | +2.0 mV (plain mirror -1.8 mV) | +1.18 mV (slow, 125 C) | at least 0 (project row) | compression | extracted core |
+| Saturated output power | 14.2 dBm | | | compression | extracted core |
+| AM-PM up to P1dB | 9.2 deg | 25.9 deg (fast, -40 C) | at most 5 deg (stretch, missed) | compression | extracted core |
+| Peak collector voltage, peak Qcb collector-base voltage | 2.10 V, 1.51 V | | well below BVcbo | compression | extracted core |
+| Share-loop gain at the strongest drive | 0.12 | 0.18 (slow, 125 C) | at most 0.5 (project row) | compression | extracted core |
+| Quiescent supply current, no RF | 8.96 mA | | at most 10 mA | quiescent | extracted core |
+| Largest quiescent drift from its 27 C value, -40 to 125 C | 1.94% | 2.29% (slow) | at most 8% | quiescent | extracted core |
+| Least VCE of Q1, Q4 and the bank at quiescence | 0.557 V | 0.463 V (slow) | at least 0.45 V (project row) | quiescent | extracted core |
+| Largest VPD change over -40 to 125 C, -4 to 6 dBm of output | 1.6 mV | 4.9 mV (fast) | at most 80 mV | detector | schematic |
+| VPD at -4 and 6 dBm of output | 35 mV, 99 mV | | | detector | schematic |
+| VPD settling, change over the last 4 ns of a level | 0.39 mV | 0.40 mV (slow) | at most 0.5 mV (project row) | detector | schematic |
+| Replica error, 30 fixed-seed mismatch samples a point | 3.53% (sample 19) | 4.09% (fast, 125 C, sample 19) | at most 5% | replica | extracted core |
+| Phase margin of the reference loop, VBC 0.10 to 0.30 V | 73.4 deg | 70.3 deg (fast, -40 C) | at least 45 deg | refloop | schematic |
+| Large-signal gain at -10 dBm of input, from power-up | 18.1 dB | 14.0 dB (slow, 125 C) | at least 11 dB | whole | extracted core |
+| Start-up, VCC at 90% until the current stays within 2% | 0.12 us | 0.28 us (slow, -40 C) | at most 10 us | whole | extracted core |
+| Gain of the model at the P1dB drive against the transistors | not built | | within 0.5 dB | model | |
+| EVM of 64-QAM OFDM at 3 dB back-off | not built | | at most 4% (stretch) | model | |
+
+The mean replica error over the 270 samples is 0.93%. The rows still open are
+listed in signoff/pending.
 
 ## Drawn core
 
