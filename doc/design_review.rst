@@ -79,7 +79,8 @@ it. Where the covering run belongs to a later part, the row says so.
      - degrades margin
      - RF benches start from the operating point; only the whole bench ramps
        VCC, with no RF during the ramp; at most 1 us of RF per run.
-     - .ci/run prints the wall time of each signoff run
+     - .ci/run prints the wall and CPU time of make test, and make test the
+       wall time of each signoff run; the CI budget note has the table
    * - DR8
      - VBC above the op-amp's input range at slow, -40 C, and an open VBC pin
        leaves the bias undefined.
@@ -116,7 +117,8 @@ it. Where the covering run belongs to a later part, the row says so.
        run and bring the CI total near 162 CPU-minutes before extraction.
      - blocks landing
      - The detector load is halved to 4 kohm (about 9 ns into the pin load),
-       the levels are held 40 ns and the bench runs -40, 27 and 125 C.
+       six levels 3.6 dB apart are held 40 ns each, and the bench runs -40,
+       27 and 125 C on the core's schematic.
        vpd_settle_mv is printed and held below 0.5 mV by a project row.
      - detector bench; .ci/run prints the wall and CPU time of make test;
        the budget table in the CI budget note

@@ -57,7 +57,7 @@ Results
 -------
 
 Every figure below comes from the schematic with the cparasitic wire loads.
-The corners are those of benches/run_deck.sh: tt (1.5 V, 27 C), slow (ss, wcs, 1.4 V, -40 C) and fast (ff, bcs, 1.6 V, 125 C).
+The corners are the locked ones: tt (1.5 V, 27 C), slow (ss, wcs, 1.4 V, -40 C) and fast (ff, bcs, 1.6 V, 125 C).
 The refloop figures are at the corner temperature.
 The biasref_dc drift is taken over -40, 27 and 125 C at the corner's process and supply, and its iref_ua is the 27 C value.
 

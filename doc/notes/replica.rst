@@ -78,12 +78,12 @@ bias_load_ua scales the normal-mode drop across XRBT by the ballast value that t
 Results
 -------
 
-Every figure comes from the schematic with cparasitic wire loads.
 The corners are tt (1.5 V), slow (ss with wcs passives and HBT, 1.4 V) and fast (ff with bcs, 1.6 V), each at -40, 27 and 125 C.
 
-On the present netlist, the replica row under signoff (30 fixed seeds at each of the nine corner and temperature points, 270 runs) gave a worst error of 3.61% at slow, -40 C, sample 22, with values from 0.001% to 3.61%.
+On the drawn core, the replica row under signoff (30 fixed seeds at each of the nine corner and temperature points, 270 runs on the extracted core, run through .ci/run) gave a worst error of 4.09% at fast, 125 C, sample 19, and a mean of 0.93%.
+Sample 19 is also the worst at tt, 27 C (3.53%).
 
-The tables below come from runs with benches/run_deck.sh on an earlier netlist, before the linearizer's return was doubled and Q2 went from 11 to 12 units, so each seed's draw differs from the sign-off run's.
+The tables below come from the schematic with cparasitic wire loads, before the core was drawn, in runs with a runner script of that time on an earlier netlist, before the linearizer's return was doubled and Q2 went from 11 to 12 units, so each seed's draw differs from the sign-off run's.
 Every operating point there converged as an operating point (gmin stepping at most), never by the transient fallback.
 
 Replica testbench, nominal models:
