@@ -29,7 +29,28 @@ The divider's degeneration was lowered from 61 mV to 41 mV (XRD and XRO from 16.
 That case stays in CI as signoff/crossing_ss_bcs.toml, which holds only that corner and the project row headroom (least VCE of Q1, Q4 and the bank at least 0.45 V) on the quiescent testbench.
 Its sign-off run passed after the change.
 
-At ss_bcs_low and 125 C the compression testbench stopped with a time step too small, 47 to 66 ns into the sweep, in the plain-diode-mirror copy of the cascode that the testbench simulates beside scoutpa (its Qcb, then its diode XQS).
-The extracted core itself ran through, so p1db at that crossing was not measured because the reference copy failed.
-The same run with the copy's XQS self-heating switched on again, with rshunt = 1e10 or with gmin = 1e-10, stopped in the same way.
-A tighter relative tolerance of 5e-5 ran through.
+At ss_bcs_low and 125 C the compression testbench first stopped with a time step too small, 47 to 66 ns into the sweep, in the plain-diode-mirror copy of the cascode that the testbench simulates beside scoutpa (its Qcb, then its diode XQS).
+The extracted core itself ran through, but p1db at that crossing was not measured because the reference copy failed.
+The same run with the copy's XQS self-heating switched on again, with rshunt = 1e10 or with gmin = 1e-10, stopped in the same way, and a relative tolerance of 5e-5 ran through.
+The cause was the common-base diode starving under strong drive (the output stage note has the fix, its own feed XRDIODE), and the compression bench now runs at a relative tolerance of 5e-5.
+With both, the same crossing gave P1dB 13.6 dBm, a base lift of +2.2 mV and P1dB 1.1 dB above the plain mirror (signoff sim, compression, extracted core).
+
+`make crossings` was then run once on the final netlists (signoff sim, extracted core, nominal models, no mismatch).
+
+=============== ============== ============= =================== ============ ============
+Corner          Least gain     Least K       Quiescent drift     VPD drift    Least PM
+=============== ============== ============= =================== ============ ============
+ss_bcs_low      13.50 dB       2.51          1.97%               4.78 mV      72.5 deg
+ss_bcs_high     13.60 dB       2.49          see below           4.84 mV      71.4 deg
+ff_wcs_low      11.64 dB       3.10          see below           2.30 mV      69.8 deg
+ff_wcs_high     11.75 dB       3.06          2.11%               2.86 mV      68.7 deg
+ff_bcs_low      13.51 dB       2.50          1.97%               4.82 mV      71.3 deg
+ss_wcs_high     11.74 dB       3.06          2.10%               2.88 mV      70.0 deg
+=============== ============== ============= =================== ============ ============
+
+The replica error with nominal models stayed between 0.05% and 0.79%, the largest VPD settling movement was 0.47 mV (ff_wcs_high), and the least VCE of Q1, Q4 and the bank was 0.459 V (Q4 at ss_bcs_low).
+The gain is lowest where the passives are wcs and the temperature is 125 C (11.64 dB at ff_wcs_low), 0.6 dB above the 11 dB row.
+
+At ss_bcs_high and ff_wcs_low the quiescent testbench lost its operating point at 125 C (time step too small on a bank unit of the extracted core) with rshunt = 1e12.
+With a 10 Gohm shunt, as the replica bench uses, both ran through, with a drift of 1.75% (ss_bcs_high) and 2.28% (ff_wcs_low), but the same setting lost the operating point at the locked slow corner, which the 1 Tohm shunt passes.
+The quiescent bench therefore keeps the 1 Tohm shunt that the sign-off run passed with, and these two crossings stay open in signoff/pending.

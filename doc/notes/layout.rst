@@ -57,7 +57,7 @@ Extraction
 ----------
 
 Magic extracts each finger of a multi-finger MOS as a device of its own, and every device is simulated.
-The extracted core holds 495 MOS, 223 npn13G2 (Q1, the bank, Q2, Q3, Q4, XQS and eight Nx = 4 Qcb), the resistors and about 600 wiring capacitors.
+The extracted core holds 495 MOS, 223 npn13G2 instances (100 Q1, 100 bank units, 12 Q2, Q4, XQS, eight Nx = 4 Qcb, and Q3, whose four units come out as one Nx = 4 device), 116 resistors and 613 wiring capacitors.
 The extracted diode XQS keeps its name, and like every npn13G2 of the core it keeps the kit's self-heating.
 
 Design failures
