@@ -40,7 +40,7 @@ XC2 BASE E4 cap_cmim w=25u l=25u ; 0.94 pF, 69 ohm against r3, so q4's emitter f
 
 * return mirror, 1:20 into x, 0.2 ma quiescent
 * the return enters x through its own resistor, so that its current can be read on the extracted core
-XRRET RET X GND rppd w=2u l=1.1u ; equal to the ballasts, 36 mv at the quiescent 0.2 ma
+XRRET RET X GND rppd w=2u l=1.1u ; 178 ohm, 36 mv at the quiescent 0.2 ma
 XMD D4 D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u ; wide, near threshold at 10 ua, leaves q4 0.47 V at 1.4 V and -40 C
 XMR01 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u ; twenty copies of xmd
 XMR02 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u

@@ -218,7 +218,7 @@ XRD_100 VCC SD GND rppd w=5u l=11u
 XRO VCC SO GND rppd w=5u l=11u ; 41 mV of degeneration at 70 uA against threshold mismatch, 20 mV less than 16.5 um left the bank at 0.448 V
 
 * divider, 100 to 1
-XMD COL COL SD VCC sg13_hv_pmos w=30000u l=1u ng=200 as=5715p ad=5700p ps=30328.6u pd=30228u ; moderate inversion, leaves the bank 0.46 V at 1.4 V, slow, -40 C
+XMD COL COL SD VCC sg13_hv_pmos w=30000u l=1u ng=200 as=5715p ad=5700p ps=30328.6u pd=30228u ; moderate inversion, leaves the bank about 0.49 V at 1.4 V, slow, 27 C
 XMO ITEST COL SO VCC sg13_hv_pmos w=300u l=1u ng=2 as=108p ad=57p ps=601.4u pd=300.8u ; 300 um2 of gate for 0.26 mV of threshold sigma
 XOFFG COL TESTON VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; turns the divider off in normal mode, ITEST below 1 uA within 50 ns
 

@@ -72,7 +72,8 @@ script, layout/pa_core.py, from the kit's npn13G2 cell and PCells. It is 702 um 
 schematic in LVS under `signoff run signoff/pa_core.toml`. Every testbench of the
 signoff/scoutpa.toml configuration simulates its netlist as Magic extracts it,
 with wiring capacitance, except the detector testbench, whose row the
-specification holds on schematic transistors. The design notes on the drawn core
+specification holds on schematic transistors, and the plain-diode-mirror
+reference that the compression testbench simulates beside scoutpa. The design notes on the drawn core
 describe the floorplan and the matching.
 
 ![pa_core layout](doc/plots/pa_core_layout.png)
