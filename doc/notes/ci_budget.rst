@@ -36,7 +36,7 @@ A cause fix for the copy's time step at 1e-4, or a cheaper reference for the tec
 
 Costs that were cut on the way:
 
-- The extracted core first held 1099 MOS, one per finger. Redrawing the divider and the base switch with longer fingers brought it to 495, which made every transient on the core about three times faster.
+- The extracted core first held 1099 MOS, one per finger, and 20 shorted dummy npn13G2. Redrawing the divider and the base switch with longer fingers and the dummies as taps brought it to 495 MOS, which made a 4 ns piece of the compression run three times faster (26.4 s to 8.7 s).
 - The detector bench runs on the core's schematic (its row is a schematic row), with six levels of 40 ns at three temperatures.
 - The whole bench's power-up run is 4 us and its RF run 150 ns with a 16 ps step.
 - The compression sweep has 12 levels of 7 ns.
