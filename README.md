@@ -28,7 +28,7 @@ current to ITEST.
 ## Results
 
 Every figure below comes from one `signoff run signoff/scoutpa.toml` (and
-signoff/pa_core.toml for the core's own row) in a clean clone through .ci/run.
+signoff/pa_core.toml for the core's own row), made by .ci/run in a clean clone of commit 16cb91b.
 pa_core is simulated from its extracted layout (Magic, with wiring capacitance),
 and the blocks around it (pa_bias_ref, pa_opamp, pa_detector, the coils and the
 match) from their schematics, except in the detector bench, which uses the
