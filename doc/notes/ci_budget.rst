@@ -27,6 +27,7 @@ crossing_ss_bcs, quiescent       1         2.0          2.0
 
 The CPU-minutes of a bench are the summed run times of its runs, read from the run folders under build/signoff; with eight runs at once each run is slower than alone, so they add up to about the CPU time that .ci/run printed.
 The sign-off runs took 1609 s (scoutpa), 210 s (pa_core) and 217 s (crossing_ss_bcs).
+A second run of .ci/run on a clean clone of a later commit, which changed only comments and documents, took 2074 s and 197.2 CPU-minutes (1657 s, 188 s and 189 s for the three configurations), with the same verdicts.
 
 The compression bench is the cause of the overrun.
 Each run simulates the extracted core and a plain-diode-mirror copy of the cascode beside it, which takes about a third of its time, and the copy needs a relative tolerance of 5e-5, which made the nine runs 35% longer than at 1e-4 (70 CPU-minutes in an earlier run).
