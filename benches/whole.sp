@@ -39,7 +39,7 @@ wrdata whole_power.txt v(vcc) v(test) icc
 alterparam ramp = 0
 alterparam tone = 1
 reset
-* a -10 dBm tone needs no finer step than 16 ps, and the run is the longest part of this bench
+* a -10 dBm tone needs no finer step than 16 ps
 tran 16p 150n 0 16p
 let icc = -i(vcc)
 wrdata whole_rf.txt v(env) v(src) v(rfout) icc

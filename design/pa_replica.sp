@@ -8,7 +8,7 @@ XINV2N TESTON TESTB GND GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=
 
 * base switch
 * the pmos well sits on BIAS, its source, so that no body effect eats the little overdrive left at slow and 125 C
-XSWP BANKB TESTB BIAS BIAS sg13_hv_pmos w=12000u l=0.45u ng=200 as=2289p ad=2280p ps=12212.6u pd=12152u ; 0.19 mV at 28 uA, slow 125 C, against 0.26 mV
+XSWP BANKB TESTB BIAS BIAS sg13_hv_pmos w=12000u l=0.45u ng=200 as=2289p ad=2280p ps=12212.6u pd=12152u ; at most 0.22 mV (slow, 125 C) in the 270 sign-off samples, against 0.26 mV
 XSWN BIAS TESTON BANKB GND sg13_hv_nmos w=1000u l=0.45u ng=40 as=197.5p ad=190p ps=1065.8u pd=1015.2u ; helps only at fast and hot
 XOFFB BANKB TESTB GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the bank bases low in normal mode
 
@@ -215,10 +215,10 @@ XRD_097 VCC SD GND rppd w=5u l=11u
 XRD_098 VCC SD GND rppd w=5u l=11u
 XRD_099 VCC SD GND rppd w=5u l=11u
 XRD_100 VCC SD GND rppd w=5u l=11u
-XRO VCC SO GND rppd w=5u l=11u ; 41 mV of degeneration at 70 uA against threshold mismatch, 20 mV less than 16.5 um left the bank at 0.448 V
+XRO VCC SO GND rppd w=5u l=11u ; 41 mV of degeneration at 70 uA against threshold mismatch, 20 mV less than the 16.5 um units, which left the bank at 0.448 V
 
 * divider, 100 to 1
-XMD COL COL SD VCC sg13_hv_pmos w=30000u l=1u ng=200 as=5715p ad=5700p ps=30328.6u pd=30228u ; moderate inversion, leaves the bank about 0.49 V at 1.4 V, slow, 27 C
+XMD COL COL SD VCC sg13_hv_pmos w=30000u l=1u ng=200 as=5715p ad=5700p ps=30328.6u pd=30228u ; moderate inversion, leaves the bank at least 0.477 V at 1.4 V, slow, -40 C under mismatch
 XMO ITEST COL SO VCC sg13_hv_pmos w=300u l=1u ng=2 as=108p ad=57p ps=601.4u pd=300.8u ; 300 um2 of gate for 0.26 mV of threshold sigma
 XOFFG COL TESTON VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; turns the divider off in normal mode, ITEST below 1 uA within 50 ns
 
