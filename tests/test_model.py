@@ -1,0 +1,296 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import ofdm
+from model.amplifier import Amplifier, amplitude_from_dbm, dbm_from_amplitude
+from model.corners import worst
+from model.drift import detector_error_db, drift_pct, fit_detector, fit_drift
+from model.noise import NoiseFileError, density_at, output_noise_dbm_per_hz, read_noise
+
+CASES = Path(__file__).resolve().parent / "cases"
+GAIN = 4.0
+CUBIC = 5.8
+LEVELS = np.array([-30.0, -20, -12, -6, -3, -1, 1, 3])
+
+
+def cubic_sweep(levels=LEVELS, gain=GAIN, cubic=CUBIC, slip=1.0):
+    """Single-tone sweep of y = gain x - cubic x^3, whose fundamental is gain A - 3/4 cubic A^3."""
+    amplitude = slip * amplitude_from_dbm(levels)
+    fundamental = gain * amplitude - 0.75 * cubic * amplitude ** 3
+    return levels, dbm_from_amplitude(fundamental), np.full(len(levels), -150.0)
+
+
+def cubic_p1db(gain=GAIN, cubic=CUBIC):
+    """Analytic (input dBm, output dBm) at 1 dB compression."""
+    amplitude = np.sqrt((1 - 10 ** (-1 / 20)) * 4 * gain / (3 * cubic))
+    pin = dbm_from_amplitude(amplitude)
+    return pin, pin + 20 * np.log10(gain) - 1
+
+
+def class_ab(pin_dbm):
+    """Gain (dB) and phase (deg) of a stage whose gain rises about 2 dB before a Rapp compression."""
+    amplitude = amplitude_from_dbm(pin_dbm)
+    rise = 3.2 / (1 + np.exp(-(np.asarray(pin_dbm) + 14) / 4.34))
+    linear = 10 ** ((14.9 + rise) / 20) * amplitude
+    saturation = amplitude_from_dbm(14.5)
+    output = linear / (1 + (linear / saturation) ** 3) ** (1 / 3)
+    phase = -150 + 12 * (output / saturation) ** 2 - 2 * rise
+    return 20 * np.log10(output / amplitude), phase
+
+
+def class_ab_amplifier(levels=LEVELS):
+    gain, phase = class_ab(levels)
+    return Amplifier.fit(levels, levels + gain, phase)
+
+
+def window_power():
+    """Mean power of the stream over the symbols' FFT windows, where EVM is taken."""
+    samples, _ = ofdm.stream()
+    size = ofdm.FFT_SIZE * ofdm.OVERSAMPLING
+    prefix = ofdm.CYCLIC_PREFIX * ofdm.OVERSAMPLING
+    starts = prefix + (prefix + size) * np.arange(ofdm.SYMBOLS)
+    return np.mean(np.abs(samples[starts[:, None] + np.arange(size)]) ** 2)
+
+
+# amplifier
+
+def test_p1db_of_a_known_cubic():
+    pin, pout = Amplifier.fit(*cubic_sweep()).p1db()
+    expected_pin, expected_pout = cubic_p1db()
+    assert pin == pytest.approx(expected_pin, abs=0.05)
+    assert pout == pytest.approx(expected_pout, abs=0.05)
+
+
+def test_amplitude_slip_moves_p1db():
+    amplifier = Amplifier.fit(*cubic_sweep(slip=2.0))
+    pin, _ = amplifier.p1db()
+    expected_pin, _ = cubic_p1db()
+    assert pin - expected_pin == pytest.approx(-20 * np.log10(2), abs=0.05)
+    assert amplifier.small_signal_gain_db() - 20 * np.log10(GAIN) == pytest.approx(20 * np.log10(2), abs=0.05)
+
+
+def test_sign_slip_never_compresses():
+    with pytest.raises(ValueError, match="never falls 1 dB"):
+        Amplifier.fit(*cubic_sweep(cubic=-CUBIC)).p1db()
+
+
+def test_gain_between_levels():
+    amplifier = class_ab_amplifier()
+    between = (LEVELS[:-1] + LEVELS[1:]) / 2
+    gain, phase = class_ab(between)
+    assert np.max(np.abs(amplifier.gain_db(between) - gain)) < 0.1
+    assert np.max(np.abs(amplifier.phase_deg(between) - phase)) < 0.3
+
+
+def test_small_signal_holds_below_the_lowest_level():
+    amplifier = class_ab_amplifier()
+    gain, phase = class_ab(LEVELS[:1])
+    assert amplifier.gain_db(-60) == pytest.approx(gain[0], abs=1e-9)
+    assert amplifier.phase_deg(-60) == pytest.approx(phase[0], abs=1e-9)
+    assert amplifier(np.array([0j]))[0] == 0
+
+
+def test_am_pm_against_the_curve():
+    amplifier = class_ab_amplifier()
+    pin, _ = amplifier.p1db()
+    grid = np.linspace(LEVELS[0], pin, 2001)
+    _, phase = class_ab(grid)
+    _, start = class_ab(LEVELS[:1])
+    assert amplifier.am_pm_deg(pin) == pytest.approx(np.max(np.abs(phase - start[0])), abs=0.3)
+
+
+def test_phase_unwraps_across_180_degrees():
+    levels = np.linspace(-20, 0, 6)
+    phase = 175 + 2 * np.arange(6)
+    amplifier = Amplifier.fit(levels, levels + 10, (phase + 180) % 360 - 180)
+    assert amplifier.am_pm_deg(0) == pytest.approx(10, abs=1e-6)
+
+
+def test_envelope_matches_single_tone_gain():
+    amplifier = class_ab_amplifier()
+    pin = np.array([-25.0, -9.0, 0.0, 2.5])
+    source = amplitude_from_dbm(pin) * np.exp(0.3j)
+    gain = 10 ** (amplifier.gain_db(pin) / 20) * np.exp(1j * np.radians(amplifier.phase_deg(pin)))
+    assert np.allclose(amplifier(source), gain * source)
+
+
+@pytest.mark.parametrize("query", [
+    lambda amplifier: amplifier.gain_db(3.5),
+    lambda amplifier: amplifier.phase_deg(np.array([0.0, 4.0])),
+    lambda amplifier: amplifier.am_pm_deg(5.0),
+    lambda amplifier: amplifier(amplitude_from_dbm(np.array([0.0, 3.01]))),
+])
+def test_out_of_range_queries_raise(query):
+    with pytest.raises(ValueError, match="above the fitted range"):
+        query(class_ab_amplifier())
+
+
+def test_limited_holds_the_top_level():
+    amplifier = class_ab_amplifier().limited()
+    top = amplitude_from_dbm(LEVELS[-1])
+    output = amplifier(np.array([top, 3 * top, 10j * top]))
+    assert np.allclose(np.abs(output), np.abs(output[0]))
+    assert np.angle(output[2] / output[1]) == pytest.approx(np.pi / 2)
+    with pytest.raises(ValueError):
+        amplifier.gain_db(LEVELS[-1] + 1)
+
+
+@pytest.mark.parametrize("sweep", [
+    (LEVELS[:4], LEVELS[:4] + 10, np.zeros(4)),
+    (LEVELS, LEVELS[:-1] + 10, np.zeros(8)),
+    (np.r_[LEVELS[:-1], LEVELS[-2]], LEVELS + 10, np.zeros(8)),
+    (LEVELS, np.r_[LEVELS[:-1] + 10, np.nan], np.zeros(8)),
+])
+def test_bad_sweeps_raise(sweep):
+    with pytest.raises(ValueError):
+        Amplifier.fit(*sweep)
+
+
+# ofdm
+
+def test_stream_parameters():
+    samples, symbols = ofdm.stream()
+    assert symbols.shape == (ofdm.SYMBOLS, 52)
+    assert 0 not in ofdm.SUBCARRIERS
+    assert np.mean(np.abs(samples) ** 2) == pytest.approx(1.0)
+    assert 8 < ofdm.crest_factor_db() < 12
+
+
+def test_ideal_amplifier_has_no_evm():
+    assert ofdm.evm_pct(lambda x: 3 * np.exp(0.7j) * x, 0.0) < 0.01
+
+
+def test_evm_of_a_cubic_against_closed_form():
+    gain, cubic, average_dbm = 4.0, 0.2, 0.0
+    power = 2 * 50 * 1e-3 * 10 ** (average_dbm / 10) * window_power()
+
+    # only the third-order products that land on a used subcarrier count
+    used = set(ofdm.SUBCARRIERS.tolist())
+    landing = sum(1 for first in used for second in used for third in used if first + second - third in used)
+    share = landing / len(used) ** 3
+    expected = 100 * np.sqrt(share * 2 * cubic ** 2 * power ** 2 / (gain - 2 * cubic * power) ** 2)
+
+    found = ofdm.evm_pct(lambda x: gain * x - cubic * x * np.abs(x) ** 2, average_dbm)
+    assert found == pytest.approx(expected, rel=0.05)
+
+
+def test_evm_of_added_noise():
+    gain, average_dbm, noise_dbm_per_hz = 5.0, -10.0, -120.0
+    signal_mw = gain ** 2 * 10 ** (average_dbm / 10) * window_power()
+    noise_mw = 10 ** (noise_dbm_per_hz / 10) * 52 * ofdm.BASE_RATE_HZ / ofdm.FFT_SIZE
+    expected = 100 * np.sqrt(noise_mw / signal_mw)
+    found = ofdm.evm_pct(lambda x: gain * x, average_dbm, output_noise_dbm_per_hz=noise_dbm_per_hz)
+    assert found == pytest.approx(expected, rel=0.03)
+
+
+def test_acpr_of_ideal_and_compressing_amplifiers():
+    amplifier = Amplifier.fit(*cubic_sweep()).limited()
+    pin, _ = amplifier.p1db()
+    assert ofdm.acpr_db(lambda x: GAIN * x, pin) < -45
+    assert ofdm.acpr_db(amplifier, pin - 3) > -35
+
+
+def test_backoff_input():
+    amplifier = Amplifier.fit(*cubic_sweep()).limited()
+    _, pout = amplifier.p1db()
+    average = ofdm.backoff_input_dbm(amplifier, 3)
+    assert ofdm.average_output_dbm(amplifier, average) == pytest.approx(pout - 3, abs=0.01)
+
+
+def test_stream_peaks_beyond_the_sweep_raise():
+    amplifier = Amplifier.fit(*cubic_sweep())
+    with pytest.raises(ValueError, match="above the fitted range"):
+        ofdm.evm_pct(amplifier, LEVELS[-1] - 3)
+
+
+# corners and drift
+
+CORNERS = [("tt", -3.0), ("slow", 5.0), ("fast", -7.0), ("ff_hot", 2.0)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("sense, expected", [("max", ("slow", 5.0)), ("min", ("fast", -7.0))])
+def test_worst_ignores_order(order, sense, expected):
+    assert worst(dict(CORNERS[::order]), sense) == expected
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_tie_ignores_order(order):
+    assert worst(dict([("b", 2.0), ("a", 2.0), ("c", -1.0)][::order]), "max") == ("a", 2.0)
+
+
+def test_worst_refuses_a_missing_value():
+    with pytest.raises(ValueError, match="slow"):
+        worst({"tt": 1.0, "slow": float("nan")}, "max")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("values, expected", [
+    ([0.9, 1.0, 1.05], -10.0),
+    ([1.02, 1.0, 1.08], 8.0),
+    ([-2.2, -2.0, -1.9], -10.0),
+    ([0.95, 1.0, 1.05], 5.0),
+])
+def test_drift_ignores_order(order, values, expected):
+    temps = [-40, 27, 125]
+    assert drift_pct(temps[::order], values[::order]) == pytest.approx(expected)
+
+
+def test_drift_needs_the_reference_temperature():
+    with pytest.raises(ValueError, match="27 C"):
+        drift_pct([-40, 125], [1.0, 1.1])
+
+
+def test_quadratic_drift_fit():
+    temps = np.array([-40.0, 0, 27, 85, 125])
+    coefficients, curve = fit_drift(temps, 2e-5 * temps ** 2 - 3e-3 * temps + 9.0)
+    assert np.allclose(coefficients, [2e-5, -3e-3, 9.0])
+    assert curve(60) == pytest.approx(2e-5 * 3600 - 0.18 + 9.0)
+
+
+def test_detector_line_and_error():
+    pout = np.arange(-4.0, 6.1, 1.0)
+    wiggle = 0.5e-3 * np.cos(np.pi * np.arange(len(pout)))
+    line = fit_detector(pout, 0.0606 + 6.4e-3 * pout + wiggle)
+    assert line.slope_mv_per_db == pytest.approx(6.4, abs=0.05)
+    assert line.intercept_v == pytest.approx(0.0606, abs=0.5e-3)
+    assert line.worst_residual_mv == pytest.approx(0.5, abs=0.1)
+
+    hot = line.vpd_v(pout) + 3.2e-3
+    assert np.allclose(detector_error_db(line, pout, hot), 0.5)
+    with pytest.raises(ValueError, match="outside"):
+        detector_error_db(line, [8.0], [0.12])
+
+
+# noise
+
+def test_noise_file_reads():
+    frequency, density = read_noise(CASES / "noise_good.txt")
+    assert len(frequency) == 4
+    assert density_at(frequency, density, 2.45e9) == pytest.approx(4.05e-9)
+    with pytest.raises(ValueError):
+        density_at(frequency, density, 5e9)
+
+
+def test_noise_power_density():
+    assert output_noise_dbm_per_hz(1e-9) == pytest.approx(10 * np.log10(1e-18 / 50 / 1e-3))
+    assert output_noise_dbm_per_hz(1e-9) == pytest.approx(-166.99, abs=0.01)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("noise_missing.txt", "no such file"),
+    ("noise_empty.txt", "empty"),
+    ("noise_odd_columns.txt", "3 columns"),
+    ("noise_half_line.txt", "1 columns"),
+    ("noise_cut_number.txt", "truncated"),
+    ("noise_garbled.txt", "not two numbers"),
+])
+def test_bad_noise_files_raise(name, message):
+    with pytest.raises(NoiseFileError, match=message) as error:
+        read_noise(CASES / name)
+    assert name in str(error.value)
