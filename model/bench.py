@@ -141,7 +141,9 @@ def main():
 
     density = noise_floor(folder)
     floor = output_noise_dbm_per_hz(density)
-    average_input = backoff_input_dbm(amplifier, 3)
+    # the stream's peaks pass the top of the sweep, where the model holds the top level's output
+    saturating = amplifier.limited()
+    average_input = backoff_input_dbm(saturating, 3)
 
     figure("p1db_dbm", output_dbm)
     figure("p1db_input_dbm", input_dbm)
@@ -152,8 +154,8 @@ def main():
     figure("noise_floor_dbm_hz", floor)
     figure("backoff_input_dbm", average_input)
     figure("crest_factor_db", crest_factor_db())
-    figure("evm_pct", evm_pct(amplifier, average_input, floor))
-    figure("acpr_db", acpr_db(amplifier, average_input, floor))
+    figure("evm_pct", evm_pct(saturating, average_input, floor))
+    figure("acpr_db", acpr_db(saturating, average_input, floor))
 
 
 if __name__ == "__main__":
