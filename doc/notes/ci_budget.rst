@@ -48,7 +48,7 @@ Trials on the compression deck
 ------------------------------
 
 Copies of the compression deck that signoff wrote for tt and 27 C were run alone with ngspice, three at once, to find where its time goes.
-A larger step limit saves little, because the truncation error sets the step: 545 s with a 12 ps limit and 528 s with 16 ps, against about 510 s at 8 ps.
+A larger step limit saves little, because the truncation error sets the step: 545 s with a 12 ps limit and 528 s with 16 ps, while the signoff sim run of the deck as it stands (8 ps) took 600 s, the core's extraction included.
 Relative tolerance 1e-4 with a 16 ps limit took 452 s and moved P1dB by 0.14 dB (14.13 dBm against 13.99 dBm) and the small-signal gain by 0.09 dB.
 The same tolerance at 125 C, where the plain-mirror copy once stalled, was started and stopped before it finished, so it is not known whether the stall is gone.
 The level settling read from the waveforms shows that the levels near compression change by less than 0.02 dB over their last nanosecond, but the -12 dBm level, after the largest step, still moves by 0.07 dB per nanosecond, so a shorter dwell needs gentler steps at the bottom of the sweep.
