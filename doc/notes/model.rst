@@ -58,4 +58,5 @@ ACPR                       -22.8 dB
 
 These come from one corner and one temperature, not from a sign-off run.
 The EVM is far above the 4% of the stretch row, because a 9.6 dB crest factor at 3 dB back-off drives the peaks well into compression.
+Note that the peaks also pass the top of the sweep (4 dBm), where the output is still rising (14.42 dBm against 14.23 dBm at 1 dBm), so the held top level acts as a hard clip and reads EVM and ACPR high. A sweep that reaches about 10 dB above the back-off input is needed before the figure can be trusted.
 Whether the rppd resistors contribute to the .noise result was not checked yet.
