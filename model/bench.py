@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from waveform import WaveformError, available_dbm, figure, phasor, plateaus, power_dbm, read, window  # noqa: E402
 from model.amplifier import Amplifier  # noqa: E402
-from model.noise import output_noise_dbm_per_hz, read_noise  # noqa: E402
+from model.noise import density_at, output_noise_dbm_per_hz, read_noise  # noqa: E402
 from model.ofdm import acpr_db, backoff_input_dbm, crest_factor_db, evm_pct  # noqa: E402
 
 FREQUENCY = 2.45e9
@@ -113,7 +113,7 @@ def noise_floor(folder):
     path = simulate(folder, "noise", deck("output noise", body, control, "method=gear reltol=1e-4 rshunt=1e12"),
                     "noise.txt")
     frequency, density = read_noise(path)
-    return float(np.interp(FREQUENCY, frequency, density))
+    return density_at(frequency, density, FREQUENCY)
 
 
 def spiceinit(folder):

@@ -7,6 +7,7 @@ The limit is 30 minutes of wall time on 8 cores and 180 CPU-minutes for all of t
 
 The figures below come from one run of .ci/run in a clean clone of the landed netlists on this 8-core machine.
 `make test` took 2075 s of wall time (34.6 minutes) and 192.8 CPU-minutes (11515 s user and 53 s system), so it misses both limits, by 4.6 minutes and by 12.8 CPU-minutes.
+A later clean-clone run of commit ae84001, which added only the model's library and tests to what CI runs, took 2036 s (33.9 minutes) and 188.7 CPU-minutes (11271 s user and 55 s system), so it misses both limits too.
 
 ================================ ========= ============ ====================================================
 Configuration and bench          Runs      CPU-minutes  Longest run (minutes, with eight runs sharing cores)
@@ -47,7 +48,7 @@ Costs that were cut on the way:
 Trials on the compression deck
 ------------------------------
 
-Copies of the compression deck that signoff wrote for tt and 27 C were run alone with ngspice, three at once, to find where its time goes.
+Copies of the compression deck that signoff wrote for tt and 27 C were run directly with ngspice, three at once and beside the signoff run of the deck itself, to find where its time goes.
 A larger step limit saves little, because the truncation error sets the step: 545 s with a 12 ps limit and 528 s with 16 ps, while the signoff sim run of the deck as it stands (8 ps) took 600 s, the core's extraction included.
 Relative tolerance 1e-4 with a 16 ps limit took 452 s and moved P1dB by 0.14 dB (14.13 dBm against 13.99 dBm) and the small-signal gain by 0.09 dB.
 The same tolerance at 125 C, where the plain-mirror copy once stalled, was started and stopped before it finished, so it is not known whether the stall is gone.
