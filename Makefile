@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all bench test pytest layout picture crossings pending clean
+.PHONY: all bench test pytest layout picture plots crossings tester pending clean
 
 all: $(PYTHON) layout
 	signoff sim signoff/scoutpa.toml whole --corner tt --at temp=27 --out $(RUNS)/whole > $(RUNS)/whole.log 2>&1 || (tail -20 $(RUNS)/whole.log; exit 1)
@@ -30,14 +30,23 @@ picture: layout/pa_core.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/pa_core.py build/gds/pa_core.gds doc/plots/pa_core_layout.png
 
+# RUN is one or more run folders of signoff run or signoff sim, in quotes
+plots: $(PYTHON)
+	@test -n "$(RUN)" || (echo "usage: make plots RUN=build/signoff/scoutpa"; exit 2)
+	$(PYTHON) doc/plots/plots.py $(RUN)
+
+# the configurations run side by side, each with its own log, printed once all are done
 test: $(PYTHON) layout
 	$(PYTHON) -m pytest -q tests
-	@status=0; \
+	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-		start=$$(date +%s); \
-		signoff run $$config || status=1; \
-		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+		log=build/logs/$$(basename $$config .toml).log; \
+		( start=$$(date +%s); rc=0; signoff run $$config > $$log 2>&1 || rc=$$?; \
+		  echo "signoff run $$config took $$(( $$(date +%s) - start )) s, exit $$rc" >> $$log; exit $$rc ) & \
+		pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
@@ -52,6 +61,13 @@ crossings: $(PYTHON) layout
 	mkdir -p $(RUNS)
 	status=0; signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 		--out $(RUNS)/crossings > $(RUNS)/crossings.log 2>&1 || status=$$?; cat $(RUNS)/crossings.log; exit $$status
+
+# VPD and ITEST limits for the production tester, which tester/limits.py FOLDER prints again without simulating
+tester: $(PYTHON) layout
+	mkdir -p build
+	status=0; signoff sim signoff/scoutpa.toml detector replica --corner tt,slow,fast -j $(or $(TESTER_JOBS),2) \
+		--out build/tester > build/tester.log 2>&1 || status=$$?; cat build/tester.log; \
+	$(PYTHON) tester/limits.py build/tester || status=1; exit $$status
 
 pending:
 	@echo "open items in signoff/pending:"

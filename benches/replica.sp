@@ -34,5 +34,13 @@ echo itest_ua = $&itest_ua
 echo iq_test_ma = $&iq_test_ma
 echo vce_bank_v = $&vce_bank_v
 
+* normal mode
+alter vtest dc=0
+op
+let iq_ma = -i(vcc)*1e3
+let itest_off_ua = i(vitest)*1e6
+echo iq_ma = $&iq_ma
+echo itest_off_ua = $&itest_off_ua
+
 .endc
 .end

@@ -31,7 +31,7 @@ RSOURCE src rfin 50
 save v(vcc) v(env) v(src) v(rfout) v(test) i(vcc)
 
 * power-up and test-mode cycle, no RF
-tran 10p 4u 0 1n
+tran 10p 4u 0 2n
 let icc = -i(vcc)
 wrdata whole_power.txt v(vcc) v(test) icc
 
@@ -39,8 +39,8 @@ wrdata whole_power.txt v(vcc) v(test) icc
 alterparam ramp = 0
 alterparam tone = 1
 reset
-* a -10 dBm tone needs no finer step than 16 ps
-tran 16p 150n 0 16p
+* the tone holds the step near 7 ps by itself, and the 100 ps limit lets the tail after the burst run fast
+tran 16p 150n 0 100p
 let icc = -i(vcc)
 wrdata whole_rf.txt v(env) v(src) v(rfout) icc
 .endc

@@ -3,13 +3,15 @@ from pathlib import Path
 
 import numpy as np
 
-from waveform import WaveformError, command, available_dbm, figure, mean, peak, phasor, plateaus, power_dbm, read, window
+from waveform import (FREQUENCY, SAMPLES_PER_CYCLE, WaveformError, command, available_dbm, figure, mean, peak, phasor,
+                      plateaus, power_dbm, read, window)
 
 NAMES = ["env", "src", "rfout", "rfoutplain", "base", "baseplain", "out", "mid", "cbb", "iref", "y",
          "icc", "iccplain", "i2", "iy", "iret"]
 CYCLES = 5
 BOLTZMANN_OVER_Q = 8.617333e-5
 LIFT_OUTPUT_DBM = 6.0
+BACKOFF_DB = 3.0
 
 
 def compression_point(pin, pout):
@@ -39,6 +41,30 @@ def at_output(pout, values, output_dbm, input_limit, pin):
     return float(np.interp(output_dbm, levels, np.asarray(values)[inside]))
 
 
+def at_backoff(pin, values, input_dbm, backoff=BACKOFF_DB):
+    """A level quantity interpolated against input power, backoff dB below input_dbm."""
+    drive = input_dbm - backoff
+    if not pin[0] <= drive <= pin[-1]:
+        raise WaveformError(f"{drive:.2f} dBm of input, {backoff} dB below P1dB, is outside the swept "
+                            f"{pin[0]:.2f} to {pin[-1]:.2f} dBm")
+    return at_drive(pin, values, drive)
+
+
+def harmonic(time, signal, start, stop, order):
+    """Complex amplitude of harmonic `order` of the tone over [start, stop], a whole number of cycles."""
+    count = int(round((stop - start) * FREQUENCY))
+    if count < 1 or start < time[0] or stop > time[-1]:
+        raise WaveformError(f"window {start:.4g} to {stop:.4g} s is not inside the run")
+    grid = np.linspace(start, stop, count * SAMPLES_PER_CYCLE, endpoint=False)
+    values = np.interp(grid, time, signal)
+    return 2 * np.mean(values * np.exp(-2j * np.pi * order * FREQUENCY * grid))
+
+
+def nearest_level(pin, input_dbm):
+    """Index of the held level whose input power lies nearest input_dbm."""
+    return int(np.argmin(np.abs(np.asarray(pin) - input_dbm)))
+
+
 def phase_spread(pin, phase, input_dbm):
     """Largest phase departure from the lowest drive, over the drives up to input_dbm."""
     relative = (np.asarray(phase) - phase[0] + 180) % 360 - 180
@@ -58,6 +84,8 @@ def levels(columns):
         plain = phasor(time, columns["rfoutplain"], begin, end)
         row = {"pin": available_dbm(amplitude), "pout": power_dbm(output), "pout_plain": power_dbm(plain),
                "phase": np.degrees(np.angle(output / source))}
+        for order in (2, 3):
+            row[f"harmonic{order}_dbc"] = 20 * np.log10(abs(harmonic(time, columns["rfout"], begin, end, order)) / abs(output))
         for name in ("base", "baseplain", "icc", "iccplain", "i2", "iy", "iret", "iref", "y"):
             row[name] = mean(time, columns[name], begin, end)
         for name, high, low in (("vce", "out", "mid"), ("vcb", "out", "cbb")):
@@ -93,6 +121,11 @@ def main(folder):
     figure("base_lift_mv", 1e3 * (at_output(column["pout"], column["base"], LIFT_OUTPUT_DBM, input_dbm, pin) - column["base"][0]))
     figure("base_lift_plain_mv", 1e3 * (at_output(column["pout_plain"], column["baseplain"], LIFT_OUTPUT_DBM, plain_input_dbm, pin)
                                          - column["baseplain"][0]))
+    nearest = nearest_level(pin, input_dbm)
+    figure("harmonic_pout_dbm", column["pout"][nearest])
+    figure("harmonic2_dbc", column["harmonic2_dbc"][nearest])
+    figure("harmonic3_dbc", column["harmonic3_dbc"][nearest])
+    figure("icc_backoff_ma", 1e3 * at_backoff(pin, column["icc"], input_dbm))
     figure("vce_peak_v", column["vce"].max())
     figure("vcb_peak_v", column["vcb"].max())
     figure("icc_low_drive_ma", 1e3 * column["icc"][0])

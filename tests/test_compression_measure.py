@@ -15,7 +15,7 @@ def cubic_p1db(gain, cubic):
     return 10 * np.log10((gain * amplitude * 10 ** (-1 / 20)) ** 2 / 100 / 1e-3)
 
 
-def sweep(folder, cubic=CUBIC, plain_cubic=2 * CUBIC, phase_per_volt2=0.0):
+def sweep(folder, cubic=CUBIC, plain_cubic=2 * CUBIC, phase_per_volt2=0.0, square=0.0, icc_per_db=None):
     powers = np.concatenate([[-30.0, -20.0], np.arange(-10, 4.01, 0.5)])
     levels = np.sqrt(8 * 50 * 1e-3 * 10 ** (powers / 10))
     time, envelope = stepped_time(levels, 3e-9, step=4e-12)
@@ -23,14 +23,45 @@ def sweep(folder, cubic=CUBIC, plain_cubic=2 * CUBIC, phase_per_volt2=0.0):
     port = envelope * carrier / 2
     shift = np.radians(phase_per_volt2) * (envelope / 2) ** 2
     lagged = envelope * np.sin(2 * np.pi * FREQUENCY * time - shift) / 2
-    output = GAIN * lagged - cubic * lagged ** 3
+    output = GAIN * lagged - cubic * lagged ** 3 + square * lagged ** 2
     plain = GAIN * port - plain_cubic * port ** 3
+    supply = 8e-3 + 1e-3 * envelope if icc_per_db is None else 8e-3 + icc_per_db * available(envelope)
+    write_columns(folder, time, envelope, carrier, output, plain, supply)
+    return folder
+
+
+def tone_sweep(folder, powers, dwell, second, third):
+    """A compressing tone whose 2nd and 3rd harmonics sit fixed dB below it at every level, with their own phases."""
+    levels = np.sqrt(8 * 50 * 1e-3 * 10 ** (np.asarray(powers) / 10))
+    time, envelope = stepped_time(levels, dwell, step=4e-12)
+    phase = 2 * np.pi * FREQUENCY * time
+    carrier = np.sin(phase)
+    amplitude = envelope / 2
+    fundamental = GAIN * amplitude - 0.75 * CUBIC * amplitude ** 3
+    output = fundamental * (np.sin(phase) + 10 ** (second / 20) * np.cos(2 * phase + 0.7)
+                            + 10 ** (third / 20) * np.sin(3 * phase - 1.1))
+    plain = GAIN * amplitude * carrier - CUBIC * (amplitude * carrier) ** 3
+    write_columns(folder, time, envelope, carrier, output, plain, 8e-3 + 1e-3 * envelope)
+    return folder
+
+
+def available(envelope):
+    """Available power in dBm of the open-circuit envelope, floored where the envelope is zero."""
+    return 10 * np.log10(np.maximum(envelope, 1e-6) ** 2 / (8 * 50) / 1e-3)
+
+
+def write_columns(folder, time, envelope, carrier, output, plain, supply):
     flat = np.ones_like(time)
     columns = [envelope, envelope * carrier, output, plain, 0.78 + 0.01 * envelope, 0.78 - 0.01 * envelope,
                1.5 + 0.6 * carrier, 0.5 * flat, 1.3 * flat, 0.9 * flat, 0.73 * flat,
-               8e-3 + 1e-3 * envelope, 8e-3 * flat, 0.8e-3 * flat, 44e-6 * flat, 100e-6 * (1 + envelope)]
+               supply, 8e-3 * flat, 0.8e-3 * flat, 44e-6 * flat, 100e-6 * (1 + envelope)]
     write(folder / "compression.txt", time, columns)
-    return folder
+
+
+def cubic_input_p1db(gain, cubic):
+    """Available input power at P1dB of the same cubic."""
+    amplitude = np.sqrt((1 - 10 ** (-1 / 20)) * 4 / 3 * gain / cubic)
+    return 10 * np.log10((2 * amplitude) ** 2 / (8 * 50) / 1e-3)
 
 
 def figures(capsys, folder):
@@ -89,6 +120,60 @@ def test_compression_point_interpolates():
 def test_expansion_alone_is_no_compression(tmp_path):
     with pytest.raises(WaveformError, match="never falls 1 dB"):
         compression.main(sweep(tmp_path, cubic=-CUBIC))
+
+
+def test_harmonics_of_a_known_cubic(tmp_path, capsys):
+    square = 3.0
+    found = figures(capsys, sweep(tmp_path, square=square))
+    powers = np.concatenate([[-30.0, -20.0], np.arange(-10, 4.01, 0.5)])
+    nearest = powers[np.argmin(np.abs(powers - cubic_input_p1db(GAIN, CUBIC)))]
+    amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (nearest / 10)) / 2
+    fundamental = GAIN * amplitude - 0.75 * CUBIC * amplitude ** 3
+    assert found["harmonic2_dbc"] == pytest.approx(20 * np.log10(square * amplitude ** 2 / 2 / fundamental), abs=0.05)
+    assert found["harmonic3_dbc"] == pytest.approx(20 * np.log10(CUBIC * amplitude ** 3 / 4 / fundamental), abs=0.05)
+    assert found["harmonic_pout_dbm"] == pytest.approx(10 * np.log10(fundamental ** 2 / 100 / 1e-3), abs=0.02)
+
+
+@pytest.mark.parametrize("powers, dwell", [
+    (np.concatenate([[-24.0, -12.0, -6.0], np.arange(-4, 4.01, 1.0)]), 7e-9),
+    (np.arange(-20, 3.01, 2.5), 4e-9),
+])
+def test_tone_with_known_harmonics(tmp_path, capsys, powers, dwell):
+    found = figures(capsys, tone_sweep(tmp_path, powers, dwell, second=-27.0, third=-41.0))
+    assert found["harmonic2_dbc"] == pytest.approx(-27.0, abs=0.05)
+    assert found["harmonic3_dbc"] == pytest.approx(-41.0, abs=0.05)
+    assert found["p1db_input_dbm"] == pytest.approx(cubic_input_p1db(GAIN, CUBIC), abs=0.3)
+
+
+def test_harmonic_amplitude_and_phase():
+    time = np.arange(0, 4e-9, 2e-12)
+    phase = 2 * np.pi * FREQUENCY * time
+    signal = 0.3 * np.cos(phase + 0.4) + 0.02 * np.cos(2 * phase - 0.9) + 0.005 * np.cos(3 * phase + 2.0)
+    start, stop = compression.window(3.9e-9, compression.CYCLES)
+    assert compression.harmonic(time, signal, start, stop, 1) == pytest.approx(0.3 * np.exp(0.4j), abs=1e-4)
+    assert compression.harmonic(time, signal, start, stop, 2) == pytest.approx(0.02 * np.exp(-0.9j), abs=1e-5)
+    assert compression.harmonic(time, signal, start, stop, 3) == pytest.approx(0.005 * np.exp(2.0j), abs=1e-5)
+    assert compression.harmonic(time, signal, start, stop, 1) == pytest.approx(compression.phasor(time, signal, start, stop))
+
+
+def test_supply_current_at_backoff(tmp_path, capsys):
+    found = figures(capsys, sweep(tmp_path, icc_per_db=0.1e-3))
+    assert found["p1db_input_dbm"] == pytest.approx(cubic_input_p1db(GAIN, CUBIC), abs=0.1)
+    assert found["icc_backoff_ma"] == pytest.approx(8 + 0.1 * (found["p1db_input_dbm"] - 3), abs=1e-4)
+
+
+def test_backoff_interpolates_inside_the_sweep_only():
+    pin = np.array([-10.0, -5.0, 0.0])
+    assert compression.at_backoff(pin, [1.0, 2.0, 3.0], -4.0) == pytest.approx(1.6)
+    with pytest.raises(WaveformError, match="outside"):
+        compression.at_backoff(pin, [1.0, 2.0, 3.0], -8.0)
+
+
+def test_nearest_level():
+    pin = np.array([-4.0, -2.0, 0.0, 1.0])
+    assert compression.nearest_level(pin, -1.2) == 1
+    assert compression.nearest_level(pin, -0.8) == 2
+    assert compression.nearest_level(pin, 7.0) == 3
 
 
 def test_missing_file_fails(tmp_path):

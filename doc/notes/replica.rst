@@ -69,11 +69,12 @@ switch_drop_mv drop across the base switch in test mode
 itest_ua       ITEST in test mode
 iq_test_ma     VCC current in test mode
 vce_bank_v     collector-emitter voltage of the bank in test mode
+iq_ma          VCC current in normal mode, the quiescent current of the sample
 itest_off_ua   ITEST in normal mode
-bias_load_ua   current drawn from BIAS in normal mode, from the drop across XRBT
 ============== ===================================================================================
 
-bias_load_ua scales the normal-mode drop across XRBT by the ballast value that the test-mode operating point gives (its drop over the current through the base switch), so that it holds at every resistor corner.
+Both operating points use KLU with a 10 Gohm shunt on every node.
+Under mismatch the spread of iq_ma over the 30 samples at typical gives the datasheet's quiescent spread (mean and worst), and the sample number that signoff prints with the worst error_pct is the seed of that draw.
 
 Results
 -------
@@ -82,6 +83,25 @@ The corners are tt (1.5 V), slow (ss with wcs passives and HBT, 1.4 V) and fast 
 
 On the drawn core, the replica row under signoff (30 fixed seeds at each of the nine corner and temperature points, 270 runs on the extracted core, run through .ci/run) gave a worst error of 4.09% at fast, 125 C, sample 19, and a mean of 0.93%.
 Sample 19 is also the worst at tt, 27 C (3.53%).
+
+The quiescent current under mismatch comes from the normal-mode operating point of the same 270 runs, on the extracted core, in the replica runs of one `make tester` run (build/tester, the netlists of commit 8108e71 with this testbench).
+
+====== ====== ========= ================= ================= ========
+Corner Temp   Mean (mA) Least (mA, seed)  Most (mA, seed)   SD (mA)
+====== ====== ========= ================= ================= ========
+tt     -40 C  8.94      8.22 (11)         9.64 (26)         0.32
+tt     27 C   9.12      8.37 (11)         9.85 (26)         0.34
+tt     125 C  9.25      8.47 (11)         10.03 (26)        0.36
+slow   -40 C  8.08      7.43 (11)         8.71 (26)         0.29
+slow   27 C   8.26      7.58 (11)         8.93 (26)         0.31
+slow   125 C  8.41      7.70 (11)         9.12 (26)         0.34
+fast   -40 C  10.01     9.22 (11)         10.79 (26)        0.35
+fast   27 C   10.19     9.36 (11)         11.02 (26)        0.38
+fast   125 C  10.33     9.47 (11)         11.20 (26)        0.40
+====== ====== ========= ================= ================= ========
+
+At typical, 1.5 V and 27 C the worst sample draws 9.85 mA, 0.15 mA under the 10 mA that the specification allows at typical with nominal models (9.04 mA there).
+Seeds 11 and 26 give the least and the most current at every corner and temperature.
 
 The tables below come from the schematic with cparasitic wire loads, before the core was drawn, in runs with a runner script of that time on an earlier netlist, before the linearizer's return was doubled and Q2 went from 11 to 12 units, so each seed's draw differs from the sign-off run's.
 Every operating point there converged as an operating point (gmin stepping at most), never by the transient fallback.

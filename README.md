@@ -63,6 +63,7 @@ corners and -40, 27 and 125 C.
 
 The mean replica error over the 270 samples is 0.93%. The rows still open are
 listed in signoff/pending.
+The datasheet, doc/datasheet.rst, gives every row with its source and run, and the curves behind them.
 
 ## Drawn core
 
