@@ -31,7 +31,7 @@ RSOURCE src rfin 50
 save v(vcc) v(env) v(src) v(rfout) v(test) i(vcc)
 
 * power-up and test-mode cycle, no RF
-tran 10p 4u 0 2n
+tran 10p 4u 0 5n
 let icc = -i(vcc)
 wrdata whole_power.txt v(vcc) v(test) icc
 

@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -32,10 +33,72 @@ def drift_pct(temps_c, values, reference_temp=27):
     if reference == 0:
         raise ValueError(f"the value at {reference_temp} C is zero, so no relative drift exists")
 
-    deviations = 100 * (values - reference) / abs(reference)
-    largest = np.max(np.abs(deviations))
+    return worst_signed(100 * (values - reference) / abs(reference))
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float).ravel()
+    if len(values) == 0:
+        raise ValueError("no value to pick from")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a value is not finite")
+    largest = np.max(np.abs(values))
     # a +x and -x tie resolves to +x whatever the order
-    return float(np.max(deviations[np.abs(deviations) == largest]))
+    return float(np.max(values[np.abs(values) == largest]))
+
+
+def fitted_drift_pct(temps_c, values, low_c=-40, high_c=125, reference_temp=27):
+    """Signed largest deviation (percent) of the quadratic fit over [low_c, high_c] from its value at the reference."""
+    if not low_c <= reference_temp <= high_c:
+        raise ValueError(f"the reference {reference_temp} C is outside {low_c} to {high_c} C")
+    coefficients, curve = fit_drift(temps_c, values)
+    reference = curve(reference_temp)
+    if abs(reference) <= 1e-12 * np.max(np.abs(values)):
+        raise ValueError(f"the fit is zero at {reference_temp} C, so no relative drift exists")
+
+    # a quadratic's extremes lie at the ends or at its vertex
+    candidates = [low_c, high_c]
+    if coefficients[0] != 0:
+        vertex = -coefficients[1] / (2 * coefficients[0])
+        if low_c < vertex < high_c:
+            candidates.append(vertex)
+    return worst_signed(100 * (curve(np.array(candidates, dtype=float)) - reference) / abs(reference))
+
+
+def read_points(path):
+    """(temperatures in C, values) from a file of "temperature value" lines, one temperature each."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ValueError(f"{path.name}: no such file ({path})") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path.name}: cannot be read ({error})") from None
+
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ValueError(f"{path.name}, line {number}: {len(fields)} fields where 2 (temperature, value) are expected")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path.name}, line {number}: {line.strip()!r} is not two numbers") from None
+        if not all(np.isfinite(row)):
+            raise ValueError(f"{path.name}, line {number}: a value is not finite")
+        rows.append(row)
+
+    if not rows:
+        raise ValueError(f"{path.name}: the file is empty")
+    if not text.endswith("\n"):
+        raise ValueError(f"{path.name}: the last line is cut short (no line end), so the file is truncated")
+    temps, values = np.array(rows).T
+    if len(np.unique(temps)) != len(temps):
+        raise ValueError(f"{path.name}: a temperature appears twice")
+    return temps, values
 
 
 @dataclass(frozen=True)

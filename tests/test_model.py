@@ -9,8 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import ofdm
 from model.amplifier import Amplifier, amplitude_from_dbm, dbm_from_amplitude
 from model.corners import worst
-from model.drift import detector_error_db, drift_pct, fit_detector, fit_drift
-from model.noise import NoiseFileError, density_at, output_noise_dbm_per_hz, read_noise
+from model.drift import (detector_error_db, drift_pct, fit_detector, fit_drift, fitted_drift_pct, read_points,
+                         worst_signed)
+from model.noise import (NoiseFileError, density_at, noise_share_pct, output_noise_dbm_per_hz, read_noise,
+                         read_noise_parts)
 
 CASES = Path(__file__).resolve().parent / "cases"
 GAIN = 4.0
@@ -246,11 +248,72 @@ def test_drift_needs_the_reference_temperature():
         drift_pct([-40, 125], [1.0, 1.1])
 
 
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("values, expected", [
+    ([0.5, -2.0, 1.5], -2.0),
+    ([3.0, -3.0, 1.0], 3.0),
+    ([-0.25], -0.25),
+])
+def test_worst_signed_ignores_order(order, values, expected):
+    assert worst_signed(values[::order]) == expected
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")], [float("inf")]])
+def test_worst_signed_refuses_garbage(values):
+    with pytest.raises(ValueError):
+        worst_signed(values)
+
+
 def test_quadratic_drift_fit():
     temps = np.array([-40.0, 0, 27, 85, 125])
     coefficients, curve = fit_drift(temps, 2e-5 * temps ** 2 - 3e-3 * temps + 9.0)
     assert np.allclose(coefficients, [2e-5, -3e-3, 9.0])
     assert curve(60) == pytest.approx(2e-5 * 3600 - 0.18 + 9.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fitted_drift_of_a_known_quadratic(order):
+    temps = np.array([-40.0, 27, 125])
+    values = 100 + 0.01 * (temps - 27) * (temps - 125)
+    assert fitted_drift_pct(temps[::order], values[::order]) == pytest.approx(110.55)
+    # between 27 and 125 C the worst lies at the vertex, 76 C
+    assert fitted_drift_pct(temps[::order], values[::order], low_c=27) == pytest.approx(-24.01)
+
+
+def test_fitted_drift_of_a_straight_line():
+    temps = np.array([-40.0, 27, 125])
+    assert fitted_drift_pct(temps, 9 * (1 + 2e-4 * (temps - 27))) == pytest.approx(1.96)
+
+
+@pytest.mark.parametrize("temps, values, keywords", [
+    ([-40, 125], [1.0, 1.1], {}),
+    ([-40, 27, 125], [1.0, float("nan"), 1.1], {}),
+    ([-40, 27, 125], [1.0, 1.0, 1.1], {"low_c": 30}),
+    ([-40, 27, 125], [-1.0, 0.0, 1.0], {}),
+])
+def test_fitted_drift_refuses_garbage(temps, values, keywords):
+    with pytest.raises(ValueError):
+        fitted_drift_pct(temps, values, **keywords)
+
+
+def test_points_file_reads():
+    temps, values = read_points(CASES / "model_quiescent_good.txt")
+    assert list(temps) == [-40, 27, 125]
+    assert values[1] == pytest.approx(9.03937)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("model_quiescent_missing.txt", "no such file"),
+    ("model_quiescent_empty.txt", "empty"),
+    ("model_quiescent_columns.txt", "1 fields"),
+    ("model_quiescent_garbled.txt", "not two numbers"),
+    ("model_quiescent_cut.txt", "truncated"),
+    ("model_quiescent_repeat.txt", "twice"),
+])
+def test_bad_points_files_raise(name, message):
+    with pytest.raises(ValueError, match=message) as error:
+        read_points(CASES / name)
+    assert name in str(error.value)
 
 
 def test_detector_line_and_error():
@@ -293,4 +356,41 @@ def test_noise_power_density():
 def test_bad_noise_files_raise(name, message):
     with pytest.raises(NoiseFileError, match=message) as error:
         read_noise(CASES / name)
+    assert name in str(error.value)
+
+
+def test_noise_parts_read():
+    frequency, parts = read_noise_parts(CASES / "noise_parts_good.txt")
+    assert list(frequency) == [2.44e9, 2.45e9, 2.46e9]
+    assert "onoise_n.xdut.xshell.xdetector.xrl.nr1_body thermal noise" in parts
+    assert parts["onoise_rload"][1] == pytest.approx(4e-9)
+    assert parts["onoise_n.xm1.nsg13_hv_pmos_flicker"][1] == pytest.approx(5e-12)
+
+
+def test_noise_share():
+    frequency, parts = read_noise_parts(CASES / "noise_parts_good.txt")
+    resistor = ["onoise_n.xdut.xshell.xdetector.xrl.nr1"]
+    assert noise_share_pct(frequency, parts, resistor, "onoise_spectrum", 2.45e9) == pytest.approx(36.0)
+    assert noise_share_pct(frequency, parts, resistor + ["onoise_rload"], "onoise_spectrum",
+                           2.45e9) == pytest.approx(100.0)
+    with pytest.raises(ValueError, match="onoise_r1"):
+        noise_share_pct(frequency, parts, ["onoise_r1"], "onoise_spectrum", 2.45e9)
+    with pytest.raises(ValueError, match="no part"):
+        noise_share_pct(frequency, parts, [], "onoise_spectrum", 2.45e9)
+    with pytest.raises(ValueError, match="outside"):
+        noise_share_pct(frequency, parts, resistor, "onoise_spectrum", 2.5e9)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("noise_parts_missing.txt", "no such file"),
+    ("noise_empty.txt", "no variable list"),
+    ("noise_good.txt", "no variable list"),
+    ("noise_parts_cut.txt", "truncated"),
+    ("noise_parts_complex.txt", "complex"),
+    ("noise_parts_garbled.txt", "not a number"),
+    ("noise_parts_names.txt", "garbled"),
+])
+def test_bad_noise_parts_raise(name, message):
+    with pytest.raises(NoiseFileError, match=message) as error:
+        read_noise_parts(CASES / name)
     assert name in str(error.value)

@@ -54,3 +54,28 @@ Relative tolerance 1e-4 with a 16 ps limit took 452 s and moved P1dB by 0.14 dB 
 The same tolerance at 125 C, where the plain-mirror copy once stalled, was started and stopped before it finished, so it is not known whether the stall is gone.
 The level settling read from the waveforms shows that the levels near compression change by less than 0.02 dB over their last nanosecond, but the -12 dBm level, after the largest step, still moves by 0.07 dB per nanosecond, so a shorter dwell needs gentler steps at the bottom of the sweep.
 The whole bench's RF run holds a 16 ps step limit over all of its 150 ns, of which about 105 ns carry no tone; lifting the limit after the burst is an untried cut.
+
+Cuts made after those trials
+----------------------------
+
+Each trial ran a copy of a deck that signoff had written, directly with ngspice, beside other simulations on the same machine.
+
+=========================================== ========== ========== ==============================================
+Trial (deck, corner)                        Before (s) After (s)  Figures against the deck as it was
+=========================================== ========== ========== ==============================================
+whole, tt, 27 C, RF step limit 50 ps        269        211        gain 18.0728 dB against 18.0724 dB, recovery the same
+whole, tt, 27 C, 100 ps and 2 ns power-up   269        164        gain 18.0728 dB, start-up 0.1177 us against 0.1178 us
+compression, tt, 125 C, reltol 1e-4, 16 ps  445        360        P1dB +0.12 dB, loop_gain_max 0.115 against 0.150
+compression, tt, 125 C, 1e-4, 5.5 ns levels 445        stopped    time step too small on the copy's XQS at 36.5 ns
+compression, tt, 125 C, as above, itl4 40   445        stopped    the same, at the same time
+compression, tt, 125 C, 5e-5, 5.5 ns levels 445        354        P1dB +0.01 dB, base_lift_mv 0.82 against 2.00
+compression, slow, 125 C, 5e-5, 5 and 7 ns  375        310        P1dB 0.00 dB, base_lift_mv 1.07 against 1.18
+=========================================== ========== ========== ==============================================
+
+The whole bench now runs its power-up with a 2 ns step limit and its RF run with 100 ps, because the tone itself keeps the step near 7 ps during the burst (6003 points over the 40 ns burst in both runs) and only the 105 ns tail after it gets longer steps.
+The compression bench keeps reltol 5e-5, since 1e-4 stalled the plain-mirror copy again with other level times.
+Its levels are the same, and it holds -12 to -4 dBm for 7 ns, where the bias settles slowest and the base lift is read, and the rest for 5 ns (68 ns in place of 84 ns), with a 16 ps step limit.
+Shorter low levels had cut the base lift at tt, 125 C from 2.00 mV to 0.82 mV, which the slow corner's 1.18 mV margin could not take.
+
+The replica bench's second operating point, in normal mode, costs about 4 s of the 15 s of a sample on one core.
+KLU would make a sample 2.5 times faster, but 19 of 270 samples then lost one of their two operating points (build/run/lead-repklu), so the bench stays on the sparse solver, with which all 270 converged in both modes (the replica runs of `make tester`, build/tester).
