@@ -19,9 +19,8 @@ RLOAD rfout 0 50
 * stepped 2.45 GHz tone behind 50 ohm, available power from -24 to 4 dBm, finer near compression
 * the bias settles slowest after the large low steps, so -12 to -4 dBm are held 7 ns and the rest 5 ns
 VENV env 0 pwl(0 0 0.5n 0.03991 5n 0.03991 5.5n 0.1589 12n 0.1589 12.5n 0.2825 19n 0.2825
-+ 19.5n 0.3358 26n 0.3358 26.5n 0.3991 33n 0.3991 33.5n 0.4477 38n 0.4477 38.5n 0.5024 43n 0.5024
-+ 43.5n 0.5637 48n 0.5637 48.5n 0.6325 53n 0.6325 53.5n 0.7096 58n 0.7096 58.5n 0.8434 63n 0.8434
-+ 63.5n 1.002 68n 1.002)
++ 19.5n 0.3358 26n 0.3358 26.5n 0.3991 33n 0.3991 33.5n 0.5024 38n 0.5024 38.5n 0.5637 43n 0.5637
++ 43.5n 0.6325 48n 0.6325 48.5n 0.7096 53n 0.7096 53.5n 0.8434 58n 0.8434 58.5n 1.002 63n 1.002)
 BSOURCE src 0 V = v(env)*sin(2*pi*2.45e9*time)
 RSOURCE src rfin 50
 
@@ -63,7 +62,7 @@ RSOURCEPLAIN src rfinplain 50
 
 .control
 save v(env) v(src) v(rfout) v(rfoutplain) v(xdut.xcore.base) v(baseplain) v(xdut.out) v(xdut.xcore.mid) v(xdut.xcore.cbb) v(xdut.iref) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.b2) v(xdut.xcore.bias) v(xdut.xcore.ret) i(vcc) i(vccplain) v(r1copy) v(r2copy) v(rbcopy) v(rycopy) v(balcopy)
-tran 8p 68n 0 16p
+tran 8p 63n 0 16p
 
 * currents from the drops across the core's resistors
 let r1 = v(r1copy)[0]/0.5m

@@ -40,8 +40,7 @@ Costs that were cut on the way:
 
 - The extracted core first held 1099 MOS, one per finger, and 20 shorted dummy npn13G2. Redrawing the divider and the base switch with longer fingers and the dummies as taps brought it to 495 MOS, which made a 4 ns piece of the compression run three times faster (26.4 s to 8.7 s).
 - The detector bench runs on the core's schematic (its row is a schematic row), with six levels of 40 ns at three temperatures.
-- The whole bench's power-up run is 4 us and its RF run 150 ns with a 16 ps step.
-- The compression sweep has 12 levels of 7 ns.
+- The whole bench's power-up run is 4 us and its RF run 150 ns.
 - The replica bench makes one operating point a sample.
 
 
@@ -53,7 +52,7 @@ A larger step limit saves little, because the truncation error sets the step: 54
 Relative tolerance 1e-4 with a 16 ps limit took 452 s and moved P1dB by 0.14 dB (14.13 dBm against 13.99 dBm) and the small-signal gain by 0.09 dB.
 The same tolerance at 125 C, where the plain-mirror copy once stalled, was started and stopped before it finished, so it is not known whether the stall is gone.
 The level settling read from the waveforms shows that the levels near compression change by less than 0.02 dB over their last nanosecond, but the -12 dBm level, after the largest step, still moves by 0.07 dB per nanosecond, so a shorter dwell needs gentler steps at the bottom of the sweep.
-The whole bench's RF run holds a 16 ps step limit over all of its 150 ns, of which about 105 ns carry no tone; lifting the limit after the burst is an untried cut.
+The whole bench's RF run then held a 16 ps step limit over all of its 150 ns, of which about 105 ns carry no tone, and lifting the limit after the burst had not been tried (see below).
 
 Cuts made after those trials
 ----------------------------
@@ -72,10 +71,16 @@ compression, tt, 125 C, 5e-5, 5.5 ns levels 445        354        P1dB +0.01 dB,
 compression, slow, 125 C, 5e-5, 5 and 7 ns  375        310        P1dB 0.00 dB, base_lift_mv 1.07 against 1.18
 =========================================== ========== ========== ==============================================
 
-The whole bench now runs its power-up with a 2 ns step limit and its RF run with 100 ps, because the tone itself keeps the step near 7 ps during the burst (6003 points over the 40 ns burst in both runs) and only the 105 ns tail after it gets longer steps.
+The whole bench now runs its power-up with a 5 ns step limit (2 ns and 5 ns gave start-up times of 0.1177 us within 0.02 ns, build/run/lead-wtrial-w3) and its RF run with 100 ps, because the tone itself keeps the step near 7 ps during the burst (6003 points over the 40 ns burst in both runs) and only the 105 ns tail after it gets longer steps.
 The compression bench keeps reltol 5e-5, since 1e-4 stalled the plain-mirror copy again with other level times.
-Its levels are the same, and it holds -12 to -4 dBm for 7 ns, where the bias settles slowest and the base lift is read, and the rest for 5 ns (68 ns in place of 84 ns), with a 16 ps step limit.
+It first kept the same levels, holding -12 to -4 dBm for 7 ns, where the bias settles slowest and the base lift is read, and the rest for 5 ns (68 ns in place of 84 ns), with a 16 ps step limit.
+All nine corner and temperature points ran through so (build/run/lead-comp9, 75.9 CPU-minutes with three runs at a time beside other work), with P1dB 11.83 dBm at worst (slow, 125 C) and base_lift_mv 1.07 mV at worst.
+The -3 dBm level was then left out, since every corner's input P1dB lies above -2 dBm, for 63 ns in all.
 Shorter low levels had cut the base lift at tt, 125 C from 2.00 mV to 0.82 mV, which the slow corner's 1.18 mV margin could not take.
 
 The replica bench's second operating point, in normal mode, costs about 4 s of the 15 s of a sample on one core.
 KLU would make a sample 2.5 times faster, but 19 of 270 samples then lost one of their two operating points (build/run/lead-repklu), so the bench stays on the sparse solver, with which all 270 converged in both modes (the replica runs of `make tester`, build/tester).
+
+Two more trials were dropped.
+The detector bench at slow with a 16 ps step limit in place of 8 ps took 446 s against 383 s, although 70% of its steps sit at the 8 ps limit, so it keeps 8 ps.
+The replica bench with one DC sweep of TEST from VCC to 0 in four steps, in place of two operating points, was faster on some samples and four times slower on others (41.6 s against 11.5 s at slow, 125 C, sample 20), because a step of the sweep that does not converge falls back to gmin stepping, so it keeps the two operating points.
