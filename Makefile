@@ -7,6 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all bench test pytest layout picture plots crossings tester pending clean
+.PHONY: records record-sweep record-ofdm record-vbc
 
 all: $(PYTHON) layout
 	signoff sim signoff/scoutpa.toml whole --corner tt --at temp=27 --out $(RUNS)/whole > $(RUNS)/whole.log 2>&1 || (tail -20 $(RUNS)/whole.log; exit 1)
@@ -68,6 +69,22 @@ tester: $(PYTHON) layout
 	status=0; signoff sim signoff/scoutpa.toml detector replica --corner tt,slow,fast -j $(or $(TESTER_JOBS),2) \
 		--out build/tester > build/tester.log 2>&1 || status=$$?; cat build/tester.log; \
 	$(PYTHON) tester/limits.py build/tester || status=1; exit $$status
+
+# records too long for CI, written to doc/records with their logs; a failed run is recorded and the others still run
+records:
+	status=0; for record in record-sweep record-ofdm record-vbc; do \
+		$(MAKE) --no-print-directory $$record || status=1; \
+	done; exit $$status
+
+record-sweep: $(PYTHON) layout
+	$(PYTHON) records/fine_sweep.py
+
+# the model fitted to the fine sweep that record-sweep left in build/run/records-sweep
+record-ofdm: $(PYTHON)
+	$(PYTHON) records/ofdm_record.py
+
+record-vbc: $(PYTHON) layout
+	$(PYTHON) records/vbc_range.py
 
 pending:
 	@echo "open items in signoff/pending:"

@@ -164,7 +164,7 @@ The nominal operating point is VCC 1.5 V, VBC 0.25 V, TEST low and 27 C.
      - 27 C nominal
    * - VBC
      - 0.25 V
-     - the rows are signed off at 0.25 V alone (see `VBC range`_)
+     - the rows are signed off at 0.25 V alone and hold on a 0.05 V grid only there (see `VBC range`_)
    * - Frequency
      - 2.45 GHz
      - S-parameters from 0.1 to 10 GHz
@@ -250,52 +250,10 @@ Harmonics at P1dB
 ~~~~~~~~~~~~~~~~~
 
 The compression testbench reads the second and third harmonics of RFOUT at the held level whose input power lies nearest the input P1dB, relative to the fundamental of the same level (harmonic2_dbc and harmonic3_dbc, with the output power of that level as harmonic_pout_dbm).
-In the present sweep the levels near P1dB are 1 to 1.5 dB of input apart.
+The levels near P1dB are 1 to 1.5 dB of input apart.
 The harmonics are those that reach the 50 ohm load through the low-pass match.
 
-.. list-table:: Compression testbench, extracted layout
-   :header-rows: 1
-   :widths: 12 12 16 15 15 30
-
-   * - Corner
-     - Temperature
-     - Output at the level
-     - 2nd harmonic
-     - 3rd harmonic
-     - Run
-   * - tt
-     - -40 C
-     - 14.1 dBm
-     - -24.3 dBc
-     - -30.2 dBc
-     - build/run/datasheet-compression-tt
-   * - tt
-     - 27 C
-     - 14.0 dBm
-     - -27.9 dBc
-     - -29.3 dBc
-     - build/run/datasheet-compression-tt
-   * - tt
-     - 125 C
-     - 13.6 dBm
-     - -26.6 dBc
-     - -29.0 dBc
-     - build/run/datasheet-compression-tt
-   * - slow
-     - -40 C
-     - 12.7 dBm
-     - -30.7 dBc
-     - -30.7 dBc
-     - build/run/datasheet-compression-slow
-   * - fast
-     - 125 C
-     - 15.0 dBm
-     - -22.2 dBc
-     - -28.1 dBc
-     - build/run/datasheet-compression-fast
-
-The second harmonic is at or above the third at every point that was run, and both are highest at fast, 125 C.
-The other points of the sign-off grid (slow at 27 and 125 C, fast at -40 and 27 C) were not run for this table.
+.. include:: datasheet_points_harmonics.rst
 
 Supply current at back-off
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -303,48 +261,7 @@ Supply current at back-off
 The compression testbench reads the mean supply current of scoutpa at 3 dB of input back-off from the input P1dB (icc_backoff_ma), interpolated linearly in input power between the held levels.
 The lowest level of the sweep (-24 dBm available) gives the current with almost no drive for comparison (icc_low_drive_ma).
 
-.. list-table:: Compression testbench, extracted layout
-   :header-rows: 1
-   :widths: 12 12 16 18 16 26
-
-   * - Corner
-     - Temperature
-     - Input P1dB
-     - Current at 3 dB back-off
-     - Current at -24 dBm
-     - Run
-   * - tt
-     - -40 C
-     - -1.7 dBm
-     - 41.3 mA
-     - 9.37 mA
-     - build/run/datasheet-compression-tt
-   * - tt
-     - 27 C
-     - 0.1 dBm
-     - 40.5 mA
-     - 9.34 mA
-     - build/run/datasheet-compression-tt
-   * - tt
-     - 125 C
-     - 2.0 dBm
-     - 38.4 mA
-     - 9.32 mA
-     - build/run/datasheet-compression-tt
-   * - slow
-     - -40 C
-     - -2.0 dBm
-     - 35.0 mA
-     - 8.49 mA
-     - build/run/datasheet-compression-slow
-   * - fast
-     - 125 C
-     - 2.4 dBm
-     - 45.1 mA
-     - 10.39 mA
-     - build/run/datasheet-compression-fast
-
-At tt the current at back-off falls by 2.9 mA from -40 to 125 C, with the output P1dB, which falls from 14.2 to 13.6 dBm over the same range.
+.. include:: datasheet_points_backoff.rst
 
 Breakdown margins
 -----------------
@@ -371,75 +288,27 @@ The kit gives these values for npn13g2 in the SG13G2 Process Specification (Rev.
      - emitter open, 0.1 uA
 
 The compression testbench prints the largest collector-emitter voltage (vce_peak_v, OUT against MID) and collector-base voltage (vcb_peak_v, OUT against CBB) of Qcb over every level of the sweep, up to 4 dBm of available input.
-
-.. list-table:: Compression testbench, extracted layout
-   :header-rows: 1
-   :widths: 12 12 18 18 20 20
-
-   * - Corner
-     - Temperature
-     - Peak VCE of Qcb
-     - Peak VCB of Qcb
-     - VCB margin to BVcbo min
-     - Run
-   * - tt
-     - -40 C
-     - 2.08 V
-     - 1.56 V
-     - 2.24 V
-     - build/run/datasheet-compression-tt
-   * - tt
-     - 27 C
-     - 2.10 V
-     - 1.51 V
-     - 2.29 V
-     - build/run/datasheet-compression-tt
-   * - tt
-     - 125 C
-     - 2.09 V
-     - 1.49 V
-     - 2.31 V
-     - build/run/datasheet-compression-tt
-   * - slow
-     - -40 C
-     - 1.85 V
-     - 1.15 V
-     - 2.65 V
-     - build/run/datasheet-compression-slow
-   * - fast
-     - 125 C
-     - 2.43 V
-     - 1.94 V
-     - 1.86 V
-     - build/run/datasheet-compression-fast
-
-The collector-base peak stays at most 51% of the minimum BVcbo at the points run, and the highest peaks come at fast, where VCC is 1.6 V.
-Fast at -40 and 27 C and slow at 27 and 125 C were not run for this table.
 The testbench prints no peak for Q1, whose collector is the emitter of Qcb (MID).
+
+.. include:: datasheet_points_peaks.rst
 
 Quiescent current under mismatch
 --------------------------------
 
-.. note::
+The replica testbench takes a second operating point in normal mode (TEST low, no RF) for each of its 30 fixed-seed mismatch samples and prints the supply current there as iq_ma.
+The specification bounds the quiescent current at 10 mA at typical, 1.5 V and 27 C with nominal models, and the table gives its spread under mismatch.
 
-   **iq_spread: not measured yet.**
-   This section will give the spread of the quiescent supply current (no RF, TEST low) over the fixed-seed mismatch samples, as the figure iq_spread, with the run that made it.
-
-Until then, the only mismatch figures of the supply current are those of test mode (iq_test_ma, replica testbench), which include the bank's own current.
+.. include:: datasheet_points_spread.rst
 
 VBC range
 ---------
 
 Every figure of this datasheet except those of the reference loop is taken at VBC 0.25 V, the nominal operating point.
-IREF follows VBC at 3.0 mA/V, from 0.30 mA at 0.10 V to 0.90 mA at 0.30 V (refloop testbench, schematic, tt, in the design notes of the bias reference), and the output-stage current follows IREF, so gain, P1dB, the quiescent current and the VPD curve all move with VBC.
-Only the phase margin of the reference loop is measured over the whole 0.10 to 0.30 V range (the ref_stability row).
-The range of VBC over which the other rows hold is not measured, and no figure is given for it.
+IREF follows VBC at 3.0 mA/V, and the output-stage current follows IREF, so gain, P1dB, the quiescent current and the VPD curve all move with VBC.
+The phase margin of the reference loop holds over the whole 0.10 to 0.30 V range of the pin (the ref_stability row).
 
-A make target that records it would run the short benches and the compression bench at both ends of the pin range, at every corner and with the rows' own temperatures::
-
-   vbc-range: $(PYTHON) layout
-   	status=0; signoff sim signoff/scoutpa.toml sparam quiescent compression --corner tt,slow,fast --at vbc=0.10,0.30 \
-   		--out $(RUNS)/vbc-range > $(RUNS)/vbc-range.log 2>&1 || status=$$?; cat $(RUNS)/vbc-range.log; exit $$status
-
-signoff supplies a parameter given with --at in place of the deck's own value, so vbc=0.10 overrides the nominal VBC of benches/nominal.inc. This has not been tried on these testbenches, and the target is not written yet.
-The compression bench alone would make 18 runs there, about 190 CPU-minutes (twice its share of a sign-off run), so the target belongs outside CI, like `make crossings`.
+`make record-vbc` runs the sparam and quiescent testbenches and the reference loop at the three corners with VBC at 0.10 to 0.35 V in 0.05 V steps, and writes the VBC range record (doc/records/vbc_range.rst, from build/run/records-vbc at commit 96b4240).
+On that grid every row holds at every corner only at 0.25 V.
+At 0.20 V the gain at slow, 125 C falls to 10.0 dB, under the 11 dB row, and at 0.35 V the quiescent current at typical reaches 12.1 mA and the headroom at slow falls to 0.443 V.
+At 0.10, 0.15 and 0.30 V the quiescent testbench lost its operating point at one temperature at tt, which is listed in signoff/pending.
+The compression testbench was not run over VBC, so P1dB is known at 0.25 V only.
