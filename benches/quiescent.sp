@@ -5,7 +5,9 @@
 
 * rshunt gives every node a 1 Tohm path to ground, without which an npn13G2 of the replica bank stalled the
 * operating point of the extracted core at some corners and mismatch samples
-.options method=gear reltol=1e-5 abstol=1e-12 klu rshunt=1e12
+* sparse solver: klu lost the operating point of the planted rref fault at fast, and a 100 gohm shunt
+* that mended that lost the clean bench at slow
+.options method=gear reltol=1e-5 abstol=1e-12 rshunt=1e12
 
 * normal mode
 VCC vcc 0 {vdd}

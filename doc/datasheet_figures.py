@@ -129,7 +129,7 @@ def read_folder(name, folder):
 
 def describe(folder):
     try:
-        return str(folder.resolve().relative_to(ROOT))
+        return str(folder.absolute().relative_to(ROOT))
     except ValueError:
         return str(folder)
 

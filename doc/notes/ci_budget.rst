@@ -84,3 +84,29 @@ KLU would make a sample 2.5 times faster, but 19 of 270 samples then lost one of
 Two more trials were dropped.
 The detector bench at slow with a 16 ps step limit in place of 8 ps took 446 s against 383 s, although 70% of its steps sit at the 8 ps limit, so it keeps 8 ps.
 The replica bench with one DC sweep of TEST from VCC to 0 in four steps, in place of two operating points, was faster on some samples and four times slower on others (41.6 s against 11.5 s at slow, 125 C, sample 20), because a step of the sweep that does not converge falls back to gmin stepping, so it keeps the two operating points.
+
+Run of commit 0dadb0f
+---------------------
+
+One .ci/run on a clean clone of commit 0dadb0f, with an empty HOME, ran the three configurations side by side.
+`make test` took 2172 s of wall time (36.2 minutes) and 233.4 CPU-minutes (13950 s user and 52 s system), over both limits by more than before.
+The scoutpa run took 2129 s, pa_core 235 s and crossing_ss_bcs 244 s.
+
+======================= ====== ====================================
+Bench of scoutpa        Runs   Run-minutes (eight or more at once)
+======================= ====== ====================================
+compression             9      81.0
+replica                 270    47.2
+whole                   9      38.7
+detector                3      27.1
+model                   3      17.0 (16.9 of CPU by its own logs)
+quiescent               3      6.1
+sparam                  9      1.7
+refloop                 9      0.1
+faults                  12     272 s of wall time
+======================= ====== ====================================
+
+The run-minutes are the sums of each run's time from its deck to its last file, read from build/signoff/scoutpa, so they hold the time that a run waited for a core as well.
+Every bench took longer a run than in the trials, which ran two to four at a time: the whole bench's runs took 258 s on average against 164 s alone at tt, and the replica's 10.5 s against 6 to 11 s alone.
+The cuts to the compression and whole runs were outweighed by the model bench, its planted fault, the replica's second operating point and the slower runs under full load.
+The budget stays open in signoff/pending.

@@ -27,43 +27,35 @@ current to ITEST.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/scoutpa.toml` (and
-signoff/pa_core.toml for the core's own row), made by .ci/run in a clean clone of commit 16cb91b.
+The datasheet (doc/datasheet.rst) holds every row of the specification with its
+limit, its worst value over the corners, its source (model, schematic or
+extracted layout) and the run that made it. Its table of figures,
+doc/datasheet_figures.rst, is generated from the run folders of `signoff run`
+by doc/datasheet_figures.py, and its plots by doc/plots/plots.py (`make plots`).
+
 pa_core is simulated from its extracted layout (Magic, with wiring capacitance),
 and the blocks around it (pa_bias_ref, pa_opamp, pa_detector, the coils and the
 match) from their schematics, except in the detector bench, which uses the
-core's schematic because the specification holds VPD on schematic
-transistors. Typical is tt at 1.5 V and 27 C; the worst value is over the three
-corners and -40, 27 and 125 C.
+core's schematic because the specification holds VPD on schematic transistors.
+The rows still open are listed in signoff/pending.
 
-| Figure | Typical | Worst | Limit | Bench | Source |
-|---|---|---|---|---|---|
-| Small-signal gain at 2.45 GHz | 14.9 dB | 11.6 dB (slow, 125 C) | at least 11 dB | sparam | extracted core |
-| Small-signal gain of the pa_core configuration | | 11.6 dB (slow, 125 C) | at least 11 dB | sparam | extracted core |
-| Least Rollett K, 0.1 to 10 GHz | 3.17 | 2.48 (fast, -40 C) | above 1 | sparam | extracted core |
-| Output P1dB into 50 ohm | 14.0 dBm | 11.8 dBm (slow, 125 C) | at least 5 dBm | compression | extracted core |
-| P1dB gain over a plain diode mirror | 0.96 dB | 0.63 dB (fast, -40 C) | at least 0.1 dB (project row) | compression | extracted core, schematic reference |
-| Rise of Q1's mean base voltage at 6 dBm of output | +2.0 mV (plain mirror -1.8 mV) | +1.18 mV (slow, 125 C) | at least 0 (project row) | compression | extracted core |
-| Saturated output power | 14.2 dBm | | | compression | extracted core |
-| AM-PM up to P1dB | 9.2 deg | 25.9 deg (fast, -40 C) | at most 5 deg (stretch, missed) | compression | extracted core |
-| Peak collector voltage, peak Qcb collector-base voltage | 2.10 V, 1.51 V | | well below BVcbo | compression | extracted core |
-| Share-loop gain at the strongest drive | 0.12 | 0.18 (slow, 125 C) | at most 0.5 (project row) | compression | extracted core |
-| Quiescent supply current, no RF | 8.96 mA | | at most 10 mA | quiescent | extracted core |
-| Largest quiescent drift from its 27 C value, -40 to 125 C | 1.94% | 2.29% (slow) | at most 8% | quiescent | extracted core |
-| Least VCE of Q1, Q4 and the bank at quiescence | 0.557 V | 0.463 V (slow) | at least 0.45 V (project row) | quiescent | extracted core |
-| Largest VPD change over -40 to 125 C, -4 to 6 dBm of output | 1.6 mV | 4.9 mV (fast) | at most 80 mV | detector | schematic |
-| VPD at -4 and 6 dBm of output | 35 mV, 99 mV | | | detector | schematic |
-| VPD settling, change over the last 4 ns of a level | 0.39 mV | 0.40 mV (slow) | at most 0.5 mV (project row) | detector | schematic |
-| Replica error, 30 fixed-seed mismatch samples a point | 3.53% (sample 19) | 4.09% (fast, 125 C, sample 19) | at most 5% | replica | extracted core |
-| Phase margin of the reference loop, VBC 0.10 to 0.30 V | 73.4 deg | 70.3 deg (fast, -40 C) | at least 45 deg | refloop | schematic |
-| Large-signal gain at -10 dBm of input, from power-up | 18.1 dB | 14.0 dB (slow, 125 C) | at least 11 dB | whole | extracted core |
-| Start-up, VCC at 90% until the current stays within 2% | 0.12 us | 0.28 us (slow, -40 C) | at most 10 us | whole | extracted core |
-| Gain of the model at the P1dB drive against the transistors | not built | | within 0.5 dB | model | |
-| EVM of 64-QAM OFDM at 3 dB back-off | not built | | at most 4% (stretch) | model | |
+Key figures of the clean-clone sign-off run of commit 0dadb0f (the quiescent
+bench has since moved to the sparse solver, which gave the same figures in
+single runs), worst over tt, slow and fast at -40, 27 and 125 C:
 
-The mean replica error over the 270 samples is 0.93%. The rows still open are
-listed in signoff/pending.
-The datasheet, doc/datasheet.rst, gives every row with its source and run, and the curves behind them.
+| Figure | Worst | Limit | Source |
+|---|---|---|---|
+| Small-signal gain at 2.45 GHz | 11.63 dB (slow, 125 C) | at least 11 dB | extracted core |
+| Output P1dB into 50 ohm | 11.83 dBm (slow, 125 C) | at least 5 dBm | extracted core |
+| Quiescent current at typical, 27 C | 8.96 mA | at most 10 mA | extracted core |
+| Largest quiescent drift, -40 to 125 C | 2.29% (slow) | at most 8% | extracted core |
+| Replica error, 30 mismatch samples a point | 4.09% (fast, 125 C, sample 19) | at most 5% | extracted core |
+| Model gain against the transistors at P1dB | 0.12 dB (fast) | within 0.5 dB | model |
+| EVM, 64-QAM OFDM at 3 dB back-off | 15.3% (tt) | at most 4% (stretch, missed) | model |
+| AM-PM up to P1dB | 25.7 deg (fast, -40 C) | at most 5 deg (stretch, missed) | extracted core |
+
+The full table, with VPD, K, start-up, stability and the project's own rows,
+is doc/datasheet_figures.rst.
 
 ## Drawn core
 
@@ -111,6 +103,9 @@ Two commands set the project up and check it:
 | `make layout` | writes build/gds/pa_core.gds (never committed) |
 | `make picture` | redraws doc/plots/pa_core_layout.png |
 | `make crossings` | each block's shortest bench at the crossing corners of signoff/crossings/crossings.toml |
+| `make tester` | the detector and replica benches at the three corners, then the VPD and ITEST limits for the production tester (doc/tester.rst) |
+| `make plots RUN="folder ..."` | redraws the datasheet's plots from run folders |
+| `make records` | the records too long for CI (fine power sweep, long OFDM record, VBC range), written to doc/records/ |
 
 The corners are written once, in the locked limits, and the nominal operating
 point once, in benches/nominal.inc.
@@ -131,6 +126,9 @@ part not met or not built yet, each with its reason.
 | layout/ | pa_core.py, the script that draws pa_core |
 | benches/ | ngspice decks, one per bench |
 | measure/ | measurement scripts that the benches run as their post step |
-| tests/ | pytest tests of the measurement scripts; faults/ holds the planted faults |
+| model/ | the behavioural model and its command bench |
+| tester/ | the tester limits script |
+| records/ | the generators of the records in doc/records/ |
+| tests/ | pytest tests of the measurement scripts, the model and the tester script; faults/ holds the planted faults |
 | signoff/ | the sign-off configurations, the locked limits, the crossing corners and the pending list |
 | doc/ | the design review table, the design notes and the plots |
