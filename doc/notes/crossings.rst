@@ -55,6 +55,11 @@ At ss_bcs_high and ff_wcs_low the quiescent testbench lost its operating point a
 With a 10 Gohm shunt, as the replica bench uses, both ran through, with a drift of 1.75% (ss_bcs_high) and 2.28% (ff_wcs_low), but the same setting lost the operating point at the locked slow corner, which the 1 Tohm shunt passes.
 The quiescent bench therefore keeps the 1 Tohm shunt that the sign-off run passed with, and these two crossings stayed open.
 The singular matrix that preceded the failure sat on an internal node of the rppd resistor between the return and Y in the extracted core, and the operating point ran through with KLU off (260 s against 112 s), with a 100 Gohm shunt, or with the tolerances at reltol 1e-5 and abstol 1e-12 in place of 1e-6 and 1e-13.
-The quiescent bench now uses the looser tolerances with the 1 Tohm shunt and KLU.
+The quiescent bench first took the looser tolerances with the 1 Tohm shunt and KLU.
 It converged at ss_bcs_high and ff_wcs_low (build/run/lead-crossq2, drift 1.75% and 2.29%, least VCE 0.462 V) and at the three locked corners (build/run/lead-q3, drift 1.94%, 2.29% and 1.75%, least VCE 0.4625 V at slow, Iq 8.96 mA at typical), with the same drift to 0.001% as before at ss_bcs_high.
 
+In the sign-off run of commit 0dadb0f the planted Rref fault (tests/faults/rref_rhigh.patch) lost that operating point at fast, so its row read as not measured there instead of missed, and the fault was not caught.
+A 100 Gohm shunt with KLU held the fault at all three corners but lost the clean bench at slow.
+On the sparse solver, with the same tolerances and the 1 Tohm shunt, the clean bench converged at tt, slow and fast, at ss_bcs_high, ff_wcs_low and ss_bcs_low, with the same figures as with KLU (drift 2.29% at slow and ff_wcs_low, least VCE 0.4625 V at slow and 0.459 V at ss_bcs_low), and the faulty copy missed iq_drift at fast with 26.2%.
+These were signoff sim runs on copies of the project outside build/, and each run took about 2.5 times as long as with KLU.
+The quiescent bench now uses the sparse solver.
