@@ -110,3 +110,12 @@ The run-minutes are the sums of each run's time from its deck to its last file, 
 Every bench took longer a run than in the trials, which ran two to four at a time: the whole bench's runs took 258 s on average against 164 s alone at tt, and the replica's 10.5 s against 6 to 11 s alone.
 The cuts to the compression and whole runs were outweighed by the model bench, its planted fault, the replica's second operating point and the slower runs under full load.
 The budget stays open in signoff/pending.
+
+Run of commit ec2e8d8
+---------------------
+
+A second .ci/run, on a clean clone of commit ec2e8d8 with an empty HOME, passed: SIGNOFF PASS for scoutpa (both planted faults caught), pa_core and crossing_ss_bcs.
+`make test` took 2679 s of wall time (44.7 minutes) and 282.6 CPU-minutes (16901 s user and 58 s system).
+The scoutpa run took 2631 s, pa_core 365 s and crossing_ss_bcs 637 s, and the faults of scoutpa 410 s.
+Two signoff sim runs of the quiescent bench, two jobs at a time on a faulty copy of the project, ran beside it for its first 13 minutes, so part of the rise over the run of 0dadb0f is theirs, and the rest is the quiescent bench's sparse solver, which now runs in scoutpa, in its fault and in crossing_ss_bcs.
+Both limits are missed by far, and the budget stays open.
