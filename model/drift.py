@@ -1,7 +1,8 @@
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
+
+from .columns import read_pairs
 
 
 def _pairs(x, y, least):
@@ -68,34 +69,8 @@ def fitted_drift_pct(temps_c, values, low_c=-40, high_c=125, reference_temp=27):
 
 def read_points(path):
     """(temperatures in C, values) from a file of "temperature value" lines, one temperature each."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ValueError(f"{path.name}: no such file ({path})") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path.name}: cannot be read ({error})") from None
-
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise ValueError(f"{path.name}, line {number}: {len(fields)} fields where 2 (temperature, value) are expected")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise ValueError(f"{path.name}, line {number}: {line.strip()!r} is not two numbers") from None
-        if not all(np.isfinite(row)):
-            raise ValueError(f"{path.name}, line {number}: a value is not finite")
-        rows.append(row)
-
-    if not rows:
-        raise ValueError(f"{path.name}: the file is empty")
-    if not text.endswith("\n"):
-        raise ValueError(f"{path.name}: the last line is cut short (no line end), so the file is truncated")
-    temps, values = np.array(rows).T
+    path, rows = read_pairs(path, ValueError, "temperature, value")
+    temps, values = rows.T
     if len(np.unique(temps)) != len(temps):
         raise ValueError(f"{path.name}: a temperature appears twice")
     return temps, values

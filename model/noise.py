@@ -1,7 +1,8 @@
-import math
 from pathlib import Path
 
 import numpy as np
+
+from .columns import read_pairs
 
 
 class NoiseFileError(Exception):
@@ -10,35 +11,8 @@ class NoiseFileError(Exception):
 
 def read_noise(path):
     """(frequency in Hz, output noise density in V/sqrt(Hz)) from an ngspice wrdata file of one noise vector."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise NoiseFileError(f"{path.name}: no such file ({path})") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise NoiseFileError(f"{path.name}: cannot be read ({error})") from None
-
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise NoiseFileError(f"{path.name}, line {number}: {len(fields)} columns where 2 "
-                                 "(frequency, density) are expected, so the file is truncated or not a noise file")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise NoiseFileError(f"{path.name}, line {number}: {line.strip()!r} is not two numbers") from None
-        if not all(math.isfinite(value) for value in row):
-            raise NoiseFileError(f"{path.name}, line {number}: a value is not finite")
-        rows.append(row)
-
-    if not rows:
-        raise NoiseFileError(f"{path.name}: the file is empty")
-    if not text.endswith("\n"):
-        raise NoiseFileError(f"{path.name}: the last line is cut short (no line end), so the file is truncated")
-    data = np.array(rows)
+    path, data = read_pairs(path, NoiseFileError, "frequency, density",
+                            ", so the file is truncated or not a noise file", word="columns")
     frequency, density = data[:, 0], data[:, 1]
     if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
         raise NoiseFileError(f"{path.name}: frequency must rise over at least two points")
