@@ -36,20 +36,20 @@ plots: $(PYTHON)
 	@test -n "$(RUN)" || (echo "usage: make plots RUN=build/signoff/scoutpa"; exit 2)
 	$(PYTHON) doc/plots/plots.py $(RUN)
 
-# the configurations run side by side, each with its own log, printed once all are done
+# the configurations run one after another, each on every core that the affinity gives, so that no core
+# is shared by two of them; a failed one is reported, the rest still run, and the pending list is printed last
 test: $(PYTHON) layout
 	$(PYTHON) -m pytest -q tests
-	@mkdir -p build/logs; status=0; pids=""; \
+	@mkdir -p build/logs; status=0; \
 	for config in $(CONFIGS); do \
-		log=build/logs/$$(basename $$config .toml).log; \
-		( start=$$(date +%s); rc=0; signoff run $$config > $$log 2>&1 || rc=$$?; \
-		  echo "signoff run $$config took $$(( $$(date +%s) - start )) s, exit $$rc" >> $$log; exit $$rc ) & \
-		pids="$$pids $$!"; \
+		log=build/logs/$$(basename $$config .toml).log; start=$$(date +%s); rc=0; \
+		signoff run $$config > $$log 2>&1 || rc=$$?; \
+		echo "signoff run $$config took $$(( $$(date +%s) - start )) s, exit $$rc" >> $$log; \
+		cat $$log; test $$rc -eq 0 || status=1; \
 	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
-	$(MAKE) --no-print-directory pending; \
-	exit $$status
+	echo $$status > build/logs/status
+	@$(MAKE) --no-print-directory pending
+	@exit $$(cat build/logs/status)
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -3,7 +3,8 @@
 .include ../design/scoutpa.sp
 .include resistors.inc
 * reltol 5e-5: at 1e-4 the plain-mirror copy stopped with a time step too small at tt, 125 C
-.options method=gear reltol=5e-5 klu rshunt=1e12
+* trap, since gear took 40% more time points at the same tolerance and read the small-signal gain 0.09 dB low
+.options method=trap reltol=5e-5 klu rshunt=1e12
 
 * pins
 VCC vcc 0 {vdd}
@@ -62,7 +63,8 @@ RSOURCEPLAIN src rfinplain 50
 
 .control
 save v(env) v(src) v(rfout) v(rfoutplain) v(xdut.xcore.base) v(baseplain) v(xdut.out) v(xdut.xcore.mid) v(xdut.xcore.cbb) v(xdut.iref) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.b2) v(xdut.xcore.bias) v(xdut.xcore.ret) i(vcc) i(vccplain) v(r1copy) v(r2copy) v(rbcopy) v(rycopy) v(balcopy)
-tran 8p 63n 0 16p
+* a 5 ps step ceiling, since longer steps read the gain at strong drive 0.2 dB high and were rejected twice as often
+tran 5p 63n 0 5p
 
 * currents from the drops across the core's resistors
 let r1 = v(r1copy)[0]/0.5m

@@ -4,6 +4,9 @@
 * rshunt gives every node a 10 Gohm path to ground, without which an npn13G2 of the replica bank stalled the
 * operating point of the extracted core at some corners and mismatch samples
 .options method=gear reltol=1e-4 rshunt=1e10
+* both ops go straight to gmin stepping, since plain newton from the zero start goes to nan in its first
+* iterate, in the self-heating of the npn13G2, and its failed iterations cost more than the stepping itself
+.options noopiter
 
 VCC vcc 0 {vdd}
 VVBC vbcsource 0 {vbc}
@@ -34,13 +37,16 @@ echo itest_ua = $&itest_ua
 echo iq_test_ma = $&iq_test_ma
 echo vce_bank_v = $&vce_bank_v
 
-* normal mode
-alter vtest dc=0
-op
-let iq_ma = -i(vcc)*1e3
-let itest_off_ua = i(vitest)*1e6
-echo iq_ma = $&iq_ma
-echo itest_off_ua = $&itest_off_ua
+* normal mode, for the quiescent spread at typical
+* typical is the only locked corner at 1.5 V, and the other corners skip this op, which costs as much as the first
+if abs(v(vcc) - 1.5) < 1e-3
+  alter vtest dc=0
+  op
+  let iq_ma = -i(vcc)*1e3
+  let itest_off_ua = i(vitest)*1e6
+  echo iq_ma = $&iq_ma
+  echo itest_off_ua = $&itest_off_ua
+end
 
 .endc
 .end

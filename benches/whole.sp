@@ -39,7 +39,12 @@ wrdata whole_power.txt v(vcc) v(test) icc
 alterparam ramp = 0
 alterparam tone = 1
 reset
-* the tone holds the step near 7 ps by itself, and the 100 ps limit lets the tail after the burst run fast
+* the burst runs on trapezoidal integration, which came nearer than gear to runs held to 3 ps steps (0.003 dB
+* against 0.03 dB at tt and 27 C, 0.07 dB against 0.12 dB at slow and 125 C) over a quarter fewer time points
+* trap stopped with a time step too small on the core's npn13G2 in the model's sweep at fast and -5 dBm, so a
+* stronger burst goes back to gear
+option method=trap
+* the tone holds the step near 10 ps by itself, and the 100 ps limit lets the tail after the burst run fast
 tran 16p 150n 0 100p
 let icc = -i(vcc)
 wrdata whole_rf.txt v(env) v(src) v(rfout) icc

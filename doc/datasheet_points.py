@@ -68,7 +68,8 @@ def compression_rows(folder):
 def spread_rows(folder):
     runs = points(folder, "replica")
     rows = []
-    for corner in CORNERS:
+    # the replica testbench takes its normal-mode operating point at typical only
+    for corner in ["tt"]:
         for temperature in TEMPERATURES:
             samples = [(figures(run / "run.log", ["iq_ma"])["iq_ma"], int(sample))
                        for (name, temp, sample), run in runs.items() if name == corner and temp == temperature]

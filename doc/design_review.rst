@@ -137,9 +137,11 @@ it. Where the covering run belongs to a later part, the row says so.
      - The model's fault cannot be caught by model_gain, which compares the
        model with the same faulty circuit, nor by evm, a stretch row.
      - blocks landing
-     - The model fault is to be caught by a binding row that it moves, with
-       the model figure that it moves recorded beside it.
-     - not built yet; listed in signoff/pending with the model
+     - The model fault, fault_circuit_model, draws Rref in rhigh, whose
+       temperature coefficient the reference loop passes on to IREF. It is
+       caught by the binding row iq_drift, and the model's fitted drift
+       iq_drift_model_pct moves from -1.93% to +26.6% at tt.
+     - the faults check of signoff/scoutpa.toml; the model note
    * - DR13
      - A crossing corner added to signoff/scoutpa.toml reruns nearly every row,
        and the known failing crossing would fail CI everywhere.

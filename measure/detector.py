@@ -11,13 +11,21 @@ OUTPUT_LEVELS_DBM = (-4, -2, 0, 2, 4, 6)
 CYCLES = 10
 SETTLE_WINDOW = 4e-9
 SETTLE_CYCLES = 2
+HELD_TOLERANCE = 0.01
 
 
 def level_points(columns):
     """Output power, mean VPD and VPD's last movement of every held level of the tone."""
     time = columns["time"]
     powers, detector, movement = [], [], []
-    for start, stop, _ in plateaus(time, columns["env"]):
+    levels = plateaus(time, columns["env"])
+
+    # a run that stopped early still ends on a plateau, only a shorter one
+    held = [stop - start for start, stop, _ in levels]
+    if min(held) < (1 - HELD_TOLERANCE) * max(held):
+        raise WaveformError(f"the levels are held from {min(held):.4g} to {max(held):.4g} s, so the run stopped inside one")
+
+    for start, stop, _ in levels:
         begin, end = window(stop, CYCLES)
         if begin - SETTLE_WINDOW < start:
             raise WaveformError(f"the level from {start:.4g} to {stop:.4g} s is too short to judge its settling")

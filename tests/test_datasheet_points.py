@@ -53,9 +53,9 @@ def test_repeated_figure_fails(tmp_path):
 
 def test_missing_corner_fails(tmp_path):
     replica_tree(tmp_path, [9.0, 8.0])
-    for run in (tmp_path / "spec" / "replica").glob("fast_temp_125_*"):
+    for run in (tmp_path / "spec" / "replica").glob("tt_temp_125_*"):
         for item in run.iterdir():
             item.unlink()
         run.rmdir()
-    with pytest.raises(PointsError, match="0 replica samples at fast, 125 C"):
+    with pytest.raises(PointsError, match="0 replica samples at tt, 125 C"):
         spread_rows(tmp_path)

@@ -103,3 +103,13 @@ def test_level_outside_sweep_fails(tmp_path):
     write_waveforms(tmp_path / "detector_125.txt", 0.0, levels_dbm=LEVELS_DBM - 5)
     with pytest.raises(WaveformError, match="outside"):
         detector.measure(tmp_path)
+
+
+def test_run_stopped_inside_its_last_level_fails(tmp_path):
+    write_sweep(tmp_path)
+    path = tmp_path / "detector_27.txt"
+    data = np.loadtxt(path)
+    # the last level is still longer than the reading window, but a quarter shorter than the others
+    np.savetxt(path, data[data[:, 0] < (len(LEVELS_DBM) - 1 / 4) * DWELL])
+    with pytest.raises(WaveformError, match="stopped inside"):
+        detector.measure(tmp_path)
