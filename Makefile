@@ -36,20 +36,24 @@ plots: $(PYTHON)
 	@test -n "$(RUN)" || (echo "usage: make plots RUN=build/signoff/scoutpa"; exit 2)
 	$(PYTHON) doc/plots/plots.py $(RUN)
 
-# the configurations run one after another, each on every core that the affinity gives, so that no core
-# is shared by two of them; a failed one is reported, the rest still run, and the pending list is printed last
+# the two short configurations run side by side on half the cores each, then scoutpa on all of them, so
+# that no core is shared; a failed one is reported, the rest still run, and the pending list is printed last
+SHORT_CONFIGS := $(filter-out signoff/scoutpa.toml,$(CONFIGS))
+
 test: $(PYTHON) layout
 	$(PYTHON) -m pytest -q tests
-	@mkdir -p build/logs; status=0; \
-	for config in $(CONFIGS); do \
-		log=build/logs/$$(basename $$config .toml).log; start=$$(date +%s); rc=0; \
-		signoff run $$config > $$log 2>&1 || rc=$$?; \
-		echo "signoff run $$config took $$(( $$(date +%s) - start )) s, exit $$rc" >> $$log; \
-		cat $$log; test $$rc -eq 0 || status=1; \
-	done; \
-	echo $$status > build/logs/status
+	@mkdir -p build/logs; rm -f build/logs/*.rc; half=$$(( ($$(nproc) + 1) / 2 )); \
+	sign() { \
+		log=build/logs/$$(basename $$1 .toml); start=$$(date +%s); rc=0; \
+		signoff run "$$@" > $$log.log 2>&1 || rc=$$?; \
+		echo "signoff run $$* took $$(( $$(date +%s) - start )) s, exit $$rc" >> $$log.log; \
+		echo $$rc > $$log.rc; \
+	}; \
+	for config in $(SHORT_CONFIGS); do sign $$config -j $$half & done; wait; \
+	sign signoff/scoutpa.toml; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done
 	@$(MAKE) --no-print-directory pending
-	@exit $$(cat build/logs/status)
+	@for config in $(CONFIGS); do test "$$(cat build/logs/$$(basename $$config .toml).rc 2>/dev/null)" = 0 || exit 1; done
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

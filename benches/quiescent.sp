@@ -29,15 +29,6 @@ RVPDT vpdt 0 1meg
 CVPDT vpdt 0 2p
 VITESTT itestt 0 {vitest}
 
-* vbc pin left open
-VCCO vcco 0 {vdd}
-XOPEN rfino rfouto vbco 0 vpdo itesto vcco 0 scoutpa
-RINO rfino 0 50
-ROUTO rfouto 0 50
-RVPDO vpdo 0 1meg
-CVPDO vpdo 0 2p
-RITESTO itesto 0 1k
-
 .control
 set iqlist = ( )
 let q1_floor = 10
@@ -52,9 +43,7 @@ foreach t -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   set iqlist = ( $iqlist $&iq )
   if $t = 27
     set iqnominal = $&iq
-    let iqopen = -i(vcco)*1e3
     echo iq_ma = $&iq
-    echo iq_open_ma = $&iqopen
     let iqtest = -i(vcct)*1e3
     echo iq_test_ma = $&iqtest
     let itest_off_ua = i(vitest)*1e6
@@ -111,5 +100,14 @@ echo vce_min_v = $&vce_floor
 echo vce_q1_min_v = $&q1_floor
 echo vce_q4_min_v = $&q4_floor
 echo vce_bank_min_v = $&bank_floor
+
+* vbc pin left open at 27 c
+* the pin is opened here rather than in a third copy, which cost a third of every op of the sweep
+* 1 tohm against the 100 kohm pull-down on chip leaves the pin 25 nv above ground
+option temp=27
+alter rvbc = 1e12
+op
+let iqopen = -i(vcc)*1e3
+echo iq_open_ma = $&iqopen
 .endc
 .end

@@ -296,7 +296,7 @@ The testbench prints no peak for Q1, whose collector is the emitter of Qcb (MID)
 Quiescent current under mismatch
 --------------------------------
 
-The replica testbench takes a second operating point in normal mode (TEST low, no RF) for each of its 30 fixed-seed mismatch samples and prints the supply current there as iq_ma.
+At typical, the replica testbench takes a second operating point in normal mode (TEST low, no RF) for each of its 30 fixed-seed mismatch samples and prints the supply current there as iq_ma.
 The specification bounds the quiescent current at 10 mA at typical, 1.5 V and 27 C with nominal models, and the table gives its spread under mismatch.
 
 .. include:: datasheet_points_spread.rst

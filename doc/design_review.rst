@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had only the requirements
 and the plan. Their findings DR1 to DR8 were fixed in the plan, and a second
 reading of the plan gave R2-1. The plans for the drawn core and the model were
-reviewed the same way after the whole circuit worked, which gave DR9 to DR13. The table keeps each failing case, its severity,
+reviewed the same way after the whole circuit worked, which gave DR9 to DR13, and the
+plan to land CI on a two-core machine gave DR18. The table keeps each failing case, its severity,
 the fix that the circuit now carries, and the bench figure or test that covers
 it. Where the covering run belongs to a later part, the row says so.
 
@@ -149,3 +150,15 @@ it. Where the covering run belongs to a later part, the row says so.
      - The crossing corners live in signoff/crossings/crossings.toml, outside
        signoff/*.toml, and run by make crossings.
      - make crossings; the crossings note
+   * - DR18
+     - From 198 to 150 CPU-minutes needs 48, the cuts in view came to 27 to
+       37, and the flat-gain work then adds a settled model sweep, a second
+       drive level (about 9 CPU-minutes) and a redrawn core, so it could not
+       land inside 150, with no room left for pa_shell.
+     - blocks landing of the flat-gain work
+     - The two-core work aims at 135 CPU-minutes on 8 cores and 80 minutes on
+       2 cores. The configurations run one after another, the compression
+       bench runs on trap with a 5 ps ceiling, the whole bench's burst on trap,
+       and the replica bench goes straight to gmin stepping and takes its
+       normal-mode operating point at typical only.
+     - DR18_RUN

@@ -1,121 +1,122 @@
 CI budget
 =========
 
-Every configuration in signoff/ is run whole by `make test`, one after another: crossing_ss_bcs, pa_core and scoutpa.
-The limit is 30 minutes of wall time on 8 cores and 180 CPU-minutes for all of them together, faults included, so that a 2-core machine still lands inside CI's two hours.
+`make test` runs the pytest tests and then `signoff run` on every configuration in signoff/.
+crossing_ss_bcs and pa_core run side by side with half the cores of the process's CPU affinity each, then scoutpa runs with all of them, so no core is shared by two configurations.
+The two short ones are mostly single runs in a row (an extraction, DRC, LVS and one quiescent run), which leave a core idle when each has all of them: on 2 cores they took 353 s and 230 s one after another in the clean-clone run of commit f16bd0b.
+The project's limits are 90 minutes of `.ci/run` on a clean clone under `taskset -c 0,1` and 150 CPU-minutes of `make test` on 8 cores, faults included.
+The aim is 80 minutes and 135 CPU-minutes, which leaves room for the flat-gain work and the next drawn block.
 .ci/run prints the wall and CPU time of `make test`, and `make test` prints the wall time of each sign-off run.
 
-The figures below come from one run of .ci/run in a clean clone of the landed netlists on this 8-core machine.
-`make test` took 2075 s of wall time (34.6 minutes) and 192.8 CPU-minutes (11515 s user and 53 s system), so it misses both limits, by 4.6 minutes and by 12.8 CPU-minutes.
-A later clean-clone run of commit ae84001, which added only the model's library and tests to what CI runs, took 2036 s (33.9 minutes) and 188.7 CPU-minutes (11271 s user and 55 s system), so it misses both limits too.
+Final runs
+----------
 
-================================ ========= ============ ====================================================
-Configuration and bench          Runs      CPU-minutes  Longest run (minutes, with eight runs sharing cores)
-================================ ========= ============ ====================================================
-scoutpa, compression             9         94.1         13.4
-scoutpa, whole                   9         37.8         5.0
-scoutpa, replica                 270       23.2         0.6
-scoutpa, detector                3         20.6         7.4
-scoutpa, quiescent               3         4.9          1.8
-scoutpa, sparam                  9         1.0          0.2
-scoutpa, refloop                 9         0.1          below 0.1
-scoutpa, fault_circuit           9         below 0.1    below 0.1
-pa_core, DRC, extraction, LVS    1 each    about 4 wall 1.6
-pa_core, sparam                  9         1.0          0.2
-pa_core, fault_layout            1         about 2 wall 1.7
-crossing_ss_bcs, quiescent       1         2.0          2.0
-================================ ========= ============ ====================================================
+FINAL_TABLE
 
-The CPU-minutes of a bench are the summed run times of its runs, read from the run folders under build/signoff; with eight runs at once each run is slower than alone, so they add up to about the CPU time that .ci/run printed.
-The sign-off runs took 1609 s (scoutpa), 210 s (pa_core) and 217 s (crossing_ss_bcs).
-A second run of .ci/run on a clean clone of a later commit, which changed only comments and documents, took 2074 s and 197.2 CPU-minutes (1657 s, 188 s and 189 s for the three configurations), with the same verdicts.
+Where the time goes
+-------------------
 
-The compression bench is the cause of the overrun.
-Each run simulates the extracted core and a plain-diode-mirror copy of the cascode beside it, which takes about a third of its time, and the copy needs a relative tolerance of 5e-5, which made the nine runs 35% longer than at 1e-4 (70 CPU-minutes in an earlier run).
-The copy is needed by the technique rows, which compare the two in one run.
-The row order of the locked limits makes signoff start the compression runs first and the detector and whole runs after them, so the long runs do not overlap as well as they could.
-A cause fix for the copy's time step at 1e-4, or a cheaper reference for the technique rows, is what remains to bring CI back under both limits; it is listed in signoff/pending.
+Almost all of a run's time is device evaluation.
+In the compression run at tt, 27 C, loading the matrix took 307 s of 383 s, factoring 38.5 s, solving 10.9 s and the truncation-error checks 7.3 s, over 22,975 time points of which 6,543 (28%) were rejected by the truncation-error control, with about 4.2 Newton iterations a point.
+The rejections are not Newton failures: an 8 ns piece at 4 dBm gave the same counts with itl4 at 40 as at 10.
+Fewer saved vectors would not help.
+The whole bench's RF run and the detector bench show the same split (matrix load 108 s of 134 s and 88 s of 121 s a temperature).
 
-Costs that were cut on the way:
+Every operating point of the extracted core, and of the schematic, fails plain Newton and completes through dynamic gmin stepping.
+The first Newton iterate is already NaN: from the junction start voltages, the self-heating of Q3 and Q4 overflows at the high-impedance nodes B3 and D4 (the linearizer alone reproduces it, and not with selft=0).
+The op-amp loop of the reference crawls on its own as well, with 465 to 527 plain Newton iterations.
+A replica sample at tt, 27 C made 1332 iterations in its two operating points, and the 100 failed plain-Newton iterations of each, on NaN matrices, cost more than the gmin stepping that followed.
 
-- The extracted core first held 1099 MOS, one per finger, and 20 shorted dummy npn13G2. Redrawing the divider and the base switch with longer fingers and the dummies as taps brought it to 495 MOS, which made a 4 ns piece of the compression run three times faster (26.4 s to 8.7 s).
-- The detector bench runs on the core's schematic (its row is a schematic row), with six levels of 40 ns at three temperatures.
-- The whole bench's power-up run is 4 us and its RF run 150 ns.
-- The replica bench makes one operating point a sample.
+Trials
+------
 
+Each trial ran a copy of a deck that signoff had written, directly with ngspice, or one bench through `signoff sim`, with one to four other simulations beside it on the 8 cores.
+Times are CPU seconds of the ngspice run.
 
-Trials on the compression deck
-------------------------------
+Compression, tt, 27 C (P1dB, its gain over the plain mirror, base lift, return loop gain and AM-PM):
 
-Copies of the compression deck that signoff wrote for tt and 27 C were run directly with ngspice, three at once and beside the signoff run of the deck itself, to find where its time goes.
-A larger step limit saves little, because the truncation error sets the step: 545 s with a 12 ps limit and 528 s with 16 ps, while the signoff sim run of the deck as it stands (8 ps) took 600 s, the core's extraction included.
-Relative tolerance 1e-4 with a 16 ps limit took 452 s and moved P1dB by 0.14 dB (14.13 dBm against 13.99 dBm) and the small-signal gain by 0.09 dB.
-The same tolerance at 125 C, where the plain-mirror copy once stalled, was started and stopped before it finished, so it is not known whether the stall is gone.
-The level settling read from the waveforms shows that the levels near compression change by less than 0.02 dB over their last nanosecond, but the -12 dBm level, after the largest step, still moves by 0.07 dB per nanosecond, so a shorter dwell needs gentler steps at the bottom of the sweep.
-The whole bench's RF run then held a 16 ps step limit over all of its 150 ns, of which about 105 ns carry no tone, and lifting the limit after the burst had not been tried (see below).
+============================ ====== ================= ======== ======= ========= ========= ====== =====
+Deck                         Time   Points, rejected  Gain dB  P1dB    p1db_gain base_lift  Loop   AM-PM
+============================ ====== ================= ======== ======= ========= ========= ====== =====
+gear, 16 ps (the old deck)   383    16432, 6543       14.871   14.018  0.961     1.938      0.1207 8.89
+gear, maxord 3               380    16424, 6511       14.871   14.018  0.959     1.938      0.1208 8.89
+gear, reltol 1e-5            failed time step too small on a Q1 unit of the core at 58.5 ns
+gear, trtol 3.5              427    20854, 7956       14.906   13.910  0.988     1.950      0.1238 8.38
+trap, 16 ps                  281    11704, 4757       14.910   13.974  0.982     1.991      0.1206 9.46
+trap, 16 ps, chgtol 1e-13    231    9299, 3622        14.907   14.010  0.991     1.994      0.1189 10.02
+trap, 16 ps, trtol 3.5       347    14902, 5772       14.922   13.880  0.998     1.986      0.1236 8.65
+trap, 5 ps (kept)            306    15783, 2506       14.956   13.792  1.017     1.979      0.1261 8.39
+trap, 4 ps                   325    18275, 2010       14.958   13.710  1.047     1.977      0.1284 7.70
+============================ ====== ================= ======== ======= ========= ========= ====== =====
 
-Cuts made after those trials
-----------------------------
+None of these runs is converged in its step.
+From the 16 ps to the 5 ps and 4 ps ceilings every figure moves the same way: P1dB and AM-PM down, p1db_gain and the loop gain up, while the small-signal gain and the base lift have settled by 5 ps.
+Against that trend the kept deck is nearer on every figure than the old one, which read P1dB about 0.2 dB high.
+Its remaining error is estimated at 0.15 to 0.25 dB in P1dB and 1 to 2 deg in AM-PM, against 0.3 to 0.45 dB and 1.4 to 2.4 deg before.
+Trap without a ceiling was cheaper but read AM-PM further off, and chgtol 1e-13 moved the figures against the trend, so both were dropped.
+The plain-mirror copy still needs reltol 5e-5, and its share of the run was not measured.
+The old and the kept deck at all nine points (build/run/lead-comp-gear with four runs at a time, build/run/cmp-final9 with two):
 
-Each trial ran a copy of a deck that signoff had written, directly with ngspice, beside other simulations on the same machine.
+========= ================ ================ ================ ================ ================ ================ ==========
+Point     Gain dB          P1dB dBm         p1db_gain dB     base_lift mV     Loop gain        AM-PM deg        Time s
+========= ================ ================ ================ ================ ================ ================ ==========
+tt -40    16.750 / 16.836  14.184 / 13.967  0.663 / 0.678    1.648 / 1.710    0.0929 / 0.0994  16.58 / 15.85    572 / 390
+tt 27     14.871 / 14.956  14.018 / 13.792  0.961 / 1.017    1.938 / 1.979    0.1207 / 0.1261  8.89 / 8.39      482 / 324
+tt 125    12.589 / 12.668  13.596 / 13.430  1.231 / 1.273    1.901 / 1.961    0.1497 / 0.1524  3.70 / 4.42      403 / 250
+slow -40  15.700 / 15.787  12.747 / 12.525  0.877 / 0.909    1.829 / 1.850    0.1118 / 0.1187  6.57 / 6.22      551 / 337
+slow 27   13.842 / 13.924  12.288 / 12.112  1.104 / 1.141    2.147 / 2.149    0.1467 / 0.1501  1.83 / 2.47      408 / 280
+slow 125  11.560 / 11.636  11.829 / 11.714  1.267 / 1.315    1.066 / 1.127    0.1759 / 0.1770  0.99 / 1.62      343 / 230
+fast -40  17.715 / 17.790  15.275 / 15.091  0.600 / 0.611    1.481 / 1.540    0.0843 / 0.0889  25.70 / 24.84    558 / 412
+fast 27   15.830 / 15.903  15.279 / 15.033  0.764 / 0.803    1.406 / 1.476    0.1065 / 0.1119  17.66 / 16.66    489 / 354
+fast 125  13.544 / 13.621  15.068 / 14.853  1.062 / 1.130    2.022 / 2.070    0.1326 / 0.1363  9.45 / 9.18     390 / 315
+========= ================ ================ ================ ================ ================ ================ ==========
 
-=========================================== ========== ========== ==============================================
-Trial (deck, corner)                        Before (s) After (s)  Figures against the deck as it was
-=========================================== ========== ========== ==============================================
-whole, tt, 27 C, RF step limit 50 ps        269        211        gain 18.0728 dB against 18.0724 dB, recovery the same
-whole, tt, 27 C, 100 ps and 2 ns power-up   269        164        gain 18.0728 dB, start-up 0.1177 us against 0.1178 us
-compression, tt, 125 C, reltol 1e-4, 16 ps  445        360        P1dB +0.12 dB, loop_gain_max 0.115 against 0.150
-compression, tt, 125 C, 1e-4, 5.5 ns levels 445        stopped    time step too small on the copy's XQS at 36.5 ns
-compression, tt, 125 C, as above, itl4 40   445        stopped    the same, at the same time
-compression, tt, 125 C, 5e-5, 5.5 ns levels 445        354        P1dB +0.01 dB, base_lift_mv 0.82 against 2.00
-compression, slow, 125 C, 5e-5, 5 and 7 ns  375        310        P1dB 0.00 dB, base_lift_mv 1.07 against 1.18
-=========================================== ========== ========== ==============================================
+The time is that from the deck to the measurement's log, 4196 s against 2892 s in all.
 
-The whole bench now runs its power-up with a 5 ns step limit (2 ns and 5 ns gave start-up times of 0.1177 us within 0.02 ns, build/run/lead-wtrial-w3) and its RF run with 100 ps, because the tone itself keeps the step near 7 ps during the burst (6003 points over the 40 ns burst in both runs) and only the 105 ns tail after it gets longer steps.
-The compression bench keeps reltol 5e-5, since 1e-4 stalled the plain-mirror copy again with other level times.
-It first kept the same levels, holding -12 to -4 dBm for 7 ns, where the bias settles slowest and the base lift is read, and the rest for 5 ns (68 ns in place of 84 ns), with a 16 ps step limit.
-All nine corner and temperature points ran through so (build/run/lead-comp9, 75.9 CPU-minutes with three runs at a time beside other work), with P1dB 11.83 dBm at worst (slow, 125 C) and base_lift_mv 1.07 mV at worst.
-The -3 dBm level was then left out, since every corner's input P1dB lies above -2 dBm, for 63 ns in all.
-Shorter low levels had cut the base lift at tt, 125 C from 2.00 mV to 0.82 mV, which the slow corner's 1.18 mV margin could not take.
+The whole bench's RF run moved to trap for the burst, with the power-up run left on gear.
+Against runs held to 3 ps steps, trap read the gain 0.003 dB off at tt, 27 C where gear was 0.03 dB off, and 0.07 dB against 0.12 dB at slow, 125 C, over a quarter fewer time points.
+The power-up figures (start-up, the test-mode recoveries and both currents) came out the same, and the RF recovery within 0.05 ns.
 
-The replica bench's second operating point, in normal mode, costs about 4 s of the 15 s of a sample on one core.
-KLU would make a sample 2.5 times faster, but 19 of 270 samples then lost one of their two operating points (build/run/lead-repklu), so the bench stays on the sparse solver, with which all 270 converged in both modes (the replica runs of `make tester`, build/tester).
+========= ============================= =================
+Point     gain_db, gear / trap          Time s, gear / trap
+========= ============================= =================
+tt -40    20.056 / 20.024               207 / 171
+tt 27     18.073 / 18.045               171 / 136
+tt 125    15.213 / 15.235               120 / 103
+slow -40  19.118 / 19.090               175 / 146
+slow 27   17.080 / 17.074               135 / 102
+slow 125  14.033 / 14.085               105 / 87
+fast -40  20.806 / 20.770               182 / 148
+fast 27   18.810 / 18.779               170 / 135
+fast 125  16.079 / 16.056               138 / 108
+========= ============================= =================
 
-Two more trials were dropped.
-The detector bench at slow with a 16 ps step limit in place of 8 ps took 446 s against 383 s, although 70% of its steps sit at the 8 ps limit, so it keeps 8 ps.
-The replica bench with one DC sweep of TEST from VCC to 0 in four steps, in place of two operating points, was faster on some samples and four times slower on others (41.6 s against 11.5 s at slow, 125 C, sample 20), because a step of the sweep that does not converge falls back to gmin stepping, so it keeps the two operating points.
+The tt and slow rows come from build/run/lead-whole-gear and lead-whole-trap (two runs at a time, time from the deck to the measurement's log), the fast rows from direct ngspice runs of copies of the decks (CPU time).
 
-Run of commit 0dadb0f
----------------------
+The replica bench now goes straight to gmin stepping (`noopiter`), which skips the failed plain-Newton attempts, and takes its normal-mode operating point only at typical, the one locked corner at 1.5 V, because only the quiescent spread at typical uses it.
+At tt, 27 C `noopiter` cut a sample from 1486 to 1290 iterations and from 13.6 s to 6.3 s of analysis, with every figure the same at the printed precision.
+All 270 samples converged with it (build/run/opa-noop270), none through the transient operating point, and the 30 samples at tt, 27 C gave the same figures as the old deck.
+The worst error_pct is 4.0907% at fast, 125 C, sample 19, as before.
+Dropped replica trials:
 
-One .ci/run on a clean clone of commit 0dadb0f, with an empty HOME, ran the three configurations side by side.
-`make test` took 2172 s of wall time (36.2 minutes) and 233.4 CPU-minutes (13950 s user and 52 s system), over both limits by more than before.
-The scoutpa run took 2129 s, pa_core 235 s and crossing_ss_bcs 244 s.
+- Starting guesses on 16 bias nodes with KLU made a sample at tt, 27 C converge in 16 and 27 iterations, but only 14 of 30 samples ran without gmin stepping at 27 C, none at -40 C, and three samples at 125 C lost an operating point.
+- Guessing the bases of Q1 and the bank as well brought the NaN back.
+- A two-point DC sweep of TEST in place of the second operating point fell back to gmin stepping in 22 of 30 samples at tt, -40 C.
+- Even with all 746 named nodes preset to the converged solution, plain Newton failed in 1000 iterations, so the stall is in the devices' internal nodes, which a nodeset cannot reach.
 
-======================= ====== ====================================
-Bench of scoutpa        Runs   Run-minutes (eight or more at once)
-======================= ====== ====================================
-compression             9      81.0
-replica                 270    47.2
-whole                   9      38.7
-detector                3      27.1
-model                   3      17.0 (16.9 of CPU by its own logs)
-quiescent               3      6.1
-sparam                  9      1.7
-refloop                 9      0.1
-faults                  12     272 s of wall time
-======================= ====== ====================================
+The quiescent bench solved a third copy of scoutpa, with its VBC pin open, at each of its 13 temperatures, although it reads that copy at 27 C alone.
+It now opens the VBC pin of the normal-mode copy through 1 Tohm after the sweep, at 27 C, and takes one more operating point there.
+At tt, slow and fast the run-minutes fell from 12.9 to 7.1 (build/run/lead-q-base and lead-q-open, three runs at a time), and every figure came out the same to the printed digits (bias_load_ua in its sixth).
+CROSSING_CHECK
+`noopiter` saved about 5% of the old bench's analysis at tt with figures within 1.3e-5, and `noopiter` with gminfactor 30 made no saving at tt, slow and fast (197 to 300 s), so neither was kept.
+A DC sweep of temperature in 1 K steps fell back to gmin stepping at every point.
 
-The run-minutes are the sums of each run's time from its deck to its last file, read from build/signoff/scoutpa, so they hold the time that a run waited for a core as well.
-Every bench took longer a run than in the trials, which ran two to four at a time: the whole bench's runs took 258 s on average against 164 s alone at tt, and the replica's 10.5 s against 6 to 11 s alone.
-The cuts to the compression and whole runs were outweighed by the model bench, its planted fault, the replica's second operating point and the slower runs under full load.
-The budget stays open in signoff/pending.
+The detector bench is unchanged.
+Its 8 ps ceiling sets 95% of the steps over the first four levels, not the detector's 9 ns time constant.
+A 16 ps ceiling took as long (1176 rejected steps against 6 on the first level) and moved the output by -0.086 dB and VPD by -0.067 mV, and trap with 16 ps stopped with a time step too small on a Q1 unit at 125 C.
 
-Run of commit ec2e8d8
----------------------
+The model bench is unchanged.
+On trap its sweep at fast stopped with a time step too small on a core npn13G2 at -5 dBm.
+Against a sweep held to 3 ps steps at tt, its present sweep reads the gain 0.13 to 0.16 dB low at -24 and -16 dBm and 0.43 to 0.50 dB high from 1 to 8 dBm, with the phase 2 to 6 deg low, which the model's own accuracy work has to take up.
 
-A second .ci/run, on a clean clone of commit ec2e8d8 with an empty HOME, passed: SIGNOFF PASS for scoutpa (both planted faults caught), pa_core and crossing_ss_bcs.
-`make test` took 2679 s of wall time (44.7 minutes) and 282.6 CPU-minutes (16901 s user and 58 s system).
-The scoutpa run took 2631 s, pa_core 365 s and crossing_ss_bcs 637 s, and the faults of scoutpa 410 s.
-Two signoff sim runs of the quiescent bench, two jobs at a time on a faulty copy of the project, ran beside it for its first 13 minutes, so part of the rise over the run of 0dadb0f is theirs, and the rest is the quiescent bench's sparse solver, which now runs in scoutpa, in its fault and in crossing_ss_bcs.
-Both limits are missed by far, and the budget stays open.
+The detector measurement now fails when the levels of a run are not held equally long, since a run that stops inside its last level still ends on a shorter plateau that the settling check alone would pass.

@@ -84,7 +84,8 @@ The corners are tt (1.5 V), slow (ss with wcs passives and HBT, 1.4 V) and fast 
 On the drawn core, the replica row under signoff (30 fixed seeds at each of the nine corner and temperature points, 270 runs on the extracted core, run through .ci/run) gave a worst error of 4.09% at fast, 125 C, sample 19, and a mean of 0.93%.
 Sample 19 is also the worst at tt, 27 C (3.53%).
 
-The quiescent current under mismatch comes from the normal-mode operating point of the same 270 runs, on the extracted core, in the replica runs of one `make tester` run (build/tester, the netlists of commit 8108e71 with this testbench).
+The quiescent current under mismatch came from the normal-mode operating point of the same 270 runs, on the extracted core, in the replica runs of one `make tester` run (build/tester, the netlists of commit 8108e71 with the testbench of that time).
+The testbench now takes that operating point at typical only, the corner at which the specification bounds the quiescent current, so later runs give the first three rows alone.
 
 ====== ====== ========= ================= ================= ========
 Corner Temp   Mean (mA) Least (mA, seed)  Most (mA, seed)   SD (mA)

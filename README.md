@@ -93,8 +93,9 @@ Two commands set the project up and check it:
   `signoff sim`, and prints its figures.
 - `make test` makes a Python venv with numpy, scipy, pytest and matplotlib,
   draws pa_core, runs the pytest tests of the measurement scripts, then
-  `signoff run` on every configuration in signoff/, one after another so that
-  each has every core of the process's affinity, and prints signoff/pending.
+  `signoff run` on every configuration in signoff/ (crossing_ss_bcs and pa_core
+  side by side on half the cores of the process's affinity each, then scoutpa
+  on all of them), and prints signoff/pending.
 
 .ci/run calls `make test` and prints its wall and CPU time.
 
