@@ -38,7 +38,7 @@ echo iq_test_ma = $&iq_test_ma
 echo vce_bank_v = $&vce_bank_v
 
 * normal mode, for the quiescent spread at typical
-* typical is the only locked corner at 1.5 V, and the other corners skip this op, which costs as much as the first
+* typical is the only locked corner at 1.5 V, and the other corners skip this op, a quarter to a third of a sample
 if abs(v(vcc) - 1.5) < 1e-3
   alter vtest dc=0
   op
