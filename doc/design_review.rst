@@ -161,4 +161,7 @@ it. Where the covering run belongs to a later part, the row says so.
        bench runs on trap with a 5 ps ceiling, the whole bench's burst on trap,
        and the replica bench goes straight to gmin stepping and takes its
        normal-mode operating point at typical only.
-     - DR18_RUN
+     - .ci/run on clean clones of commit 41967c7: 85.4 minutes under
+       taskset -c 0,1 and 162.0 CPU-minutes on six cores beside it, so both
+       aims are missed and the budget stays in signoff/pending; the budget
+       note's table

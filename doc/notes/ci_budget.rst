@@ -3,7 +3,8 @@ CI budget
 
 `make test` runs the pytest tests and then `signoff run` on every configuration in signoff/.
 crossing_ss_bcs and pa_core run side by side with half the cores of the process's CPU affinity each, then scoutpa runs with all of them, so no core is shared by two configurations.
-The two short ones are mostly single runs in a row (an extraction, DRC, LVS and one quiescent run), which leave a core idle when each has all of them: on 2 cores they took 353 s and 230 s one after another in the clean-clone run of commit f16bd0b.
+The two short ones are mostly single runs in a row (an extraction, DRC, LVS and one quiescent run), which leave a core idle when each has all of them.
+On 2 cores they took 353 s and 230 s one after another in the clean-clone run of commit f16bd0b, and 314 s and 275 s side by side, one core each, in that of commit 41967c7.
 The project's limits are 90 minutes of `.ci/run` on a clean clone under `taskset -c 0,1` and 150 CPU-minutes of `make test` on 8 cores, faults included.
 The aim is 80 minutes and 135 CPU-minutes, which leaves room for the flat-gain work and the next drawn block.
 .ci/run prints the wall and CPU time of `make test`, and `make test` prints the wall time of each sign-off run.
@@ -11,7 +12,43 @@ The aim is 80 minutes and 135 CPU-minutes, which leaves room for the flat-gain w
 Final runs
 ----------
 
-FINAL_TABLE
+Each run is `.ci/run` on a clean clone with an empty HOME and a copy of the shared documents beside it.
+The clone of commit d063f8f is the run before this work, on 8 idle cores and under `taskset -c 0,1` (six other simulations used the other cores during part of it).
+The two runs of commit 41967c7 ran at the same time, one under `taskset -c 0,1` and one under `taskset -c 2-7`, so each had the other's load beside it; an 8-core run alone was not made.
+
+=============================== ================ ================ ================ ================
+Figure                          d063f8f, 8 cores d063f8f, 2 cores 41967c7, 6 cores 41967c7, 2 cores
+=============================== ================ ================ ================ ================
+`make test` wall time           1934 s           6762 s           2221 s           5124 s
+`make test` CPU-minutes         198              208              162.0            158.3
+crossing_ss_bcs wall time       379 s                             308 s            314 s
+pa_core wall time               260 s                             172 s            275 s
+scoutpa wall time                                                 1870 s           4772 s
+scoutpa faults wall time        372 s                             258 s            519 s
+=============================== ================ ================ ================ ================
+
+Run-minutes of the scoutpa benches, summed over each bench's runs from its deck to its last file, so that they hold the time a run waited for a core as well:
+
+================ ====== ================ ================ ================
+Bench            Runs   d063f8f, 8 cores 41967c7, 6 cores 41967c7, 2 cores
+================ ====== ================ ================ ================
+compression      9      71               51.4             54.5
+replica          270    38               24.9             22.8
+whole            9      24               21.6             20.4
+detector         3      20               21.6             20.3
+model            3      12               13.1             11.6
+quiescent        3      13               7.8              7.4
+sparam           9      1                1.1              0.7
+refloop          9      0.1              0.1              0.1
+Rref fault       3                       6.9              12.0
+================ ====== ================ ================ ================
+
+The crossing's one quiescent run took 3.9 run-minutes and pa_core's nine sparam runs 1.0 in the six-core run.
+
+Both runs of commit 41967c7 passed, with SIGNOFF PASS for crossing_ss_bcs, pa_core and scoutpa, both planted faults of scoutpa and the one of pa_core caught, and the stretch rows ampm (24.8 deg) and evm (15.3%) printed as missed.
+Under `taskset -c 0,1`, `make test` took 85.4 minutes, inside the project's 90 minutes but over the aim of 80, and 158.3 CPU-minutes.
+On six cores beside it, it took 162.0 CPU-minutes, over both 135 and 150; that run shared the machine's memory and caches with the two-core run, and an 8-core run alone was not made, so the figure on 8 idle cores is not known.
+The budget stays open in signoff/pending.
 
 Where the time goes
 -------------------
@@ -22,7 +59,7 @@ The rejections are not Newton failures: an 8 ns piece at 4 dBm gave the same cou
 Fewer saved vectors would not help.
 The whole bench's RF run and the detector bench show the same split (matrix load 108 s of 134 s and 88 s of 121 s a temperature).
 
-Every operating point of the extracted core, and of the schematic, fails plain Newton and completes through dynamic gmin stepping.
+The operating points of the replica bench fail plain Newton, on the extracted core and on the schematic alike, and complete through dynamic gmin stepping, and so do those of the quiescent bench and the whole bench's first run.
 The first Newton iterate is already NaN: from the junction start voltages, the self-heating of Q3 and Q4 overflows at the high-impedance nodes B3 and D4 (the linearizer alone reproduces it, and not with selft=0).
 The op-amp loop of the reference crawls on its own as well, with 465 to 527 plain Newton iterations.
 A replica sample at tt, 27 C made 1332 iterations in its two operating points, and the 100 failed plain-Newton iterations of each, on NaN matrices, cost more than the gmin stepping that followed.
@@ -30,25 +67,30 @@ A replica sample at tt, 27 C made 1332 iterations in its two operating points, a
 Trials
 ------
 
+A first clean-clone run under `taskset -c 0,1`, of commit f16bd0b (the compression, whole and replica cuts below and the configurations one after another), was stopped 50 minutes in, inside scoutpa, because its run-minutes so far put its end near 93 minutes.
+Its six-core twin took 2605 s and 173.4 CPU-minutes, with the quiescent bench still at 13.1 run-minutes.
+That led to the last two cuts, the open VBC pin on the normal-mode copy of the quiescent bench and the short configurations side by side.
+
 Each trial ran a copy of a deck that signoff had written, directly with ngspice, or one bench through `signoff sim`, with one to four other simulations beside it on the 8 cores.
 Times are CPU seconds of the ngspice run.
 
 Compression, tt, 27 C (P1dB, its gain over the plain mirror, base lift, return loop gain and AM-PM):
 
-============================ ====== ================= ======== ======= ========= ========= ====== =====
-Deck                         Time   Points, rejected  Gain dB  P1dB    p1db_gain base_lift  Loop   AM-PM
-============================ ====== ================= ======== ======= ========= ========= ====== =====
-gear, 16 ps (the old deck)   383    16432, 6543       14.871   14.018  0.961     1.938      0.1207 8.89
-gear, maxord 3               380    16424, 6511       14.871   14.018  0.959     1.938      0.1208 8.89
-gear, reltol 1e-5            failed time step too small on a Q1 unit of the core at 58.5 ns
-gear, trtol 3.5              427    20854, 7956       14.906   13.910  0.988     1.950      0.1238 8.38
-trap, 16 ps                  281    11704, 4757       14.910   13.974  0.982     1.991      0.1206 9.46
-trap, 16 ps, chgtol 1e-13    231    9299, 3622        14.907   14.010  0.991     1.994      0.1189 10.02
-trap, 16 ps, trtol 3.5       347    14902, 5772       14.922   13.880  0.998     1.986      0.1236 8.65
-trap, 5 ps (kept)            306    15783, 2506       14.956   13.792  1.017     1.979      0.1261 8.39
-trap, 4 ps                   325    18275, 2010       14.958   13.710  1.047     1.977      0.1284 7.70
-============================ ====== ================= ======== ======= ========= ========= ====== =====
+========================== ====== ================ ======= ====== ========= ========= ====== =====
+Deck                       Time   Points, rejected Gain dB P1dB   p1db_gain base_lift Loop   AM-PM
+========================== ====== ================ ======= ====== ========= ========= ====== =====
+gear, 16 ps (the old deck) 383    16432, 6543      14.871  14.018 0.961     1.938     0.1207 8.89
+gear, maxord 3             380    16424, 6511      14.871  14.018 0.959     1.938     0.1208 8.89
+gear, reltol 1e-5          failed
+gear, trtol 3.5            427    20854, 7956      14.906  13.910 0.988     1.950     0.1238 8.38
+trap, 16 ps                281    11704, 4757      14.910  13.974 0.982     1.991     0.1206 9.46
+trap, 16 ps, chgtol 1e-13  231    9299, 3622       14.907  14.010 0.991     1.994     0.1189 10.02
+trap, 16 ps, trtol 3.5     347    14902, 5772      14.922  13.880 0.998     1.986     0.1236 8.65
+trap, 5 ps (kept)          306    15783, 2506      14.956  13.792 1.017     1.979     0.1261 8.39
+trap, 4 ps                 325    18275, 2010      14.958  13.710 1.047     1.977     0.1284 7.70
+========================== ====== ================ ======= ====== ========= ========= ====== =====
 
+The run at reltol 1e-5 stopped with a time step too small on a Q1 unit of the core at 58.5 ns.
 None of these runs is converged in its step.
 From the 16 ps to the 5 ps and 4 ps ceilings every figure moves the same way: P1dB and AM-PM down, p1db_gain and the loop gain up, while the small-signal gain and the base lift have settled by 5 ps.
 Against that trend the kept deck is nearer on every figure than the old one, which read P1dB about 0.2 dB high.
@@ -68,7 +110,7 @@ slow 27   13.842 / 13.924  12.288 / 12.112  1.104 / 1.141    2.147 / 2.149    0.
 slow 125  11.560 / 11.636  11.829 / 11.714  1.267 / 1.315    1.066 / 1.127    0.1759 / 0.1770  0.99 / 1.62      343 / 230
 fast -40  17.715 / 17.790  15.275 / 15.091  0.600 / 0.611    1.481 / 1.540    0.0843 / 0.0889  25.70 / 24.84    558 / 412
 fast 27   15.830 / 15.903  15.279 / 15.033  0.764 / 0.803    1.406 / 1.476    0.1065 / 0.1119  17.66 / 16.66    489 / 354
-fast 125  13.544 / 13.621  15.068 / 14.853  1.062 / 1.130    2.022 / 2.070    0.1326 / 0.1363  9.45 / 9.18     390 / 315
+fast 125  13.544 / 13.621  15.068 / 14.853  1.062 / 1.130    2.022 / 2.070    0.1326 / 0.1363  9.45 / 9.18      390 / 315
 ========= ================ ================ ================ ================ ================ ================ ==========
 
 The time is that from the deck to the measurement's log, 4196 s against 2892 s in all.
@@ -95,6 +137,7 @@ The tt and slow rows come from build/run/lead-whole-gear and lead-whole-trap (tw
 
 The replica bench now goes straight to gmin stepping (`noopiter`), which skips the failed plain-Newton attempts, and takes its normal-mode operating point only at typical, the one locked corner at 1.5 V, because only the quiescent spread at typical uses it.
 At tt, 27 C `noopiter` cut a sample from 1486 to 1290 iterations and from 13.6 s to 6.3 s of analysis, with every figure the same at the printed precision.
+The normal-mode operating point took 1.8 s of 5.8 s (fast, 27 C, sample 7) and 2.0 s of 7.4 s (slow, 125 C, sample 3) of CPU time in direct runs of the decks of the clean-clone run.
 All 270 samples converged with it (build/run/opa-noop270), none through the transient operating point, and the 30 samples at tt, 27 C gave the same figures as the old deck.
 The worst error_pct is 4.0907% at fast, 125 C, sample 19, as before.
 Dropped replica trials:
@@ -107,7 +150,8 @@ Dropped replica trials:
 The quiescent bench solved a third copy of scoutpa, with its VBC pin open, at each of its 13 temperatures, although it reads that copy at 27 C alone.
 It now opens the VBC pin of the normal-mode copy through 1 Tohm after the sweep, at 27 C, and takes one more operating point there.
 At tt, slow and fast the run-minutes fell from 12.9 to 7.1 (build/run/lead-q-base and lead-q-open, three runs at a time), and every figure came out the same to the printed digits (bias_load_ua in its sixth).
-CROSSING_CHECK
+The new bench converged at the six crossings of make crossings (build/run/lead-q-cross), with the planted Rref fault at tt, slow and fast (build/run/lead-q-fault, where iq_drift reads 26.2% to 27.2% and the fault is caught), and at tt with VBC at 0.10, 0.15 and 0.30 V (build/run/lead-q-vbc).
+At ss_bcs_low and -25 C one operating point needed source stepping after both kinds of gmin stepping failed, and the figures there are those of the old bench in crossing_ss_bcs to the printed digits.
 `noopiter` saved about 5% of the old bench's analysis at tt with figures within 1.3e-5, and `noopiter` with gminfactor 30 made no saving at tt, slow and fast (197 to 300 s), so neither was kept.
 A DC sweep of temperature in 1 K steps fell back to gmin stepping at every point.
 
