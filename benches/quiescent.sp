@@ -103,7 +103,7 @@ echo vce_bank_min_v = $&bank_floor
 
 * vbc pin left open at 27 c
 * the pin is opened here rather than in a third copy, which cost a third of every op of the sweep
-* 1 tohm against the 100 kohm pull-down on chip leaves the pin 25 nv above ground
+* 1 tohm against the pull-downs of the two copies, 100 kohm each, leaves the pin 12.5 nv above ground
 option temp=27
 alter rvbc = 1e12
 op
