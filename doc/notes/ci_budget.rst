@@ -73,6 +73,7 @@ That led to the last two cuts, the open VBC pin on the normal-mode copy of the q
 
 Each trial ran a copy of a deck that signoff had written, directly with ngspice, or one bench through `signoff sim`, with one to four other simulations beside it on the 8 cores.
 Times are CPU seconds of the ngspice run.
+Every trial simulates pa_core as extracted, with the blocks around it as schematics, except those of the detector bench, which runs on the core's schematic, and the plain-mirror copy of the compression bench, which is a schematic.
 
 Compression, tt, 27 C (P1dB, its gain over the plain mirror, base lift, return loop gain and AM-PM):
 
