@@ -4,7 +4,8 @@
 .include resistors.inc
 * reltol 5e-5: at 1e-4 the plain-mirror copy stopped with a time step too small at tt, 125 C
 * trap, since gear took 40% more time points at the same tolerance and read the small-signal gain 0.09 dB low
-.options method=trap reltol=5e-5 klu rshunt=1e12
+* pivrel 1e-2: at the default, KLU found the matrix singular during gmin stepping and lost the operating point at slow, 27 C
+.options method=trap reltol=5e-5 klu rshunt=1e12 pivrel=1e-2
 
 * pins
 VCC vcc 0 {vdd}
@@ -17,19 +18,20 @@ CVPD vpd 0 2p
 XDUT rfin rfout vbc test vpd itest vcc 0 scoutpa
 RLOAD rfout 0 50
 
-* stepped 2.45 GHz tone behind 50 ohm, available power from -24 to 4 dBm, finer near compression
-* the bias settles slowest after the large low steps, so -12 to -4 dBm are held 7 ns and the rest 5 ns
-VENV env 0 pwl(0 0 0.5n 0.03991 5n 0.03991 5.5n 0.1589 12n 0.1589 12.5n 0.2825 19n 0.2825
-+ 19.5n 0.3358 26n 0.3358 26.5n 0.3991 33n 0.3991 33.5n 0.5024 38n 0.5024 38.5n 0.5637 43n 0.5637
-+ 43.5n 0.6325 48n 0.6325 48.5n 0.7096 53n 0.7096 53.5n 0.8434 58n 0.8434 58.5n 1.002 63n 1.002)
+* stepped 2.45 GHz tone behind 50 ohm, available power from -24 to 4 dBm
+* the return's gate node settles with about 5 ns, so the levels of the expansion are held longest and
+* spaced 2 dB; at this length no grid reads the expansion within 0.05 dB of the settled value
+VENV env 0 pwl(0 0 0.5n 0.03991 5n 0.03991 5.5n 0.1125 11n 0.1125 11.5n 0.1783 17n 0.1783 17.5n 0.2377
++ 24n 0.2377 24.5n 0.2992 31n 0.2992 31.5n 0.3767 37.5n 0.3767 38n 0.4743 43n 0.4743 43.5n 0.5637 48n 0.5637
++ 48.5n 0.6699 53n 0.6699 53.5n 0.7962 58n 0.7962 58.5n 1.002 63n 1.002)
 BSOURCE src 0 V = v(env)*sin(2*pi*2.45e9*time)
 RSOURCE src rfin 50
 
-* same cascode and match on a plain diode mirror, q2 of ten units for the same quiescent current
+* the same cascode and match on a plain diode mirror, with pa_linearizer's r1, r2, cx and ballast
 * it stays a schematic, since the drawn core holds the linearizer
 .subckt plain_mirror IREF BASE VCC GND
 XR1 IREF X GND rppd w=2u l=1.2u
-XQ2_01 X B2 GND GND npn13G2 Nx=1
+XQ2_01 X B2 GND GND npn13G2 Nx=1 ; ten units for the linearizer's quiescent current without its return
 XQ2_02 X B2 GND GND npn13G2 Nx=1
 XQ2_03 X B2 GND GND npn13G2 Nx=1
 XQ2_04 X B2 GND GND npn13G2 Nx=1
@@ -39,9 +41,9 @@ XQ2_07 X B2 GND GND npn13G2 Nx=1
 XQ2_08 X B2 GND GND npn13G2 Nx=1
 XQ2_09 X B2 GND GND npn13G2 Nx=1
 XQ2_10 X B2 GND GND npn13G2 Nx=1
-XR2 X B2 GND rppd w=1u l=5.5u
+XR2 X B2 GND rppd w=2u l=5.5u
 XCX X GND cap_cmim w=60u l=60u
-XRB1 X BASE GND rppd w=2u l=0.9u
+XRB1 X BASE GND rppd w=4u l=1.1u
 .ends plain_mirror
 
 VCCPLAIN vccplain 0 {vdd}
@@ -51,12 +53,10 @@ XCWPLAIN1 midplain 0 cparasitic c=60f
 XCWPLAIN2 baseplain 0 cparasitic c=60f
 XCWPLAIN3 outplain 0 cparasitic c=30f
 XMIRRORPLAIN irefplain baseplain vccplain 0 plain_mirror
-XBIASPLAIN vbc irefplain vccplain 0 pa_bias_ref
-XLCHOKEPLAIN vccplain outplain coil l=2n
-XCOUTPLAIN outplain 0 cap_cmim w=36.5u l=36.5u
-XCBLOCKPLAIN outplain matchplain cap_cmim w=82u l=82u
-XLSERIESPLAIN matchplain rfoutplain coil l=1.8n
-XCSHUNTPLAIN rfoutplain 0 cap_cmim w=29.4u l=29.4u
+VVBCPLAIN vbcsourceplain 0 {vbc}
+RVBCPLAIN vbcsourceplain vbcplain 1k
+XBIASPLAIN vbcplain irefplain vccplain 0 pa_bias_ref
+XMATCHPLAIN outplain rfoutplain vccplain 0 pa_match
 XCVCCPLAIN vccplain 0 cap_cmim w=120u l=120u
 RLOADPLAIN rfoutplain 0 50
 RSOURCEPLAIN src rfinplain 50

@@ -24,7 +24,7 @@ set noaskquit
 
 * test mode
 op
-let ichoke = l.xdut.xshell.xlchoke.l1#branch
+let ichoke = l.xdut.xshell.xmatch.xlchoke.l1#branch
 let itest = i(vitest)
 let error_pct = abs(100*itest/ichoke - 1)*100
 let switch_drop_mv = abs(v(xdut.xcore.bias) - v(xdut.xcore.bankb))*1e3

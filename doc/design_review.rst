@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had only the requirements
 and the plan. Their findings DR1 to DR8 were fixed in the plan, and a second
 reading of the plan gave R2-1. The plans for the drawn core and the model were
-reviewed the same way after the whole circuit worked, which gave DR9 to DR13, and the
-plan to land CI on a two-core machine gave DR18. The table keeps each failing case, its severity,
+reviewed the same way after the whole circuit worked, which gave DR9 to DR13, the
+plan to land CI on a two-core machine gave DR18, and the plan for flat gain to P1dB gave DR14 to DR17. The table keeps each failing case, its severity,
 the fix that the circuit now carries, and the bench figure or test that covers
 it. Where the covering run belongs to a later part, the row says so.
 
@@ -148,8 +148,37 @@ it. Where the covering run belongs to a later part, the row says so.
        and the known failing crossing would fail CI everywhere.
      - blocks landing
      - The crossing corners live in signoff/crossings/crossings.toml, outside
-       signoff/*.toml, and run by make crossings.
+       ``signoff/*.toml``, and run by make crossings.
      - make crossings; the crossings note
+   * - DR16
+     - The plain-mirror reference of the compression bench typed in its own
+       match and kept a ballast near 150 ohm and R2 of 1.5 kohm, while the
+       core has had 89 ohm and 0.75 kohm since the second base-lift attempt,
+       so part of technique_p1db's margin was the ballast, and a change to
+       the match or the load line would move scoutpa but not the reference.
+     - technique_p1db judged something else than the technique
+     - The output match and collector feed are one subcircuit, pa_match, used
+       by scoutpa and by the plain copy, and the plain mirror carries
+       pa_linearizer's own R1, R2, CX and ballast. The plain copy also has
+       its own VBC source, since both copies drew their bias through one
+       1 kohm resistor.
+     - compression bench (p1db_gain_db, base_lift_plain_mv); the test that the
+       plain mirror's R1, R2, CX and ballast equal pa_linearizer's; the
+       linearizer note's before-and-after table
+   * - DR17
+     - The compression sweep had no level between -24 and -12 dBm and a
+       5 dB step from -12 to -7 dBm, and its levels were still moving at
+       their ends, so an unsettled bias read the expansion low.
+     - degrades margin; gain_flatness could pass falsely
+     - The settling record holds a 1 dB grid 14 ns a level at tt, 27 C and
+       fast, 125 C. It shows that the return mirror's gate D4 settles with
+       about 5 ns and that the old sweep read the expansion 0.25 to 0.51 dB
+       low. The bench now spaces the expansion's levels 2 dB and holds them
+       longest, at the same 63 ns. It still reads the expansion 0.28 to
+       0.33 dB low against that record, and the 0.05 dB aim would need about
+       10 ns a level on a 1 dB grid, which the CI budget does not hold. The
+       aim stays in signoff/pending.
+     - record-settling (doc/records/settling.rst); the linearizer note
    * - DR18
      - From 198 to 150 CPU-minutes needs 48, the cuts in view came to 27 to
        37, and the flat-gain work then adds a settled model sweep, a second

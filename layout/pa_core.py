@@ -13,29 +13,21 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCell librar
 LAYER = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Cmim": (36, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
+    "ThickGateOx": (44, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 LABEL_PURPOSE = 25
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+# cut size, pitch and default margin inside a drawn pad, from each metal up to the next
+CUTS = {"Via1": (0.19, 0.48, 0.1), "Via2": (0.19, 0.48, 0.1), "Via3": (0.19, 0.48, 0.1), "Via4": (0.19, 0.48, 0.1),
+        "TopVia1": (0.42, 0.84, 0.45)}
+VIAS = list(CUTS)
 
 
 def new_layout():
     layout = db.Layout()
     layout.dbu = 0.001
     return layout
-
-
-def layer(layout, name):
-    return layout.layer(*LAYER[name])
-
-
-def box(cell, name, x1, y1, x2, y2):
-    cell.shapes(layer(cell.layout(), name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(cell, name, text, x, y):
-    number = LAYER[name][0]
-    cell.shapes(cell.layout().layer(number, LABEL_PURPOSE)).insert(db.DText(text, x, y))
 
 
 def kit_npn(layout):
@@ -51,46 +43,90 @@ def kit_npn(layout):
 
 
 def pcell(layout, name, **parameters):
-    """A variant of one of the kit's PCells (rppd, cmim, pmosHV, nmosHV, ptap1, ntap1, via_stack)."""
-    cell = layout.create_cell(name, "SG13_dev", {key: value for key, value in parameters.items()})
+    """A variant of one of the kit's PCells (rppd, cmim, pmosHV, nmosHV, ptap1, ntap1, via_stack, npn13G2)."""
+    cell = layout.create_cell(name, "SG13_dev", parameters)
     if cell is None:
         raise RuntimeError(f"the kit has no PCell {name}")
     return cell
 
 
-def place(cell, child, x, y, rotation=0, mirror=False):
-    cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(rotation, mirror, db.DVector(x, y))))
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
 
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+def spots(low, high, size, pitch):
+    """Cut positions, centred and on the 5 nm grid, that fit between low and high."""
+    if high - low < size - 1e-6:
+        raise ValueError(f"no room for a cut in {low:.3f}..{high:.3f}")
+    count = int((high - low - size) / pitch + 1e-6) + 1
+    start = low + (high - low - size - (count - 1) * pitch) / 2
+    return [snap(start + index * pitch) for index in range(count)]
 
 
-def via(cell, x, y, bottom, top, columns=2, rows=2):
-    """A via stack from one metal to another, centred at (x, y)."""
-    if METALS.index(bottom) >= METALS.index(top):
-        raise ValueError(f"no via from {bottom} up to {top}")
-    stack = pcell(cell.layout(), "via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows,
-                  vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
-    place(cell, stack, x, y)
-    return stack
+class Pen:
+    """Draws into a cell in um, relative to an origin at (x, y)."""
+
+    def __init__(self, cell, x=0.0, y=0.0):
+        self.cell, self.x, self.y = cell, x, y
+        self.layout = cell.layout()
+
+    def box(self, name, x1, y1, x2, y2):
+        shape = db.DBox(self.x + min(x1, x2), self.y + min(y1, y2), self.x + max(x1, x2), self.y + max(y1, y2))
+        self.cell.shapes(self.layout.layer(*LAYER[name])).insert(shape)
+
+    def wire(self, name, points, width):
+        """A Manhattan path through the points, with square ends half a width beyond each."""
+        path = db.DPath([db.DPoint(self.x + px, self.y + py) for px, py in points], width, width / 2, width / 2)
+        self.cell.shapes(self.layout.layer(*LAYER[name])).insert(path.polygon())
+
+    def cuts(self, name, x1, y1, x2, y2, mx=0.0, my=None):
+        """An array of cuts filling the box, kept mx and my inside its edges."""
+        size, pitch, _ = CUTS[name]
+        my = mx if my is None else my
+        for cx in spots(min(x1, x2) + mx, max(x1, x2) - mx, size, pitch):
+            for cy in spots(min(y1, y2) + my, max(y1, y2) - my, size, pitch):
+                self.box(name, cx, cy, cx + size, cy + size)
+
+    def stack(self, low, high, x1, y1, x2, y2, margin=None):
+        """Pads on every metal from low to high, with full cut arrays between them."""
+        levels = range(METALS.index(low), METALS.index(high) + 1)
+        for level in levels:
+            self.box(METALS[level], x1, y1, x2, y2)
+        for level in levels[:-1]:
+            cut = VIAS[level]
+            self.cuts(cut, x1, y1, x2, y2, CUTS[cut][2] if margin is None else margin)
+
+    def via(self, x, y, bottom, top, columns=2, rows=2):
+        """The kit's via_stack PCell, centred at (x, y)."""
+        if METALS.index(bottom) >= METALS.index(top):
+            raise ValueError(f"no via from {bottom} up to {top}")
+        self.place(pcell(self.layout, "via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows,
+                         vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1), x, y)
+
+    def place(self, child, x, y, rotation=0):
+        trans = db.DTrans(rotation, False, db.DVector(self.x + x, self.y + y))
+        self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
+
+    def device(self, name, x, y, rotation=0, **parameters):
+        self.place(pcell(self.layout, name, **parameters), x, y, rotation)
+
+    def tap(self, kind, x, y, w, h):
+        self.device(kind, x, y, w=f"{w:g}u", l=f"{h:g}u")
+
+    def terminal(self, name, x1, y1, x2, y2):
+        return name, db.DBox(self.x + x1, self.y + y1, self.x + x2, self.y + y2)
+
+    def label(self, name, text, x, y):
+        layer = self.layout.layer(LAYER[name][0], LABEL_PURPOSE)
+        self.cell.shapes(layer).insert(db.DText(text, self.x + x, self.y + y))
 
 
-def wire(cell, name, points, width):
-    """A Manhattan path on one metal through the points, square ends half a width beyond each."""
-    path = db.DPath([db.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
-    cell.shapes(layer(cell.layout(), name)).insert(path.polygon())
-
-
-def npn_tap(cell, x, y):
+def npn_tap(pen, x, y):
     """Contacts on the bottom of the ring of a kit npn13G2 at (x, y); the ring is the device's substrate tie."""
     for k in range(13):
         cx = x - 2.4 + 0.4 * k
-        box(cell, "Cont", cx - 0.08, y - 2.96, cx + 0.08, y - 2.80)
-    box(cell, "Metal1", x - 2.5, y - 3.03, x + 2.5, y - 2.73)
-
-
-def snap(value):
-    return round(round(value / 0.005) * 0.005, 3)
+        pen.box("Cont", cx - 0.08, y - 2.96, cx + 0.08, y - 2.80)
+    pen.box("Metal1", x - 2.5, y - 3.03, x + 2.5, y - 2.73)
 
 
 # linearizer
@@ -108,149 +144,149 @@ LINEARIZER_SOUTH = ["IREF", "VCC", "GND"]
 class Router:
     """Metal2 stubs from device pins east to the net's metal3 track."""
 
-    def __init__(self, cell, x, y):
-        self.cell, self.x, self.y = cell, x, y
+    def __init__(self, pen):
+        self.pen = pen
         self.ends = {net: [] for net in LINEARIZER_TRACKS}
 
     def track(self, net):
-        return self.x + LINEARIZER_TRACK_X0 + LINEARIZER_TRACK_PITCH * LINEARIZER_TRACKS.index(net)
+        return LINEARIZER_TRACK_X0 + LINEARIZER_TRACK_PITCH * LINEARIZER_TRACKS.index(net)
 
-    def stub(self, net, px, py, source="Metal1", width=0.5):
-        x, y = self.x + px, self.y + py
+    def stub(self, net, x, y, source="Metal1", width=0.5):
+        pen = self.pen
         if source == "Metal1":
-            via(self.cell, x, y, "Metal1", "Metal2", 1, 1)
+            pen.via(x, y, "Metal1", "Metal2", 1, 1)
         elif source != "Metal2":
-            via(self.cell, x, y, "Metal2", source, 2, 2)
+            pen.via(x, y, "Metal2", source)
         east = self.track(net)
-        wire(self.cell, "Metal2", [(x, y), (east, y)], width)
-        via(self.cell, east, y, "Metal2", "Metal3", 2, 2)
+        pen.wire("Metal2", [(x, y), (east, y)], width)
+        pen.via(east, y, "Metal2", "Metal3")
         self.ends[net].append(y)
 
     def finish(self, top):
-        terminals = {}
-        edge = self.x + LINEARIZER_WIDTH
+        pen, terminals = self.pen, {}
+        edge = LINEARIZER_WIDTH
         for net in LINEARIZER_TRACKS:
             x = self.track(net)
-            low = self.y if net in LINEARIZER_SOUTH else min(self.ends[net]) - 1
+            low = 0 if net in LINEARIZER_SOUTH else min(self.ends[net]) - 1
             high = max(self.ends[net]) + 1
             if net in LINEARIZER_SOUTH:
-                box(self.cell, "Metal3", x - 1.0, self.y, x + 1.0, self.y + 2.0)
-                terminals.setdefault(net, []).append(("Metal3", db.DBox(x - 1.0, self.y, x + 1.0, self.y + 2.0)))
+                pen.box("Metal3", x - 1.0, 0, x + 1.0, 2.0)
+                terminals.setdefault(net, []).append(pen.terminal("Metal3", x - 1.0, 0, x + 1.0, 2.0))
             if net in LINEARIZER_EAST:
-                y = self.y + top + 3.0 * LINEARIZER_EAST.index(net)
+                y = top + 3.0 * LINEARIZER_EAST.index(net)
                 high = y + 0.5
-                via(self.cell, x, y, "Metal2", "Metal3", 2, 2)
-                wire(self.cell, "Metal2", [(x, y), (edge - 1.0, y)], 1.0)
-                via(self.cell, edge - 1.0, y, "Metal2", "Metal3", 2, 2)
-                box(self.cell, "Metal3", edge - 2.0, y - 1.0, edge, y + 1.0)
-                terminals.setdefault(net, []).append(("Metal3", db.DBox(edge - 2.0, y - 1.0, edge, y + 1.0)))
-            wire(self.cell, "Metal3", [(x, low), (x, high)], LINEARIZER_TRACK_WIDTH)
+                pen.via(x, y, "Metal2", "Metal3")
+                pen.wire("Metal2", [(x, y), (edge - 1.0, y)], 1.0)
+                pen.via(edge - 1.0, y, "Metal2", "Metal3")
+                pen.box("Metal3", edge - 2.0, y - 1.0, edge, y + 1.0)
+                terminals.setdefault(net, []).append(pen.terminal("Metal3", edge - 2.0, y - 1.0, edge, y + 1.0))
+            pen.wire("Metal3", [(x, low), (x, high)], LINEARIZER_TRACK_WIDTH)
             if net not in terminals:
-                terminals[net] = [("Metal3", db.DBox(x - 0.6, low, x + 0.6, high))]
+                terminals[net] = [pen.terminal("Metal3", x - 0.6, low, x + 0.6, high)]
         return terminals
 
 
-def capacitor(cell, router, px, py, size, top_net, bottom_net):
-    layout = cell.layout()
-    x, y = router.x + px, router.y + py
-    place(cell, pcell(layout, "cmim", w=f"{size}u", l=f"{size}u"), x, y)
+def capacitor(router, x, y, size, top_net, bottom_net):
+    pen = router.pen
+    pen.device("cmim", x, y, w=f"{size}u", l=f"{size}u")
 
     # bottom plate tab on metal5, top plate tab on topmetal1, both off the east side
-    box(cell, "Metal5", x + size, y + 1.0, x + size + 3.0, y + 3.0)
-    router.stub(bottom_net, px + size + 2.0, py + 2.0, "Metal5", 0.5)
-    box(cell, "TopMetal1", x + size - 2.0, y + size - 6.0, x + size + 5.0, y + size - 2.0)
-    router.stub(top_net, px + size + 3.5, py + size - 4.0, "TopMetal1", 0.5)
+    pen.box("Metal5", x + size, y + 1.0, x + size + 3.0, y + 3.0)
+    router.stub(bottom_net, x + size + 2.0, y + 2.0, "Metal5")
+    pen.box("TopMetal1", x + size - 2.0, y + size - 6.0, x + size + 5.0, y + size - 2.0)
+    router.stub(top_net, x + size + 3.5, y + size - 4.0, "TopMetal1")
 
 
-def resistor(cell, router, px, py, w, l, low_net, high_net, low_stub, high_stub):
+def resistor(router, x, y, w, l, low_net, high_net, low_stub, high_stub):
     """A vertical rppd; each end runs on metal1 to its own stub height."""
-    x, y = router.x + px, router.y + py
-    place(cell, pcell(cell.layout(), "rppd", w=f"{w}u", l=f"{l}u"), x, y)
+    pen = router.pen
+    pen.device("rppd", x, y, w=f"{w}u", l=f"{l}u")
     middle = x + w / 2
-    wire(cell, "Metal1", [(middle, y - 0.28), (middle, router.y + low_stub)], 0.3)
-    router.stub(low_net, px + w / 2, low_stub)
-    wire(cell, "Metal1", [(middle, y + l + 0.28), (middle, router.y + high_stub)], 0.3)
-    router.stub(high_net, px + w / 2, high_stub)
+    pen.wire("Metal1", [(middle, y - 0.28), (middle, low_stub)], 0.3)
+    router.stub(low_net, middle, low_stub)
+    pen.wire("Metal1", [(middle, y + l + 0.28), (middle, high_stub)], 0.3)
+    router.stub(high_net, middle, high_stub)
 
 
 def draw_linearizer(layout, cell, x, y):
-    router = Router(cell, x, y)
+    pen = Pen(cell, x, y)
+    router = Router(pen)
     npn = kit_npn(layout)
 
     # capacitors
-    capacitor(cell, router, 2, 2, 60, "X", "GND")
-    capacitor(cell, router, 2, 68, 40, "Y", "GND")
-    capacitor(cell, router, 50, 80, 25, "BASE", "E4")
+    capacitor(router, 2, 2, 60, "X", "GND")
+    capacitor(router, 2, 68, 40, "Y", "GND")
+    capacitor(router, 50, 80, 25, "BASE", "E4")
 
     # q3 and q4, q4 at the east end
     row = 118.0
     units = [8.0 + 7.4 * k for k in range(5)]
     for ux in units:
-        place(cell, npn, x + ux, y + row)
+        pen.place(npn, ux, row)
     q3, q4 = units[:4], units[4]
     base, collector = row - 1.14, row + 1.135
-    box(cell, "Metal2", x + 1.85, y + base - 0.1, x + q3[-1] + 0.6, y + base + 0.105)
-    box(cell, "Metal2", x + 3.05, y + collector - 0.115, x + q3[-1] + 0.6, y + collector + 0.115)
+    pen.box("Metal2", 1.85, base - 0.1, q3[-1] + 0.6, base + 0.105)
+    pen.box("Metal2", 3.05, collector - 0.115, q3[-1] + 0.6, collector + 0.115)
     for ux in q3:
-        box(cell, "Via1", x + ux - 0.095, y + base - 0.095, x + ux + 0.095, y + base + 0.095)
-        box(cell, "Via1", x + ux - 0.095, y + collector - 0.095, x + ux + 0.095, y + collector + 0.095)
-        via(cell, x + ux, y + row, "Metal2", "Metal3", 2, 2)
-    wire(cell, "Metal3", [(x + q3[0], y + row), (x + q3[-1], y + row)], 0.8)
+        pen.box("Via1", ux - 0.095, base - 0.095, ux + 0.095, base + 0.095)
+        pen.box("Via1", ux - 0.095, collector - 0.095, ux + 0.095, collector + 0.095)
+        pen.via(ux, row, "Metal2", "Metal3")
+    pen.wire("Metal3", [(q3[0], row), (q3[-1], row)], 0.8)
 
     # q3 rails leave to the west and turn north past the cells
-    box(cell, "Metal2", x + 1.85, y + base - 0.1, x + 2.15, y + row + 6.4)
+    pen.box("Metal2", 1.85, base - 0.1, 2.15, row + 6.4)
     router.stub("B3", 2.0, row + 6.4, "Metal2")
-    box(cell, "Metal2", x + 3.05, y + collector - 0.115, x + 3.35, y + row + 4.6)
+    pen.box("Metal2", 3.05, collector - 0.115, 3.35, row + 4.6)
     router.stub("Y", 3.2, row + 4.6, "Metal2")
-    via(cell, x + q3[-1], y + row + 5.5, "Metal2", "Metal3", 2, 2)
-    wire(cell, "Metal3", [(x + q3[-1], y + row), (x + q3[-1], y + row + 5.5)], 0.8)
+    pen.via(q3[-1], row + 5.5, "Metal2", "Metal3")
+    pen.wire("Metal3", [(q3[-1], row), (q3[-1], row + 5.5)], 0.8)
     router.stub("GND", q3[-1], row + 5.5, "Metal2")
 
     # q4 pins straight east
-    wire(cell, "Metal1", [(x + q4 + 0.9, y + base), (x + q4 + 2.5, y + base)], 0.24)
+    pen.wire("Metal1", [(q4 + 0.9, base), (q4 + 2.5, base)], 0.24)
     router.stub("Y", q4 + 2.5, base)
-    wire(cell, "Metal1", [(x + q4 + 0.9, y + collector), (x + q4 + 2.5, y + collector), (x + q4 + 2.5, y + collector + 1.6)], 0.24)
+    pen.wire("Metal1", [(q4 + 0.9, collector), (q4 + 2.5, collector), (q4 + 2.5, collector + 1.6)], 0.24)
     router.stub("D4", q4 + 2.5, collector + 1.6)
     router.stub("E4", q4, row, "Metal2")
 
     # substrate ties on the rings
     for ux in units:
-        npn_tap(cell, x + ux, y + row)
-    wire(cell, "Metal1", [(x + units[0], y + row - 2.88), (x + units[-1] + 5.0, y + row - 2.88)], 0.3)
+        npn_tap(pen, ux, row)
+    pen.wire("Metal1", [(units[0], row - 2.88), (units[-1] + 5.0, row - 2.88)], 0.3)
     router.stub("GND", units[-1] + 5.0, row - 2.88)
 
     # return mirror, one 42-finger pmos: the centre drain is xmd, the other twenty are xmr01 to xmr20 on ret
     pitch, fingers, finger = 1.38, 42, 8.0
-    mx, my = x + 2.0, y + 130.0
-    place(cell, pcell(layout, "pmosHV", w=f"{fingers * finger}u", l="1u", ng=fingers), mx, my)
+    mx, my = 2.0, 130.0
+    pen.device("pmosHV", mx, my, w=f"{fingers * finger}u", l="1u", ng=fingers)
     strips = [mx + 0.15 + pitch * k for k in range(fingers + 1)]
     for k in range(fingers):
-        box(cell, "GatPoly", mx + 0.34 + pitch * k, my + finger + 0.18, mx + 1.34 + pitch * k, my + finger + 0.8)
+        pen.box("GatPoly", mx + 0.34 + pitch * k, my + finger + 0.18, mx + 1.34 + pitch * k, my + finger + 0.8)
         cx = mx + 0.84 + pitch * k
-        box(cell, "Cont", cx - 0.08, my + finger + 0.57, cx + 0.08, my + finger + 0.73)
-    box(cell, "GatPoly", mx + 0.34, my + finger + 0.5, mx + 1.34 + pitch * (fingers - 1), my + finger + 0.8)
-    box(cell, "Metal1", mx + 0.6, my + finger + 0.52, mx + 1.08 + pitch * (fingers - 1), my + finger + 0.78)
+        pen.box("Cont", cx - 0.08, my + finger + 0.57, cx + 0.08, my + finger + 0.73)
+    pen.box("GatPoly", mx + 0.34, my + finger + 0.5, mx + 1.34 + pitch * (fingers - 1), my + finger + 0.8)
+    pen.box("Metal1", mx + 0.6, my + finger + 0.52, mx + 1.08 + pitch * (fingers - 1), my + finger + 0.78)
     centre = fingers // 2
     for k, sx in enumerate(strips):
         if k % 2 == 0:
-            box(cell, "Metal1", sx - 0.08, my - 1.3, sx + 0.08, my)
+            pen.box("Metal1", sx - 0.08, my - 1.3, sx + 0.08, my)
         elif k == centre:
-            box(cell, "Metal1", sx - 0.08, my + finger, sx + 0.08, my + finger + 0.6)
+            pen.box("Metal1", sx - 0.08, my + finger, sx + 0.08, my + finger + 0.6)
         else:
-            box(cell, "Metal1", sx - 0.145, my + finger - 1.0, sx + 0.145, my + finger - 0.5)
-            box(cell, "Via1", sx - 0.095, my + finger - 0.845, sx + 0.095, my + finger - 0.655)
-    wire(cell, "Metal2", [(strips[1] - 0.2, my + finger - 0.75), (strips[-2] + 0.2, my + finger - 0.75)], 0.5)
-    router.stub("RET", strips[-2] + 0.2 - x, my + finger - 0.75 - y, "Metal2")
+            pen.box("Metal1", sx - 0.145, my + finger - 1.0, sx + 0.145, my + finger - 0.5)
+            pen.box("Via1", sx - 0.095, my + finger - 0.845, sx + 0.095, my + finger - 0.655)
+    pen.wire("Metal2", [(strips[1] - 0.2, my + finger - 0.75), (strips[-2] + 0.2, my + finger - 0.75)], 0.5)
+    router.stub("RET", strips[-2] + 0.2, my + finger - 0.75, "Metal2")
     gate_end = mx + 1.08 + pitch * (fingers - 1)
-    wire(cell, "Metal1", [(gate_end - 0.2, my + finger + 0.65), (gate_end + 2.0, my + finger + 0.65)], 0.26)
-    router.stub("D4", gate_end + 2.0 - x, my + finger + 0.65 - y)
+    pen.wire("Metal1", [(gate_end - 0.2, my + finger + 0.65), (gate_end + 2.0, my + finger + 0.65)], 0.26)
+    router.stub("D4", gate_end + 2.0, my + finger + 0.65)
 
     # source bar and nwell tap
-    box(cell, "Metal1", mx, my - 1.7, strips[-1] + 1.7, my - 1.3)
-    place(cell, pcell(layout, "ntap1", w="58u", l="1u"), mx, my - 3.6)
-    box(cell, "NWell", mx - 0.62, my - 4.0, strips[-1] + 0.62, my)
-    wire(cell, "Metal1", [(mx + 1.0, my - 3.1), (mx + 1.0, my - 1.5)], 0.4)
-    router.stub("VCC", strips[-1] + 1.5 - x, my - 1.5 - y)
+    pen.box("Metal1", mx, my - 1.7, strips[-1] + 1.7, my - 1.3)
+    pen.tap("ntap1", mx, my - 3.6, 58, 1)
+    pen.box("NWell", mx - 0.62, my - 4.0, strips[-1] + 0.62, my)
+    pen.wire("Metal1", [(mx + 1.0, my - 3.1), (mx + 1.0, my - 1.5)], 0.4)
+    router.stub("VCC", strips[-1] + 1.5, my - 1.5)
 
     # resistors, each end at its own stub height
     resistors = [
@@ -263,17 +299,17 @@ def draw_linearizer(layout, cell, x, y):
         (2.0, 1.1, "X", "RET", 140.8, 159.0),
     ]
     for k, (w, l, low, high, low_stub, high_stub) in enumerate(resistors):
-        resistor(cell, router, 4.0 + 6.0 * k, 150.0, w, l, low, high, low_stub, high_stub)
+        resistor(router, 4.0 + 6.0 * k, 150.0, w, l, low, high, low_stub, high_stub)
 
     # q3's base lead r2y, two 57.5 um halves in series along the top
     half = pcell(layout, "rppd", w="0.5u", l="57.5u")
-    east = x + 64.0
-    for k, level in enumerate((172.0, 175.0)):
-        place(cell, half, east, y + level, 1)
-    wire(cell, "Metal1", [(east - 57.78, y + 172.25), (east - 57.78, y + 175.25)], 0.3)
-    wire(cell, "Metal1", [(east + 0.28, y + 172.25), (east + 1.2, y + 172.25)], 0.3)
+    east = 64.0
+    for level in (172.0, 175.0):
+        pen.place(half, east, level, 1)
+    pen.wire("Metal1", [(east - 57.78, 172.25), (east - 57.78, 175.25)], 0.3)
+    pen.wire("Metal1", [(east + 0.28, 172.25), (east + 1.2, 172.25)], 0.3)
     router.stub("B3", 65.2, 172.25)
-    wire(cell, "Metal1", [(east + 0.28, y + 175.25), (east + 1.2, y + 175.25)], 0.3)
+    pen.wire("Metal1", [(east + 0.28, 175.25), (east + 1.2, 175.25)], 0.3)
     router.stub("Y", 65.2, 175.25)
 
     return router.finish(top=180.0)
@@ -287,41 +323,9 @@ ARRAY_COLUMNS = "D" + "BAABBAABBA" + "CC" + "ABBAABBAAB" + "D"
 Q2_ROWS = range(2, 8)
 ARRAY_WIDTH = 186.0
 
-VIA_BETWEEN = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
-       "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1")}
-
 
 def draw_array(layout, cell, x, y):
-    """Draws the piece into `cell` with its lower-left corner at (x, y) um.
-    Returns {net: [(metal_name, DBox), ...]}: the terminals where the level above connects each exposed net."""
-
-    def rect(name, x1, y1, x2, y2):
-        box(cell, name, x + x1, y + y1, x + x2, y + y2)
-
-    def vias(name, x1, y1, x2, y2):
-        size, pitch = (0.42, 0.84) if name == "TopVia1" else (0.19, 0.48)
-        x1, y1, x2, y2 = min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)
-        columns, rows = int((x2 - x1 - size) / pitch + 1e-6) + 1, int((y2 - y1 - size) / pitch + 1e-6) + 1
-        left = x1 + (x2 - x1 - size - (columns - 1) * pitch) / 2
-        bottom = y1 + (y2 - y1 - size - (rows - 1) * pitch) / 2
-        for i in range(columns):
-            for j in range(rows):
-                vx, vy = snap(left + i * pitch), snap(bottom + j * pitch)
-                rect(name, vx, vy, vx + size, vy + size)
-
-    def stack(lowest, highest, x1, y1, x2, y2):
-        """Pads from `lowest` to `highest` with full via arrays between them."""
-        levels = METALS[METALS.index(lowest):METALS.index(highest) + 1]
-        for metal in levels:
-            rect(metal, x1, y1, x2, y2)
-        for lower, upper in zip(levels, levels[1:]):
-            via = next(name for name, pair in VIA_BETWEEN.items() if pair == (lower, upper))
-            margin = 0.45 if via == "TopVia1" else 0.1
-            vias(via, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
-
-    def put(child, px, py, rotation=0):
-        place(cell, child, x + px, y + py, rotation)
-
+    pen = Pen(cell, x, y)
     npn = kit_npn(layout)
     qcb = pcell(layout, "npn13G2", Nx=4)
     tap_long = pcell(layout, "ptap1", w="1u", l="5u")
@@ -343,57 +347,56 @@ def draw_array(layout, cell, x, y):
     a_columns = [i for i, kind in enumerate(ARRAY_COLUMNS) if kind == "A"]
     b_columns = [i for i, kind in enumerate(ARRAY_COLUMNS) if kind == "B"]
     c_columns = [i for i, kind in enumerate(ARRAY_COLUMNS) if kind == "C"]
-    east = centre(len(ARRAY_COLUMNS) - 1) + 2.3
 
-    rect("Metal3", 0, gnd_south[0], ARRAY_WIDTH, gnd_south[1])
-    rect("Metal3", 0, gnd_north[0], ARRAY_WIDTH, gnd_north[1])
-    rect("Metal3", 0, base_bus[0], centre(a_columns[-1]) + 2.3, base_bus[1])
-    rect("Metal3", 0, b2_bus[0], centre(c_columns[-1]) + 2.3, b2_bus[1])
-    rect("Metal3", centre(b_columns[0]) + 1.02, bankb_bus[0], ARRAY_WIDTH, bankb_bus[1])
-    rect("Metal3", centre(b_columns[0]) - 3.9, col_bus[0], ARRAY_WIDTH, col_bus[1])
-    rect("Metal3", 0, x_bus[0], centre(c_columns[-1]) - 1.02, x_bus[1])
-    rect("Metal3", centre(a_columns[0]) - 3.9, mid_band[0], centre(a_columns[-1]) - 1.02, mid_band[1])
-    rect("Metal2", centre(a_columns[0]) - 3.9, mid_band[0], centre(a_columns[-1]) - 1.02, mid_band[1])
+    pen.box("Metal3", 0, gnd_south[0], ARRAY_WIDTH, gnd_south[1])
+    pen.box("Metal3", 0, gnd_north[0], ARRAY_WIDTH, gnd_north[1])
+    pen.box("Metal3", 0, base_bus[0], centre(a_columns[-1]) + 2.3, base_bus[1])
+    pen.box("Metal3", 0, b2_bus[0], centre(c_columns[-1]) + 2.3, b2_bus[1])
+    pen.box("Metal3", centre(b_columns[0]) + 1.02, bankb_bus[0], ARRAY_WIDTH, bankb_bus[1])
+    pen.box("Metal3", centre(b_columns[0]) - 3.9, col_bus[0], ARRAY_WIDTH, col_bus[1])
+    pen.box("Metal3", 0, x_bus[0], centre(c_columns[-1]) - 1.02, x_bus[1])
+    pen.box("Metal3", centre(a_columns[0]) - 3.9, mid_band[0], centre(a_columns[-1]) - 1.02, mid_band[1])
+    pen.box("Metal2", centre(a_columns[0]) - 3.9, mid_band[0], centre(a_columns[-1]) - 1.02, mid_band[1])
 
     # unit array
     for i, kind in enumerate(ARRAY_COLUMNS):
         xc = centre(i)
-        rect("Metal3", xc - 3.9, array_bottom, xc + 2.3, top)
+        pen.box("Metal3", xc - 3.9, array_bottom, xc + 2.3, top)
         for j in range(ARRAY_ROWS):
             yr = row(j)
             # the dummy columns hold taps, since an npn13G2 with no current stalls the self-heating model
             if kind == "D" or kind == "C" and j not in Q2_ROWS:
-                put(tap_long, xc - 0.5, yr - 2.5)
-                vias("Via1", xc - 0.32, yr - 2.2, xc + 0.32, yr + 2.2)
+                pen.place(tap_long, xc - 0.5, yr - 2.5)
+                pen.cuts("Via1", xc - 0.32, yr - 2.2, xc + 0.32, yr + 2.2)
             else:
-                put(npn, xc, yr, 1)
-                vias("Via1", xc - 3.8, yr - 3.0, xc - 1.12, yr + 3.0)
-            vias("Via2", xc - 0.67, yr - 3.1, xc + 0.685, yr + 3.1)
+                pen.place(npn, xc, yr, 1)
+                pen.cuts("Via1", xc - 3.8, yr - 3.0, xc - 1.12, yr + 3.0)
+            pen.cuts("Via2", xc - 0.67, yr - 3.1, xc + 0.685, yr + 3.1)
         if kind == "D":
-            rect("Metal1", xc - 3.9, array_bottom + 0.3, xc - 1.02, top - 0.3)
-            rect("Metal1", xc + 1.02, array_bottom + 0.3, xc + 2.3, top - 0.3)
-            rect("Metal2", xc - 3.9, array_bottom + 0.3, xc + 2.3, top - 0.3)
+            pen.box("Metal1", xc - 3.9, array_bottom + 0.3, xc - 1.02, top - 0.3)
+            pen.box("Metal1", xc + 1.02, array_bottom + 0.3, xc + 2.3, top - 0.3)
+            pen.box("Metal2", xc - 3.9, array_bottom + 0.3, xc + 2.3, top - 0.3)
             for j in range(ARRAY_ROWS):
-                vias("Via1", xc + 1.12, row(j) - 3.0, xc + 2.2, row(j) + 3.0)
-            put(tap_long, xc - 0.5, gnd_north[0] + 1.5)
-            stack("Metal1", "Metal3", xc - 0.42, gnd_north[0] + 1.7, xc + 0.42, gnd_north[0] + 6.3)
-            put(tap_long, xc - 0.5, gnd_south[0] + 1.5)
-            stack("Metal1", "Metal3", xc - 0.42, gnd_south[0] + 1.7, xc + 0.42, gnd_south[0] + 6.3)
+                pen.cuts("Via1", xc + 1.12, row(j) - 3.0, xc + 2.2, row(j) + 3.0)
+            pen.place(tap_long, xc - 0.5, gnd_north[0] + 1.5)
+            pen.stack("Metal1", "Metal3", xc - 0.42, gnd_north[0] + 1.7, xc + 0.42, gnd_north[0] + 6.3)
+            pen.place(tap_long, xc - 0.5, gnd_south[0] + 1.5)
+            pen.stack("Metal1", "Metal3", xc - 0.42, gnd_south[0] + 1.7, xc + 0.42, gnd_south[0] + 6.3)
             continue
-        rect("Metal2", xc - 0.77, array_bottom + 0.3, xc + 0.785, top - 0.3)
+        pen.box("Metal2", xc - 0.77, array_bottom + 0.3, xc + 0.785, top - 0.3)
 
         # collectors up to their bus, bases down to theirs
         collector_end = {"A": mid_band[1], "B": col_bus[1], "C": x_bus[1]}[kind]
         collector_bus = {"A": mid_band, "B": col_bus, "C": x_bus}[kind]
-        rect("Metal1", xc - 3.9, array_bottom + 0.3, xc - 1.02, collector_end)
-        rect("Metal2", xc - 3.9, array_bottom + 0.3, xc - 1.02, collector_end)
-        vias("Via1", xc - 3.8, top + 0.2, xc - 1.12, collector_end - 0.1)
-        vias("Via2", xc - 3.8, collector_bus[0] + 0.1, xc - 1.12, collector_bus[1] - 0.1)
+        pen.box("Metal1", xc - 3.9, array_bottom + 0.3, xc - 1.02, collector_end)
+        pen.box("Metal2", xc - 3.9, array_bottom + 0.3, xc - 1.02, collector_end)
+        pen.cuts("Via1", xc - 3.8, top + 0.2, xc - 1.12, collector_end - 0.1)
+        pen.cuts("Via2", xc - 3.8, collector_bus[0] + 0.1, xc - 1.12, collector_bus[1] - 0.1)
         base_end = {"A": base_bus, "B": bankb_bus, "C": b2_bus}[kind]
-        rect("Metal1", xc + 1.02, base_end[0], xc + 2.3, top - 0.3)
-        rect("Metal2", xc + 1.02, base_end[0], xc + 2.3, base_end[1])
-        vias("Via1", xc + 1.12, base_end[0] + 0.1, xc + 2.2, base_end[1] - 0.1)
-        vias("Via2", xc + 1.12, base_end[0] + 0.1, xc + 2.2, base_end[1] - 0.1)
+        pen.box("Metal1", xc + 1.02, base_end[0], xc + 2.3, top - 0.3)
+        pen.box("Metal2", xc + 1.02, base_end[0], xc + 2.3, base_end[1])
+        pen.cuts("Via1", xc + 1.12, base_end[0] + 0.1, xc + 2.2, base_end[1] - 0.1)
+        pen.cuts("Via2", xc + 1.12, base_end[0] + 0.1, xc + 2.2, base_end[1] - 0.1)
 
     # common base, on the a-column grid west of centre
     unit_y = top + 32.5
@@ -402,137 +405,133 @@ def draw_array(layout, cell, x, y):
     qcb_columns = range(2, 10)
     for i in qcb_columns:
         xc = centre(i)
-        put(qcb, xc, unit_y, 1)
-        rect("Metal1", xc - 3.9, unit_y - 0.925, xc - 1.02, unit_y + 6.475)
-        rect("Metal2", xc - 3.9, unit_y - 0.925, xc - 1.02, out_band[1] - 3.5)
-        vias("Via1", xc - 3.8, unit_y - 0.8, xc - 1.12, unit_y + 6.35)
-        rect("Metal3", xc - 3.9, unit_y - 0.925, xc - 1.1, out_band[0])
-        vias("Via2", xc - 3.8, unit_y - 0.8, xc - 1.2, out_band[1] - 3.6)
-        rect("Metal2", xc - 0.77, mid_band[0], xc + 0.785, unit_y + 6.475)
-        rect("Metal3", xc - 0.77, mid_band[0], xc + 0.785, unit_y + 6.475)
-        vias("Via2", xc - 0.67, mid_band[0] + 0.1, xc + 0.685, unit_y + 6.35)
-        rect("Metal1", xc + 1.02, unit_y - 0.975, xc + 2.3, cbb_line[1])
+        pen.place(qcb, xc, unit_y, 1)
+        pen.box("Metal1", xc - 3.9, unit_y - 0.925, xc - 1.02, unit_y + 6.475)
+        pen.box("Metal2", xc - 3.9, unit_y - 0.925, xc - 1.02, out_band[1] - 3.5)
+        pen.cuts("Via1", xc - 3.8, unit_y - 0.8, xc - 1.12, unit_y + 6.35)
+        pen.box("Metal3", xc - 3.9, unit_y - 0.925, xc - 1.1, out_band[0])
+        pen.cuts("Via2", xc - 3.8, unit_y - 0.8, xc - 1.2, out_band[1] - 3.6)
+        pen.box("Metal2", xc - 0.77, mid_band[0], xc + 0.785, unit_y + 6.475)
+        pen.box("Metal3", xc - 0.77, mid_band[0], xc + 0.785, unit_y + 6.475)
+        pen.cuts("Via2", xc - 0.67, mid_band[0] + 0.1, xc + 0.685, unit_y + 6.35)
+        pen.box("Metal1", xc + 1.02, unit_y - 0.975, xc + 2.3, cbb_line[1])
     for i in a_columns:
-        vias("Via2", centre(i) - 3.8, mid_band[0] + 0.1, centre(i) - 1.12, mid_band[1] - 0.1)
+        pen.cuts("Via2", centre(i) - 3.8, mid_band[0] + 0.1, centre(i) - 1.12, mid_band[1] - 0.1)
     west_qcb = centre(qcb_columns[0])
-    rect("Metal1", west_qcb + 1.02, cbb_line[0], 80.6, cbb_line[1])
-    rect("Metal3", 8, out_band[0], 78.5, out_band[1])
+    pen.box("Metal1", west_qcb + 1.02, cbb_line[0], 80.6, cbb_line[1])
+    pen.box("Metal3", 8, out_band[0], 78.5, out_band[1])
 
     # supply line under the output band
     vcc_line = (top + 49.2, top + 51.2)
-    rect("Metal2", 0, vcc_line[0], ARRAY_WIDTH, vcc_line[1])
-    stack("Metal2", "Metal3", 0, top + 49, 3, top + 52)
-    stack("Metal2", "Metal3", ARRAY_WIDTH - 3, top + 49, ARRAY_WIDTH, top + 52)
+    pen.box("Metal2", 0, vcc_line[0], ARRAY_WIDTH, vcc_line[1])
+    pen.stack("Metal2", "Metal3", 0, top + 49, 3, top + 52)
+    pen.stack("Metal2", "Metal3", ARRAY_WIDTH - 3, top + 49, ARRAY_WIDTH, top + 52)
 
     # base bypass and bias divider east of the common base
-    put(pcell(layout, "rppd", w="20u", l="0.5u"), 81, top + 35)
-    put(pcell(layout, "rppd", w="2u", l="2u"), 104, top + 33)
-    put(pcell(layout, "rppd", w="2u", l="18u"), 128, top + 32.3, 1)
-    rect("Metal1", 79, top + 33.9, 80.6, cbb_line[1])
-    rect("Metal1", 79, top + 33.9, 101, top + 34.87)
-    rect("Metal1", 99, top + 32.0, 101, top + 34.87)
-    rect("Metal1", 99, top + 32.0, 109.87, top + 32.87)
-    stack("Metal1", "Metal3", 106.3, top + 30.9, 109.3, top + 32.9)
-    stack("Metal1", "Metal3", 81.02, top + 35.63, 100.98, top + 38.0)
-    rect("Metal1", 104.02, top + 35.13, 105.98, top + 36.6)
-    vias("Via1", 104.12, top + 35.6, 105.88, top + 36.5)
-    rect("Metal2", 104.02, top + 35.5, 105.98, vcc_line[1])
+    pen.device("rppd", 81, top + 35, w="20u", l="0.5u")
+    pen.device("rppd", 104, top + 33, w="2u", l="2u")
+    pen.device("rppd", 128, top + 32.3, 1, w="2u", l="18u")
+    pen.box("Metal1", 79, top + 33.9, 80.6, cbb_line[1])
+    pen.box("Metal1", 79, top + 33.9, 101, top + 34.87)
+    pen.box("Metal1", 99, top + 32.0, 101, top + 34.87)
+    pen.box("Metal1", 99, top + 32.0, 109.87, top + 32.87)
+    pen.stack("Metal1", "Metal3", 106.3, top + 30.9, 109.3, top + 32.9)
+    pen.stack("Metal1", "Metal3", 81.02, top + 35.63, 100.98, top + 38.0)
+    pen.box("Metal1", 104.02, top + 35.13, 105.98, top + 36.6)
+    pen.cuts("Via1", 104.12, top + 35.6, 105.88, top + 36.5)
+    pen.box("Metal2", 104.02, top + 35.5, 105.98, vcc_line[1])
 
     # diode, with a tap, grounded through the bypass plate
     diode_x, diode_y = 133.5, top + 33.3
-    put(npn, diode_x, diode_y, 1)
-    rect("Metal1", 128.13, diode_y - 0.9, diode_x - 1.02, diode_y + 0.9)
-    rect("Metal1", diode_x - 1.9, diode_y - 0.9, diode_x - 1.02, diode_y + 2.2)
-    rect("Metal1", diode_x - 1.9, diode_y + 1.4, diode_x + 1.9, diode_y + 2.2)
-    rect("Metal1", diode_x + 1.02, diode_y - 0.975, diode_x + 1.9, diode_y + 2.2)
-    stack("Metal2", "Metal5", diode_x - 0.77, diode_y - 0.925, diode_x + 0.785, diode_y + 0.925)
-    put(tap_short, 138.5, top + 32.3)
-    stack("Metal1", "Metal5", 138.58, top + 32.46, 139.42, top + 34.14)
+    pen.place(npn, diode_x, diode_y, 1)
+    pen.box("Metal1", 128.13, diode_y - 0.9, diode_x - 1.02, diode_y + 0.9)
+    pen.box("Metal1", diode_x - 1.9, diode_y - 0.9, diode_x - 1.02, diode_y + 2.2)
+    pen.box("Metal1", diode_x - 1.9, diode_y + 1.4, diode_x + 1.9, diode_y + 2.2)
+    pen.box("Metal1", diode_x + 1.02, diode_y - 0.975, diode_x + 1.9, diode_y + 2.2)
+    pen.stack("Metal2", "Metal5", diode_x - 0.77, diode_y - 0.925, diode_x + 0.785, diode_y + 0.925)
+    pen.place(tap_short, 138.5, top + 32.3)
+    pen.stack("Metal1", "Metal5", 138.58, top + 32.46, 139.42, top + 34.14)
 
     # the diode's own feed from the supply, up to the vcc line
-    put(pcell(layout, "rppd", w="0.5u", l="6.3u"), 143, top + 36)
-    rect("Metal1", 135.0, top + 35.0, 143.48, top + 35.4)
-    rect("Metal1", 143.02, top + 35.0, 143.48, top + 35.87)
-    rect("Metal1", 142.9, top + 42.43, 143.6, top + 43.2)
-    vias("Via1", 143.0, top + 42.75, 143.5, top + 43.1)
-    rect("Metal2", 142.9, top + 42.6, 143.6, vcc_line[1])
-    put(tap_long, 20.4, top + 30.5)
-    stack("Metal1", "Metal5", 20.48, top + 30.66, 21.32, top + 35.34)
+    pen.device("rppd", 143, top + 36, w="0.5u", l="6.3u")
+    pen.box("Metal1", 135.0, top + 35.0, 143.48, top + 35.4)
+    pen.box("Metal1", 143.02, top + 35.0, 143.48, top + 35.87)
+    pen.box("Metal1", 142.9, top + 42.43, 143.6, top + 43.2)
+    pen.cuts("Via1", 143.0, top + 42.75, 143.5, top + 43.1)
+    pen.box("Metal2", 142.9, top + 42.6, 143.6, vcc_line[1])
+    pen.place(tap_long, 20.4, top + 30.5)
+    pen.stack("Metal1", "Metal5", 20.48, top + 30.66, 21.32, top + 35.34)
 
     # bypass capacitor in two halves, since one cmim may not exceed 5625 um2
     bypass = pcell(layout, "cmim", w="80u", l="40u")
     for left in (12, 96):
-        put(bypass, left, top + 1.2)
+        pen.place(bypass, left, top + 1.2)
         for pad in range(4):
-            stack("Metal3", "Metal5", left + 3 + 20 * pad, top + 1.0, left + 13 + 20 * pad, top + 7.5)
-    stack("Metal3", "Metal5", 93.2, top + 36.0, 94.8, top + 38.0)
-    rect("TopMetal1", 91.5, top + 35.6, 96.5, top + 38.4)
-    vias("TopVia1", 93.3, top + 36.1, 94.7, top + 37.9)
+            pen.stack("Metal3", "Metal5", left + 3 + 20 * pad, top + 1.0, left + 13 + 20 * pad, top + 7.5)
+    pen.stack("Metal3", "Metal5", 93.2, top + 36.0, 94.8, top + 38.0)
+    pen.box("TopMetal1", 91.5, top + 35.6, 96.5, top + 38.4)
+    pen.cuts("TopVia1", 93.3, top + 36.1, 94.7, top + 37.9)
 
     # feedback resistor at the west end of the output band
-    put(pcell(layout, "rppd", w="1u", l="7.5u"), 19, top + 37, 1)
-    stack("Metal1", "Metal3", 19.13, top + 36.9, 21, top + 38.1)
-    rect("Metal3", 18.5, top + 36.9, 21, out_band[0])
-    rect("Metal1", 3, top + 37.02, 11.37, top + 37.98)
-    vias("Via1", 3.1, top + 37.1, 4.4, top + 37.9)
-    rect("Metal2", 3, 32, 4.5, top + 37.98)
+    pen.device("rppd", 19, top + 37, 1, w="1u", l="7.5u")
+    pen.stack("Metal1", "Metal3", 19.13, top + 36.9, 21, top + 38.1)
+    pen.box("Metal3", 18.5, top + 36.9, 21, out_band[0])
+    pen.box("Metal1", 3, top + 37.02, 11.37, top + 37.98)
+    pen.cuts("Via1", 3.1, top + 37.1, 4.4, top + 37.9)
+    pen.box("Metal2", 3, 32, 4.5, top + 37.98)
 
     # feedback capacitor on the base bus
-    feedback = pcell(layout, "cmim", w="11.5u", l="11.5u")
-    put(feedback, 8, 30)
-    rect("Metal3", 8, 38, 19.5, base_bus[0])
-    stack("Metal3", "Metal5", 8.2, 38.2, 19.3, 41.5)
-    rect("TopMetal1", 2.6, 31.5, 9, 35.5)
-    stack("Metal2", "Metal5", 3, 32, 6.8, 35)
-    vias("TopVia1", 3.1, 32.1, 6.7, 34.9)
+    pen.device("cmim", 8, 30, w="11.5u", l="11.5u")
+    pen.box("Metal3", 8, 38, 19.5, base_bus[0])
+    pen.stack("Metal3", "Metal5", 8.2, 38.2, 19.3, 41.5)
+    pen.box("TopMetal1", 2.6, 31.5, 9, 35.5)
+    pen.stack("Metal2", "Metal5", 3, 32, 6.8, 35)
+    pen.cuts("TopVia1", 3.1, 32.1, 6.7, 34.9)
 
     # input capacitor and its shunt resistor
-    coupling = pcell(layout, "cmim", w="40u", l="40u")
-    put(coupling, 30, 7)
-    rect("Metal3", 30, 43, 70, base_bus[0])
-    stack("Metal3", "Metal5", 30.2, 43.2, 69.8, 47.2)
-    rect("TopMetal1", 44, 2.0, 56, 8)
-    stack("Metal3", "Metal5", 45, 2.4, 55, 5.8)
-    vias("TopVia1", 45.1, 2.5, 54.9, 5.4)
-    rect("Metal3", 45, 0, 58, 5.8)
-    put(pcell(layout, "rppd", w="2u", l="0.9u"), 59.3, 1.5)
-    rect("Metal1", 56, 0.5, 61.28, 1.37)
-    stack("Metal1", "Metal3", 56, 0.5, 58, 1.37)
-    rect("Metal1", 59.32, 2.53, 61.28, 4.0)
-    vias("Via1", 59.5, 2.9, 61.1, 3.9)
-    rect("Metal2", 59.5, 2.8, 61.2, gnd_south[1])
-    vias("Via2", 59.6, gnd_south[0] + 0.2, 61.1, gnd_south[1] - 0.2)
-    put(tap_short, 63.5, 1.5)
-    rect("Metal1", 61.28, 2.6, 63.6, 3.4)
+    pen.device("cmim", 30, 7, w="40u", l="40u")
+    pen.box("Metal3", 30, 43, 70, base_bus[0])
+    pen.stack("Metal3", "Metal5", 30.2, 43.2, 69.8, 47.2)
+    pen.box("TopMetal1", 44, 2.0, 56, 8)
+    pen.stack("Metal3", "Metal5", 45, 2.4, 55, 5.8)
+    pen.cuts("TopVia1", 45.1, 2.5, 54.9, 5.4)
+    pen.box("Metal3", 45, 0, 58, 5.8)
+    pen.device("rppd", 59.3, 1.5, w="2u", l="0.9u")
+    pen.box("Metal1", 56, 0.5, 61.28, 1.37)
+    pen.stack("Metal1", "Metal3", 56, 0.5, 58, 1.37)
+    pen.box("Metal1", 59.32, 2.53, 61.28, 4.0)
+    pen.cuts("Via1", 59.5, 2.9, 61.1, 3.9)
+    pen.box("Metal2", 59.5, 2.8, 61.2, gnd_south[1])
+    pen.cuts("Via2", 59.6, gnd_south[0] + 0.2, 61.1, gnd_south[1] - 0.2)
+    pen.place(tap_short, 63.5, 1.5)
+    pen.box("Metal1", 61.28, 2.6, 63.6, 3.4)
 
-    def term(name, x1, y1, x2, y2):
-        return (name, db.DBox(x + x1, y + y1, x + x2, y + y2))
-
+    east = ARRAY_WIDTH - 3
     return {
-        "BASE": [term("Metal3", 0, base_bus[0], 3, base_bus[1])],
-        "B2": [term("Metal3", 0, b2_bus[0], 3, b2_bus[1])],
-        "X": [term("Metal3", 0, x_bus[0], 3, x_bus[1])],
-        "VCC": [term("Metal3", 0, top + 49, 3, top + 52), term("Metal3", ARRAY_WIDTH - 3, top + 49, ARRAY_WIDTH, top + 52)],
-        "GND": [term("Metal3", 0, gnd_south[0], 3, gnd_south[1]), term("Metal3", 0, gnd_north[0], 3, gnd_north[1]),
-                term("Metal3", ARRAY_WIDTH - 3, gnd_south[0], ARRAY_WIDTH, gnd_south[1]),
-                term("Metal3", ARRAY_WIDTH - 3, gnd_north[0], ARRAY_WIDTH, gnd_north[1])],
-        "COL": [term("Metal3", ARRAY_WIDTH - 3, col_bus[0], ARRAY_WIDTH, col_bus[1])],
-        "BANKB": [term("Metal3", ARRAY_WIDTH - 3, bankb_bus[0], ARRAY_WIDTH, bankb_bus[1])],
-        "OUT": [term("Metal3", 8, height - 2, 78.5, height)],
-        "IN": [term("Metal3", 45, 0, 55, 2)],
-        "MID": [term("Metal3", 84, mid_band[0] + 2, 88, mid_band[1] - 2)],
-        "CBB": [term("Metal3", 106.3, top + 30.9, 109.3, top + 32.9)],
+        "BASE": [pen.terminal("Metal3", 0, base_bus[0], 3, base_bus[1])],
+        "B2": [pen.terminal("Metal3", 0, b2_bus[0], 3, b2_bus[1])],
+        "X": [pen.terminal("Metal3", 0, x_bus[0], 3, x_bus[1])],
+        "VCC": [pen.terminal("Metal3", 0, top + 49, 3, top + 52),
+                pen.terminal("Metal3", east, top + 49, ARRAY_WIDTH, top + 52)],
+        "GND": [pen.terminal("Metal3", 0, gnd_south[0], 3, gnd_south[1]),
+                pen.terminal("Metal3", 0, gnd_north[0], 3, gnd_north[1]),
+                pen.terminal("Metal3", east, gnd_south[0], ARRAY_WIDTH, gnd_south[1]),
+                pen.terminal("Metal3", east, gnd_north[0], ARRAY_WIDTH, gnd_north[1])],
+        "COL": [pen.terminal("Metal3", east, col_bus[0], ARRAY_WIDTH, col_bus[1])],
+        "BANKB": [pen.terminal("Metal3", east, bankb_bus[0], ARRAY_WIDTH, bankb_bus[1])],
+        "OUT": [pen.terminal("Metal3", 8, height - 2, 78.5, height)],
+        "IN": [pen.terminal("Metal3", 45, 0, 55, 2)],
+        "MID": [pen.terminal("Metal3", 84, mid_band[0] + 2, 88, mid_band[1] - 2)],
+        "CBB": [pen.terminal("Metal3", 106.3, top + 30.9, 109.3, top + 32.9)],
     }
 
 
 # replica divider and test switches
 
 REPLICA_WIDTH, REPLICA_HEIGHT = 340.0, 340.0
-GRID = 0.005
-CUT, CUT_PITCH = 0.19, 0.48
-PEN_METALS = ["Metal1", "Metal2", "Metal3"]
-PEN_CUTS = ["Via1", "Via2"]
 REPLICA_CENTRE = 175.0
+# cut margin inside a metal overlap in the replica
+MARGIN = 0.06
 
 
 def bar_rows(finger):
@@ -544,74 +543,40 @@ def bar_rows(finger):
     return bars
 
 
-class Pen:
-    def __init__(self, cell, x, y):
-        self.cell, self.x, self.y = cell, x, y
-        self.layout = cell.layout()
+def mos(pen, kind, l, finger, ng, x, y, comb="top", tie_drains=False):
+    """Places one PCell, widens its strips and joins its gates with a comb.
+    Returns the strip centres and the comb's Metal1 bar."""
+    pen.device(kind, x, y, w=f"{finger * ng:g}u", l=f"{l:g}u", ng=ng)
+    pitch = l + 0.38
+    width = ng * pitch + 0.3
+    strips = [snap(x + 0.15 + i * pitch) for i in range(ng + 1)]
+    for strip in strips:
+        pen.box("Metal1", strip - 0.145, y, strip + 0.145, y + finger)
+    gates = [snap(x + 0.34 + i * pitch) for i in range(ng)]
+    poly, cont, metal = (y + finger + 0.1, y + finger + 0.32, y + finger + 0.27) if comb == "top" \
+        else (y - 0.6, y - 0.48, y - 0.53)
+    pen.box("GatPoly", gates[0], poly, gates[-1] + l, poly + 0.5)
+    for gate in gates:
+        middle = snap(gate + l / 2)
+        pen.box("Cont", middle - 0.08, cont, middle + 0.08, cont + 0.16)
+    pen.box("Metal1", x, metal, x + width, metal + 0.26)
+    if kind == "pmosHV":
+        edge = y + finger if comb == "top" else y - 0.8
+        pen.box("pSD", x - 0.18, edge, x + width + 0.18, edge + 0.8)
+    if tie_drains:
+        for strip in strips[1::2]:
+            pen.box("Metal1", strip - 0.145, y + finger, strip + 0.145, metal + 0.26)
+    return strips, (x, metal, x + width, metal + 0.26)
 
-    def box(self, name, x1, y1, x2, y2):
-        if name == "ThickGateOx":
-            shape = db.DBox(self.x + x1, self.y + y1, self.x + x2, self.y + y2)
-            self.cell.shapes(self.layout.layer(44, 0)).insert(shape)
-        else:
-            box(self.cell, name, self.x + x1, self.y + y1, self.x + x2, self.y + y2)
 
-    def cuts(self, name, x1, y1, x2, y2, mx=0.06, my=0.06, size=CUT, pitch=CUT_PITCH):
-        def spots(a, b, margin):
-            room = b - a - 2 * margin
-            if room < size - 1e-6:
-                raise ValueError(f"no room for {name} in {a:.3f}..{b:.3f}")
-            count = int((room - size) / pitch + 1e-6) + 1
-            start = snap((a + b) / 2 - ((count - 1) * pitch + size) / 2)
-            return [start + i * pitch for i in range(count)]
-        for cx in spots(x1, x2, mx):
-            for cy in spots(y1, y2, my):
-                self.box(name, cx, cy, cx + size, cy + size)
+def strip_cuts(pen, strips, parity, y1, y2):
+    for strip in strips[parity::2]:
+        pen.cuts("Via1", strip - 0.145, y1, strip + 0.145, y2, 0.05, MARGIN)
 
-    def stack(self, x1, y1, x2, y2, low=1, high=3):
-        for level in range(low, high + 1):
-            self.box(PEN_METALS[level - 1], x1, y1, x2, y2)
-        for level in range(low, high):
-            self.cuts(PEN_CUTS[level - 1], x1, y1, x2, y2)
 
-    def place(self, child, x, y):
-        place(self.cell, child, self.x + x, self.y + y)
-
-    def tap(self, kind, x, y, w, h):
-        self.place(pcell(self.layout, kind, w=f"{w:g}u", l=f"{h:g}u"), x, y)
-
-    def mos(self, kind, l, finger, ng, x, y, comb="top", tie_drains=False):
-        """Places one PCell, widens its strips and joins its gates with a comb.
-        Returns the strip centres and the comb's Metal1 bar."""
-        self.place(pcell(self.layout, kind, w=f"{finger * ng:g}u", l=f"{l:g}u", ng=ng), x, y)
-        pitch = l + 0.38
-        width = ng * pitch + 0.3
-        strips = [snap(x + 0.15 + i * pitch) for i in range(ng + 1)]
-        for strip in strips:
-            self.box("Metal1", strip - 0.145, y, strip + 0.145, y + finger)
-        gates = [snap(x + 0.34 + i * pitch) for i in range(ng)]
-        poly, cont, metal = (y + finger + 0.1, y + finger + 0.32, y + finger + 0.27) if comb == "top" \
-            else (y - 0.6, y - 0.48, y - 0.53)
-        self.box("GatPoly", gates[0], poly, gates[-1] + l, poly + 0.5)
-        for gate in gates:
-            middle = snap(gate + l / 2)
-            self.box("Cont", middle - 0.08, cont, middle + 0.08, cont + 0.16)
-        self.box("Metal1", x, metal, x + width, metal + 0.26)
-        if kind == "pmosHV":
-            edge = y + finger if comb == "top" else y - 0.8
-            self.box("pSD", x - 0.18, edge, x + width + 0.18, edge + 0.8)
-        if tie_drains:
-            for strip in strips[1::2]:
-                self.box("Metal1", strip - 0.145, y + finger, strip + 0.145, metal + 0.26)
-        return strips, (x, metal, x + width, metal + 0.26)
-
-    def strip_cuts(self, strips, parity, y1, y2):
-        for strip in strips[parity::2]:
-            self.cuts("Via1", strip - 0.145, y1, strip + 0.145, y2, mx=0.05)
-
-    def comb_cuts(self, comb):
-        x1, y1, x2, y2 = comb
-        self.cuts("Via1", x1 + 0.1, y1, x2 - 0.1, y2, my=0.03)
+def comb_cuts(pen, comb):
+    x1, y1, x2, y2 = comb
+    pen.cuts("Via1", x1 + 0.1, y1, x2 - 0.1, y2, MARGIN, 0.03)
 
 
 def tapped_row(pen, kind, l, finger, sizes, x, y, tied=()):
@@ -620,7 +585,7 @@ def tapped_row(pen, kind, l, finger, sizes, x, y, tied=()):
     devices, taps = [], [x]
     cursor = x + 1.6
     for index, ng in enumerate(sizes):
-        strips, comb = pen.mos(kind, l, finger, ng, cursor, y, tie_drains=index in tied)
+        strips, comb = mos(pen, kind, l, finger, ng, cursor, y, tie_drains=index in tied)
         devices.append((cursor, cursor + ng * (l + 0.38) + 0.3, strips, comb))
         cursor = devices[-1][1] + 0.6
         taps.append(cursor)
@@ -642,33 +607,32 @@ def column_vias(pen, columns, bars, y0, pieces):
                 continue
             for px1, px2 in pieces:
                 if min(cx2, px2) - max(cx1, px1) > 0.5:
-                    pen.cuts("Via2", max(cx1, px1), y0 + by1, min(cx2, px2), y0 + by2)
+                    pen.cuts("Via2", max(cx1, px1), y0 + by1, min(cx2, px2), y0 + by2, MARGIN)
 
 
 def draw_replica(layout, cell, x, y):
     pen = Pen(cell, x, y)
-    box = pen.box
 
     # ground ring
     pen.tap("ptap1", 2, 0.5, REPLICA_WIDTH - 4, 1)
     pen.tap("ptap1", 2, REPLICA_HEIGHT - 1.5, REPLICA_WIDTH - 4, 1)
     pen.tap("ptap1", 0.5, 2, 1, REPLICA_HEIGHT - 4)
     pen.tap("ptap1", REPLICA_WIDTH - 1.5, 2, 1, REPLICA_HEIGHT - 4)
-    box("Metal1", 0.5, 0.5, REPLICA_WIDTH - 0.5, 1.5)
-    box("Metal1", 0.5, REPLICA_HEIGHT - 1.5, REPLICA_WIDTH - 0.5, REPLICA_HEIGHT - 0.5)
-    box("Metal1", 0.5, 0.5, 1.5, REPLICA_HEIGHT - 0.5)
-    box("Metal1", REPLICA_WIDTH - 1.5, 0.5, REPLICA_WIDTH - 0.5, REPLICA_HEIGHT - 0.5)
+    pen.box("Metal1", 0.5, 0.5, REPLICA_WIDTH - 0.5, 1.5)
+    pen.box("Metal1", 0.5, REPLICA_HEIGHT - 1.5, REPLICA_WIDTH - 0.5, REPLICA_HEIGHT - 0.5)
+    pen.box("Metal1", 0.5, 0.5, 1.5, REPLICA_HEIGHT - 0.5)
+    pen.box("Metal1", REPLICA_WIDTH - 1.5, 0.5, REPLICA_WIDTH - 0.5, REPLICA_HEIGHT - 0.5)
 
     # buses and the VCC lines down both sides
     vcc_west, vcc_east = (13.75, 16.25), (333.75, 336.25)
-    box("Metal2", 0, 4, 239.5, 8)            # BANKB
-    box("Metal2", 0, 77, 239.5, 81)          # BIAS
-    box("Metal2", 0, 83, 306, 93)            # COL
-    box("Metal2", 29, 255, 321, 261)         # SD
-    box("Metal2", 0, 327, vcc_east[1], 337)  # VCC
+    pen.box("Metal2", 0, 4, 239.5, 8)            # BANKB
+    pen.box("Metal2", 0, 77, 239.5, 81)          # BIAS
+    pen.box("Metal2", 0, 83, 306, 93)            # COL
+    pen.box("Metal2", 29, 255, 321, 261)         # SD
+    pen.box("Metal2", 0, 327, vcc_east[1], 337)  # VCC
     for x1, x2 in (vcc_west, vcc_east):
-        box("Metal3", x1, 38 if x1 < 100 else 97, x2, 337)
-        pen.cuts("Via2", x1, 327, x2, 337)
+        pen.box("Metal3", x1, 38 if x1 < 100 else 97, x2, 337)
+        pen.cuts("Via2", x1, 327, x2, 337, MARGIN)
 
     # divider rows, XMO at the centroid of XMD
     # 150 um fingers keep the extracted divider to 202 devices, which sets the cost of every transient
@@ -684,14 +648,14 @@ def draw_replica(layout, cell, x, y):
         # XMO, the only ng=2 device, keeps its drains off the comb
         tied = [index for index, ng in enumerate(sizes) if ng != 2]
         devices, taps = tapped_row(pen, "pmosHV", 1.0, finger, sizes, left, y0, tied)
-        box("Metal2", vcc_west[0], y0 + 1, vcc_east[1], y0 + 2.5)
+        pen.box("Metal2", vcc_west[0], y0 + 1, vcc_east[1], y0 + 2.5)
         for tap in taps:
-            pen.cuts("Via1", tap + 0.08, y0 + 1, tap + 0.92, y0 + 2.5)
+            pen.cuts("Via1", tap + 0.08, y0 + 1, tap + 0.92, y0 + 2.5, MARGIN)
         for x1, x2 in (vcc_west, vcc_east):
-            pen.cuts("Via2", x1, y0 + 1, x2, y0 + 2.5)
+            pen.cuts("Via2", x1, y0 + 1, x2, y0 + 2.5, MARGIN)
         for _, _, strips, _ in devices:
             for by1, by2, parity in bars:
-                pen.strip_cuts(strips, parity, y0 + by1, y0 + by2)
+                strip_cuts(pen, strips, parity, y0 + by1, y0 + by2)
         spans = [(start - 0.1, end + 0.1) for start, end, _, _ in devices]
         if row == 0:
             pieces, output = [(spans[0][0], spans[3][1]), (spans[5][0], spans[-1][1])], [spans[4]]
@@ -700,18 +664,18 @@ def draw_replica(layout, cell, x, y):
             # XMO gate to the neighbouring XMD comb
             neighbour, comb = devices[3][3], devices[4][3]
             jumper = (neighbour[0] + 20, comb[2] - 1)
-            box("Metal2", jumper[0], y0 + finger + 0.1, jumper[1], y0 + finger + 0.7)
-            pen.cuts("Via1", jumper[0], neighbour[1], neighbour[2] - 0.1, neighbour[3], my=0.03)
-            pen.cuts("Via1", comb[0] + 0.1, comb[1], jumper[1], comb[3], my=0.03)
+            pen.box("Metal2", jumper[0], y0 + finger + 0.1, jumper[1], y0 + finger + 0.7)
+            pen.cuts("Via1", jumper[0], neighbour[1], neighbour[2] - 0.1, neighbour[3], MARGIN, 0.03)
+            pen.cuts("Via1", comb[0] + 0.1, comb[1], jumper[1], comb[3], MARGIN, 0.03)
         else:
             pieces, output = [(spans[0][0], spans[-1][1])], []
         for px1, px2 in pieces + output:
             for by1, by2, _ in bars:
-                box("Metal2", px1, y0 + by1, px2, y0 + by2)
+                pen.box("Metal2", px1, y0 + by1, px2, y0 + by2)
         column_vias(pen, columns, bars, y0, pieces)
     top = row_y[-1] + finger
-    box("NWell", REPLICA_CENTRE - 157.65, row_y[0] - 1.0, REPLICA_CENTRE + 157.65, top + 1.6)
-    box("ThickGateOx", REPLICA_CENTRE - 157.65, row_y[0] - 1.0, REPLICA_CENTRE + 157.65, top + 1.6)
+    pen.box("NWell", REPLICA_CENTRE - 157.65, row_y[0] - 1.0, REPLICA_CENTRE + 157.65, top + 1.6)
+    pen.box("ThickGateOx", REPLICA_CENTRE - 157.65, row_y[0] - 1.0, REPLICA_CENTRE + 157.65, top + 1.6)
 
     # resistor array, XRO at its centre
     length = 11.0
@@ -722,36 +686,36 @@ def draw_replica(layout, cell, x, y):
         left = REPLICA_CENTRE - 3 * count
         for index in range(count):
             pen.place(unit, left + 6 * index + 0.5, y0)
-        box("Metal1", left + 0.5, y0 + length + 0.13, left + 6 * count - 0.5, y0 + length + 2.0)
+        pen.box("Metal1", left + 0.5, y0 + length + 0.13, left + 6 * count - 0.5, y0 + length + 2.0)
         if row == 1:
-            box("Metal1", left + 0.5, y0 - 1.9, REPLICA_CENTRE - 3.1, y0 - 0.13)
-            box("Metal1", REPLICA_CENTRE + 3.1, y0 - 1.9, left + 6 * count - 0.5, y0 - 0.13)
-            box("Metal1", REPLICA_CENTRE - 2.48, y0 - 1.9, REPLICA_CENTRE + 2.48, y0 - 0.13)
-            pen.stack(172.6, y0 - 1.9, REPLICA_CENTRE - 0.6, y0 - 0.13)
+            pen.box("Metal1", left + 0.5, y0 - 1.9, REPLICA_CENTRE - 3.1, y0 - 0.13)
+            pen.box("Metal1", REPLICA_CENTRE + 3.1, y0 - 1.9, left + 6 * count - 0.5, y0 - 0.13)
+            pen.box("Metal1", REPLICA_CENTRE - 2.48, y0 - 1.9, REPLICA_CENTRE + 2.48, y0 - 0.13)
+            pen.stack("Metal1", "Metal3", 172.6, y0 - 1.9, REPLICA_CENTRE - 0.6, y0 - 0.13, MARGIN)
         else:
-            box("Metal1", left + 0.5, y0 - 1.9, left + 6 * count - 0.5, y0 - 0.13)
+            pen.box("Metal1", left + 0.5, y0 - 1.9, left + 6 * count - 0.5, y0 - 0.13)
         for cx1, cx2, parity in columns:
             if cx1 < REPLICA_CENTRE - 102 or cx2 > REPLICA_CENTRE + 102:
                 continue
             if parity == 0:
-                pen.stack(cx1, y0 - 1.9, cx2, y0 - 0.13)
+                pen.stack("Metal1", "Metal3", cx1, y0 - 1.9, cx2, y0 - 0.13, MARGIN)
             else:
-                pen.stack(cx1, y0 + length + 0.13, cx2, y0 + length + 2.0)
+                pen.stack("Metal1", "Metal3", cx1, y0 + length + 0.13, cx2, y0 + length + 2.0, MARGIN)
 
     # divider columns
     for cx1, cx2, parity in columns:
         inside = REPLICA_CENTRE - 102 <= cx1 and cx2 <= REPLICA_CENTRE + 102
         if parity == 1:
-            box("Metal3", cx1, 83, cx2, top - 3.5)
-            pen.cuts("Via2", cx1, 83, cx2, 93)
+            pen.box("Metal3", cx1, 83, cx2, top - 3.5)
+            pen.cuts("Via2", cx1, 83, cx2, 93, MARGIN)
             if inside:
-                box("Metal3", cx1, array_y[0] + length + 0.13, cx2, 337)
-                pen.cuts("Via2", cx1, 327, cx2, 337)
+                pen.box("Metal3", cx1, array_y[0] + length + 0.13, cx2, 337)
+                pen.cuts("Via2", cx1, 327, cx2, 337, MARGIN)
         else:
-            box("Metal3", cx1, row_y[0] + 4, cx2, array_y[-1] - 0.13 if inside else 261)
-            pen.cuts("Via2", cx1, 255, cx2, 261)
-    box("Metal3", so_column[0], row_y[0] + 4, so_column[1], array_y[1] - 0.13)
-    box("Metal3", itest_column[0], 0, itest_column[1], row_y[0] + finger - 3.5)
+            pen.box("Metal3", cx1, row_y[0] + 4, cx2, array_y[-1] - 0.13 if inside else 261)
+            pen.cuts("Via2", cx1, 255, cx2, 261, MARGIN)
+    pen.box("Metal3", so_column[0], row_y[0] + 4, so_column[1], array_y[1] - 0.13)
+    pen.box("Metal3", itest_column[0], 0, itest_column[1], row_y[0] + finger - 3.5)
 
     # base switch XSWP, its well on BIAS
     # one row of 60 um fingers, for 200 extracted devices
@@ -759,72 +723,72 @@ def draw_replica(layout, cell, x, y):
     bars = bar_rows(finger)
     for y0 in (11.0,):
         devices, taps = tapped_row(pen, "pmosHV", 0.45, finger, [40] * 5, 60, y0)
-        box("Metal2", 60, y0 + 1, 239.5, y0 + 2.5)
+        pen.box("Metal2", 60, y0 + 1, 239.5, y0 + 2.5)
         for tap in taps:
-            pen.cuts("Via1", tap + 0.08, y0 + 1, tap + 0.92, y0 + 2.5)
-        box("Metal2", 57, y0 + finger + 0.1, 239.5, y0 + finger + 0.9)
+            pen.cuts("Via1", tap + 0.08, y0 + 1, tap + 0.92, y0 + 2.5, MARGIN)
+        pen.box("Metal2", 57, y0 + finger + 0.1, 239.5, y0 + finger + 0.9)
         for _, _, strips, comb in devices:
-            pen.comb_cuts(comb)
+            comb_cuts(pen, comb)
             for by1, by2, parity in bars:
-                pen.strip_cuts(strips, parity, y0 + by1, y0 + by2)
+                strip_cuts(pen, strips, parity, y0 + by1, y0 + by2)
         for by1, by2, _ in bars:
-            box("Metal2", devices[0][0] - 0.1, y0 + by1, devices[-1][1] + 0.1, y0 + by2)
+            pen.box("Metal2", devices[0][0] - 0.1, y0 + by1, devices[-1][1] + 0.1, y0 + by2)
         switch_columns = [(start + 1.5, start + 5.5, 1) for start, *_ in devices] + \
                          [(start + 20, start + 24, 0) for start, *_ in devices]
         column_vias(pen, switch_columns, bars + [(1, 2.5, 0)], y0, [(60, 239.5)])
     for cx1, cx2, parity in switch_columns:
         if parity == 1:
-            box("Metal3", cx1, 4, cx2, 11 + bars[-1][1])
-            pen.cuts("Via2", cx1, 4, cx2, 8)
+            pen.box("Metal3", cx1, 4, cx2, 11 + bars[-1][1])
+            pen.cuts("Via2", cx1, 4, cx2, 8, MARGIN)
         else:
-            box("Metal3", cx1, 12, cx2, 81)
-            pen.cuts("Via2", cx1, 77, cx2, 81)
-    box("NWell", 59, 10, 240.5, 76)
-    box("ThickGateOx", 59, 10, 240.5, 76)
-    box("Metal3", 57, 24.2, 58.5, 71.9)  # TESTB to the comb line
+            pen.box("Metal3", cx1, 12, cx2, 81)
+            pen.cuts("Via2", cx1, 77, cx2, 81, MARGIN)
+    pen.box("NWell", 59, 10, 240.5, 76)
+    pen.box("ThickGateOx", 59, 10, 240.5, 76)
+    pen.box("Metal3", 57, 24.2, 58.5, 71.9)  # TESTB to the comb line
     for y1, y2 in ((24.2, 25.2), (71.1, 71.9)):
-        pen.cuts("Via2", 57, y1, 58.5, y2)
+        pen.cuts("Via2", 57, y1, 58.5, y2, MARGIN)
 
     # XSWN
-    strips, comb = pen.mos("nmosHV", 0.45, 25.0, 40, 20, 46)
+    strips, comb = mos(pen, "nmosHV", 0.45, 25.0, 40, 20, 46)
     pen.tap("ptap1", 18, 46, 1, 25)
-    box("Metal1", 0.5, 46.1, 19, 47)
-    box("ThickGateOx", 19.4, 45.4, 54.1, 72.2)
+    pen.box("Metal1", 0.5, 46.1, 19, 47)
+    pen.box("ThickGateOx", 19.4, 45.4, 54.1, 72.2)
     bars = bar_rows(25.0)
     for by1, by2, parity in bars:
-        pen.strip_cuts(strips, parity, 46 + by1, 46 + by2)
-        box("Metal2", 19.9, 46 + by1, 53.6, 46 + by2)
+        strip_cuts(pen, strips, parity, 46 + by1, 46 + by2)
+        pen.box("Metal2", 19.9, 46 + by1, 53.6, 46 + by2)
     column_vias(pen, [(24, 28, 0), (40, 44, 1)], bars, 46, [(19.9, 53.6)])
-    box("Metal2", 20, 71.1, 53.5, 71.9)      # TESTON
-    pen.comb_cuts(comb)
-    box("Metal3", 24, 4, 28, 70.5)           # BANKB
-    pen.cuts("Via2", 24, 4, 28, 8)
-    box("Metal3", 40, 50, 44, 81)            # BIAS
-    pen.cuts("Via2", 40, 77, 44, 81)
+    pen.box("Metal2", 20, 71.1, 53.5, 71.9)      # TESTON
+    comb_cuts(pen, comb)
+    pen.box("Metal3", 24, 4, 28, 70.5)           # BANKB
+    pen.cuts("Via2", 24, 4, 28, 8, MARGIN)
+    pen.box("Metal3", 40, 50, 44, 81)            # BIAS
+    pen.cuts("Via2", 40, 77, 44, 81, MARGIN)
 
     # test buffer, XOFFB and XOFFG
-    box("Metal1", 0.5, 10.5, 52, 12)         # GND rail
+    pen.box("Metal1", 0.5, 10.5, 52, 12)         # GND rail
     pen.tap("ptap1", 3, 10.75, 48, 1)
-    box("Metal1", 5, 38, 52, 39.5)           # VCC rail
+    pen.box("Metal1", 5, 38, 52, 39.5)           # VCC rail
     pen.tap("ntap1", 5.5, 38.25, 46, 1)
-    box("NWell", 4, 25.6, 53, 40.2)
-    box("ThickGateOx", 4, 12.4, 53, 40.2)
-    pen.stack(vcc_west[0], 38, vcc_west[1], 39.5)
+    pen.box("NWell", 4, 25.6, 53, 40.2)
+    pen.box("ThickGateOx", 4, 12.4, 53, 40.2)
+    pen.stack("Metal1", "Metal3", vcc_west[0], 38, vcc_west[1], 39.5, MARGIN)
 
     def sources_down(strips, y0):
         for strip in strips[0::2]:
-            box("Metal1", strip - 0.145, 12, strip + 0.145, y0)
+            pen.box("Metal1", strip - 0.145, 12, strip + 0.145, y0)
 
     def sources_up(strips, y_top):
         for strip in strips[0::2]:
-            box("Metal1", strip - 0.145, y_top, strip + 0.145, 38)
+            pen.box("Metal1", strip - 0.145, y_top, strip + 0.145, 38)
 
-    inv1n, _ = pen.mos("nmosHV", 0.45, 10.0, 2, 7, 13)
-    inv1p, _ = pen.mos("pmosHV", 0.45, 10.0, 4, 7, 27, comb="bottom")
-    inv2n, _ = pen.mos("nmosHV", 0.45, 4.0, 1, 44, 13)
-    inv2p, _ = pen.mos("pmosHV", 0.45, 8.0, 1, 44, 27, comb="bottom")
-    offb, _ = pen.mos("nmosHV", 0.45, 2.0, 1, 25, 13)
-    offg, offg_comb = pen.mos("pmosHV", 0.45, 10.0, 2, 49, 27, comb="bottom")
+    inv1n, _ = mos(pen, "nmosHV", 0.45, 10.0, 2, 7, 13)
+    inv1p, _ = mos(pen, "pmosHV", 0.45, 10.0, 4, 7, 27, comb="bottom")
+    inv2n, _ = mos(pen, "nmosHV", 0.45, 4.0, 1, 44, 13)
+    inv2p, _ = mos(pen, "pmosHV", 0.45, 8.0, 1, 44, 27, comb="bottom")
+    offb, _ = mos(pen, "nmosHV", 0.45, 2.0, 1, 25, 13)
+    offg, offg_comb = mos(pen, "pmosHV", 0.45, 10.0, 2, 49, 27, comb="bottom")
     for strips in (inv1n, inv2n, offb):
         sources_down(strips, 13)
     sources_up(inv1p, 37)
@@ -832,63 +796,63 @@ def draw_replica(layout, cell, x, y):
     sources_up(offg, 37)
 
     # TEST into the first inverter
-    box("Metal1", 7.0, 23.27, 7.4, 26.73)
-    box("Metal1", 5.2, 24.3, 7.4, 25.3)
-    pen.stack(5.2, 24.3, 7.4, 25.3, 1, 2)
-    box("Metal3", 5.0, 0, 7.6, 25.3)
-    pen.cuts("Via2", 5.2, 24.3, 7.4, 25.3)
+    pen.box("Metal1", 7.0, 23.27, 7.4, 26.73)
+    pen.box("Metal1", 5.2, 24.3, 7.4, 25.3)
+    pen.stack("Metal1", "Metal2", 5.2, 24.3, 7.4, 25.3, MARGIN)
+    pen.box("Metal3", 5.0, 0, 7.6, 25.3)
+    pen.cuts("Via2", 5.2, 24.3, 7.4, 25.3, MARGIN)
 
     # TESTB
-    pen.cuts("Via1", 7.835, 20, 8.125, 22.5, mx=0.05)
-    pen.strip_cuts(inv1p, 1, 28, 30)
-    box("Metal2", 7.83, 20, 8.13, 30)
-    box("Metal2", 7.83, 28, 9.79, 30)
-    box("Metal2", 7.83, 24.2, 58.5, 25.2)
-    box("Metal1", 44.4, 17.27, 44.75, 26.73)
-    pen.cuts("Via1", 44.4, 24.2, 44.75, 25.2)
-    box("Metal1", 25.4, 15.27, 25.8, 25.2)
-    pen.cuts("Via1", 25.4, 24.2, 25.8, 25.2)
+    pen.cuts("Via1", 7.835, 20, 8.125, 22.5, 0.05, MARGIN)
+    strip_cuts(pen, inv1p, 1, 28, 30)
+    pen.box("Metal2", 7.83, 20, 8.13, 30)
+    pen.box("Metal2", 7.83, 28, 9.79, 30)
+    pen.box("Metal2", 7.83, 24.2, 58.5, 25.2)
+    pen.box("Metal1", 44.4, 17.27, 44.75, 26.73)
+    pen.cuts("Via1", 44.4, 24.2, 44.75, 25.2, MARGIN)
+    pen.box("Metal1", 25.4, 15.27, 25.8, 25.2)
+    pen.cuts("Via1", 25.4, 24.2, 25.8, 25.2, MARGIN)
 
     # XOFFB drain on the BANKB column
-    pen.cuts("Via1", 25.835, 13.2, 26.125, 14.8, mx=0.05)
-    box("Metal2", 25.7, 13.1, 26.3, 14.9)
-    pen.cuts("Via2", 25.7, 13.1, 26.3, 14.9)
+    pen.cuts("Via1", 25.835, 13.2, 26.125, 14.8, 0.05, MARGIN)
+    pen.box("Metal2", 25.7, 13.1, 26.3, 14.9)
+    pen.cuts("Via2", 25.7, 13.1, 26.3, 14.9, MARGIN)
 
     # TESTON up to the XSWN comb, over to the XOFFG comb
     for y1, y2 in ((13.3, 16.7), (28, 34)):
-        pen.cuts("Via1", 44.835, y1, 45.125, y2, mx=0.05)
-        box("Metal2", 44.68, y1 - 0.1, 45.28, y2 + 0.1)
-        pen.cuts("Via2", 44.68, y1 - 0.1, 45.28, y2 + 0.1)
-    box("Metal3", 44.68, 13.2, 45.28, 71.9)
-    pen.cuts("Via2", 44.68, 71.1, 45.28, 71.9)
-    box("Metal2", 44.68, 26.2, 50.96, 26.9)
-    pen.cuts("Via2", 44.68, 26.2, 45.28, 26.9)
-    pen.cuts("Via1", 49.1, offg_comb[1], 50.86, offg_comb[3], my=0.03)
+        pen.cuts("Via1", 44.835, y1, 45.125, y2, 0.05, MARGIN)
+        pen.box("Metal2", 44.68, y1 - 0.1, 45.28, y2 + 0.1)
+        pen.cuts("Via2", 44.68, y1 - 0.1, 45.28, y2 + 0.1, MARGIN)
+    pen.box("Metal3", 44.68, 13.2, 45.28, 71.9)
+    pen.cuts("Via2", 44.68, 71.1, 45.28, 71.9, MARGIN)
+    pen.box("Metal2", 44.68, 26.2, 50.96, 26.9)
+    pen.cuts("Via2", 44.68, 26.2, 45.28, 26.9, MARGIN)
+    pen.cuts("Via1", 49.1, offg_comb[1], 50.86, offg_comb[3], MARGIN, 0.03)
 
     # XOFFG drain up to the COL bus
-    pen.cuts("Via1", 49.835, 29, 50.125, 36, mx=0.05)
-    box("Metal2", 49.7, 28.9, 50.26, 36.1)
-    pen.cuts("Via2", 49.7, 28.9, 50.26, 36.1)
-    box("Metal3", 49.63, 28.9, 50.33, 93)
-    pen.cuts("Via2", 49.63, 83, 50.33, 93)
+    pen.cuts("Via1", 49.835, 29, 50.125, 36, 0.05, MARGIN)
+    pen.box("Metal2", 49.7, 28.9, 50.26, 36.1)
+    pen.cuts("Via2", 49.7, 28.9, 50.26, 36.1, MARGIN)
+    pen.box("Metal3", 49.63, 28.9, 50.33, 93)
+    pen.cuts("Via2", 49.63, 83, 50.33, 93, MARGIN)
 
     # terminals
     edge = {"BANKB": (4, 8), "BIAS": (77, 81), "COL": (83, 93), "VCC": (327, 337)}
     terminals = {}
     for net, (y1, y2) in edge.items():
-        box("Metal3", 0, y1, 3, y2)
-        pen.cuts("Via2", 0, y1, 3, y2)
-        terminals[net] = [("Metal3", db.DBox(x, y + y1, x + 3, y + y2))]
+        pen.box("Metal3", 0, y1, 3, y2)
+        pen.cuts("Via2", 0, y1, 3, y2, MARGIN)
+        terminals[net] = [pen.terminal("Metal3", 0, y1, 3, y2)]
     # the VCC columns under the north pad carry its vias, since a second Via2 array would overlap theirs
-    box("Metal3", 160, 327, 190, REPLICA_HEIGHT)
-    terminals["VCC"].append(("Metal3", db.DBox(x + 160, y + 327, x + 190, y + REPLICA_HEIGHT)))
-    box("Metal2", 0, 200, 3, 204)
-    pen.cuts("Via1", 0.5, 200, 1.5, 204)
-    box("Metal3", 0, 200, 3, 204)
-    pen.cuts("Via2", 0, 200, 3, 204)
-    terminals["GND"] = [("Metal3", db.DBox(x, y + 200, x + 3, y + 204))]
-    terminals["TEST"] = [("Metal3", db.DBox(x + 5.0, y, x + 7.6, y + 3))]
-    terminals["ITEST"] = [("Metal3", db.DBox(x + itest_column[0], y, x + itest_column[1], y + 3))]
+    pen.box("Metal3", 160, 327, 190, REPLICA_HEIGHT)
+    terminals["VCC"].append(pen.terminal("Metal3", 160, 327, 190, REPLICA_HEIGHT))
+    pen.box("Metal2", 0, 200, 3, 204)
+    pen.cuts("Via1", 0.5, 200, 1.5, 204, MARGIN)
+    pen.box("Metal3", 0, 200, 3, 204)
+    pen.cuts("Via2", 0, 200, 3, 204, MARGIN)
+    terminals["GND"] = [pen.terminal("Metal3", 0, 200, 3, 204)]
+    terminals["TEST"] = [pen.terminal("Metal3", 5.0, 0, 7.6, 3)]
+    terminals["ITEST"] = [pen.terminal("Metal3", itest_column[0], 0, itest_column[1], 3)]
     return terminals
 
 
@@ -910,7 +874,7 @@ def size_of(draw):
     return found.right, found.top
 
 
-def channel(cell, west, east, x_west, x_east, order, through=()):
+def channel(pen, west, east, x_west, x_east, order, through=()):
     """Joins each net's terminals on the facing edges of two pieces through a metal4 track of its own.
     A net in `through` keeps its track running south to the rail."""
     stubs = []
@@ -944,20 +908,21 @@ def channel(cell, west, east, x_west, x_east, order, through=()):
 
     for net, side, y, width, found in stubs:
         left, right = reach(net, side, found)
-        box(cell, "Metal3", left, y - width / 2, right, y + width / 2)
-        via(cell, tracks[net], y, "Metal3", "Metal4", 2, max(1, min(6, int(width / 0.5))))
+        pen.box("Metal3", left, y - width / 2, right, y + width / 2)
+        pen.via(tracks[net], y, "Metal3", "Metal4", 2, max(1, min(6, int(width / 0.5))))
     for net in order:
         heights = [y for stub_net, _, y, _, _ in stubs if stub_net == net]
         if not heights:
             raise RuntimeError(f"{net} has no terminal on either side of the channel")
         low = RAIL_Y if net in through else min(heights)
-        wire(cell, "Metal4", [(tracks[net], low), (tracks[net], max(heights))], TRACK_WIDTH)
+        pen.wire("Metal4", [(tracks[net], low), (tracks[net], max(heights))], TRACK_WIDTH)
     return {net: (tracks[net], min(y for stub_net, _, y, _, _ in stubs if stub_net == net)) for net in order}
 
 
 def draw(path):
     layout = new_layout()
     core = layout.create_cell("pa_core")
+    pen = Pen(core)
 
     # pieces west to east, linearizer, output array, replica divider
     linearizer_width, _ = size_of(draw_linearizer)
@@ -968,15 +933,15 @@ def draw(path):
     array = draw_array(layout, core, x_array, 20.0)
     replica = draw_replica(layout, core, x_replica, 0)
 
-    west = channel(core, linearizer, array, linearizer_width, x_array, ["GND", "VCC", "BASE", "B2", "X", "BIAS"],
+    west = channel(pen, linearizer, array, linearizer_width, x_array, ["GND", "VCC", "BASE", "B2", "X", "BIAS"],
                    through=["BIAS"])
-    east = channel(core, array, replica, x_array + array_width, x_replica, ["VCC", "GND", "BANKB", "COL", "BIAS"],
+    east = channel(pen, array, replica, x_array + array_width, x_replica, ["VCC", "GND", "BANKB", "COL", "BIAS"],
                    through=["BIAS"])
 
     # bias runs under the output array on metal5
-    via(core, west["BIAS"][0], RAIL_Y, "Metal4", "Metal5", 2, 2)
-    via(core, east["BIAS"][0], RAIL_Y, "Metal4", "Metal5", 2, 2)
-    wire(core, "Metal5", [(west["BIAS"][0], RAIL_Y), (east["BIAS"][0], RAIL_Y)], TRACK_WIDTH)
+    pen.via(west["BIAS"][0], RAIL_Y, "Metal4", "Metal5")
+    pen.via(east["BIAS"][0], RAIL_Y, "Metal4", "Metal5")
+    pen.wire("Metal5", [(west["BIAS"][0], RAIL_Y), (east["BIAS"][0], RAIL_Y)], TRACK_WIDTH)
 
     # ports and probed nets
     labels = {
@@ -986,10 +951,10 @@ def draw(path):
     }
     for net, (metal, found) in labels.items():
         centre = found.center()
-        label(core, metal, net, centre.x, centre.y)
+        pen.label(metal, net, centre.x, centre.y)
     for net, tracks in (("VCC", west), ("GND", west), ("BASE", west), ("B2", west), ("X", west), ("BIAS", west),
                         ("BANKB", east), ("COL", east)):
-        label(core, "Metal4", net, *tracks[net])
+        pen.label("Metal4", net, *tracks[net])
 
     layout.write(str(path))
     return layout, core

@@ -65,6 +65,19 @@ def nearest_level(pin, input_dbm):
     return int(np.argmin(np.abs(np.asarray(pin) - input_dbm)))
 
 
+def largest_up_to(pin, values, input_dbm):
+    """Largest of a level quantity over the drives up to input_dbm, the value interpolated there included."""
+    inside = [value for drive, value in zip(pin, values) if drive <= input_dbm]
+    inside.append(at_drive(pin, values, input_dbm))
+    return max(inside)
+
+
+def gain_expansion(pin, pout, input_dbm):
+    """Largest rise of the gain above its value at the lowest drive, over the drives up to input_dbm."""
+    gain = np.asarray(pout) - np.asarray(pin)
+    return largest_up_to(pin, gain - gain[0], input_dbm)
+
+
 def phase_spread(pin, phase, input_dbm):
     """Largest phase departure from the lowest drive, over the drives up to input_dbm."""
     relative = (np.asarray(phase) - phase[0] + 180) % 360 - 180
@@ -116,6 +129,7 @@ def main(folder):
     figure("p1db_input_dbm", input_dbm)
     figure("psat_dbm", column["pout"].max())
     figure("ampm_deg", phase_spread(pin, column["phase"], input_dbm))
+    figure("gain_expansion_db", gain_expansion(pin, column["pout"], input_dbm))
     figure("p1db_plain_dbm", p1db_plain)
     figure("p1db_gain_db", p1db - p1db_plain)
     figure("base_lift_mv", 1e3 * (at_output(column["pout"], column["base"], LIFT_OUTPUT_DBM, input_dbm, pin) - column["base"][0]))
@@ -125,6 +139,8 @@ def main(folder):
     figure("harmonic_pout_dbm", column["pout"][nearest])
     figure("harmonic2_dbc", column["harmonic2_dbc"][nearest])
     figure("harmonic3_dbc", column["harmonic3_dbc"][nearest])
+    figure("harmonic2_max_dbc", largest_up_to(pin, column["harmonic2_dbc"], input_dbm))
+    figure("harmonic3_max_dbc", largest_up_to(pin, column["harmonic3_dbc"], input_dbm))
     figure("icc_backoff_ma", 1e3 * at_backoff(pin, column["icc"], input_dbm))
     figure("vce_peak_v", column["vce"].max())
     figure("vcb_peak_v", column["vcb"].max())

@@ -195,3 +195,30 @@ def test_missing_column_fails(tmp_path):
     write(tmp_path / "compression.txt", time, [time] * 15)
     with pytest.raises(WaveformError, match="columns"):
         compression.main(tmp_path)
+
+
+def test_gain_expansion_up_to_p1db_only():
+    pin = np.array([-24.0, -12.0, -6.0, 0.0, 2.0, 4.0])
+    gain = np.array([15.0, 16.0, 17.5, 15.5, 13.0, 18.0])
+    input_dbm, _ = compression.compression_point(pin, pin + gain)
+    assert 0.0 < input_dbm < 2.0
+    assert compression.gain_expansion(pin, pin + gain, input_dbm) == pytest.approx(2.5)
+
+
+def test_a_gain_that_only_falls_has_no_expansion(tmp_path, capsys):
+    found = figures(capsys, sweep(tmp_path))
+    assert found["gain_expansion_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_largest_up_to_counts_the_interpolated_end():
+    pin = np.array([-10.0, -5.0, 0.0, 5.0])
+    assert compression.largest_up_to(pin, np.array([1.0, 2.0, 3.0, 9.0]), 2.5) == pytest.approx(6.0)
+    assert compression.largest_up_to(pin, np.array([3.0, 2.0, 1.0, 0.0]), 2.5) == pytest.approx(3.0)
+    assert compression.largest_up_to(pin, np.array([0.0, 3.0, 2.0, 1.0]), -2.5) == pytest.approx(3.0)
+
+
+def test_largest_harmonics_of_a_known_tone(tmp_path, capsys):
+    found = figures(capsys, tone_sweep(tmp_path, [-24.0, -16.0, -10.0, -6.0, -3.0, 0.0, 2.0, 4.0], 4e-9,
+                                       second=-19.0, third=-33.0))
+    assert found["harmonic2_max_dbc"] == pytest.approx(-19.0, abs=0.05)
+    assert found["harmonic3_max_dbc"] == pytest.approx(-33.0, abs=0.05)

@@ -7,6 +7,7 @@ Design
 pa_core (pa_cascode, pa_linearizer and pa_replica) is drawn by layout/pa_core.py with klayout.db from the kit's own devices.
 The npn13G2 units are the one-emitter cell of the kit's sg13g2_pr library, Qcb is the kit's npn13G2 PCell with Nx = 4, and every MOS, rppd, cap_cmim, tap and via stack is one of the kit's PCells, placed one at a time.
 The wiring is straight metal.
+All three regions are drawn with the same primitives, relative to the region's own origin: boxes, paths, cut arrays centred in their box on the 5 nm grid, pad stacks with full cut arrays, the kit's via_stack PCell and the kit's devices.
 `make layout` writes build/gds/pa_core.gds, and `make picture` redraws doc/plots/pa_core_layout.png.
 
 The core is 702 um by 355 um (249,000 um2 in the pa_core configuration's DRC and LVS run).

@@ -77,3 +77,65 @@ The plan's limits of 0.1 and a return capped at three times quiescent were set f
 Here Q4's drive comes from Q3's diode behind C1, which the return does not reach, so the loop gain stays set by RY against the diode impedance of Q2 and cannot run away with beta.
 The bound that matters is that the loop stays well below 1 at the strongest drive, so that it adds at most a factor 1/(1 - L) to the lift.
 The project row return_loop holds loop_gain_max at most 0.5 (at most a doubling) at every corner and temperature of the compression bench.
+
+Flat gain to P1dB
+-----------------
+
+The class-AB stage with the linearizer expands by 2.7 to 3.3 dB before it compresses, and its phase turns by up to 24.7 deg up to P1dB (compression bench, extracted core, run build/run/dr17-comp of the bench below).
+The specification's stretch rows ask for AM-PM of at most 5 deg, and the architecture's design target is a gain within 0.5 dB above its small-signal value up to P1dB.
+
+Compression bench repairs
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plain-mirror copy, which the rows technique_p1db and technique_lift judge against, used to type in its own match, with a ballast near 150 ohm and an R2 of 1.5 kohm.
+The output match and collector feed are now one subcircuit, pa_match, used by scoutpa and by the copy, and the copy's mirror carries pa_linearizer's own R1, R2, CX and 89 ohm ballast, without Q3, Q4 and the return.
+A test compares those sizes with pa_linearizer's.
+The copy keeps Q2 of ten units, and its quiescent current is 1.5 to 10% below scoutpa's (icc_low_drive_plain_ma against icc_low_drive_ma), because the linearizer's Q2 of twelve units carries the return as well (run build/run/dr16-comp).
+
+The table gives p1db_gain_db (dB) and base_lift_plain_mv before and after the change, with the old levels (extracted core).
+Before is the sign-off run of the clean-clone .ci/run of commit 41967c7, after is run build/run/dr16-comp.
+At fast, 27 C that run lost its operating point (see below), so the point is missing.
+
+=========== ============== ============= ==================== ===================
+Point       p1db_gain_db   p1db_gain_db  base_lift_plain_mv   base_lift_plain_mv
+            before         after         before               after
+=========== ============== ============= ==================== ===================
+tt, -40 C   0.68           0.59          -1.14                -0.95
+tt, 27 C    1.02           0.83          -1.83                -1.69
+tt, 125 C   1.27           1.10          -4.21                -3.45
+slow, -40 C 0.91           0.69          -2.05                -1.47
+slow, 27 C  1.14           0.89          -4.60                -3.54
+slow, 125 C 1.31           1.09          -8.60                -6.37
+fast, -40 C 0.61           0.59          -0.63                -0.68
+fast, 27 C  0.80           not run       -0.97                not run
+fast, 125 C 1.13           1.04          -1.90                -1.96
+=========== ============== ============= ==================== ===================
+
+So 0.02 to 0.25 dB of technique_p1db's margin was the ballast difference, and the technique alone still gives 0.59 to 1.10 dB.
+scoutpa's own figures did not move by more than 0.01 dB.
+
+Both copies used to draw their VBC pin current through the one 1 kohm source resistor.
+The copy now has its own source, which raised scoutpa's VBC by about 1.3 mV and its small-signal gain by 0.05 to 0.08 dB.
+With KLU at its default pivot tolerance, the operating point was lost at fast, 27 C after the first change and at slow, 27 C after the second, each time through singular matrices during gmin stepping.
+With a pivot tolerance of 1e-2 the operating point converged at all nine points (operating-point runs of the final deck, build/run/optest-all).
+The sparse solver also converged at both failing points, but its transient at tt, 27 C ran more than 1.5 times as long as KLU's (build/run/lvl).
+
+Level settling
+~~~~~~~~~~~~~~
+
+The old sweep held its levels 5 to 7 ns, had no level between -24 and -12 dBm, and stepped 5 dB from -12 to -7 dBm, just below the top of the expansion.
+The settling record (doc/records/settling.rst, make record-settling) holds a 1 dB grid 14 ns a level at tt, 27 C and at fast, 125 C on the extracted core.
+The slowest node is D4, the gate of the return mirror, whose 21 wide PMOS run near threshold at 10 uA.
+D4 settles with a time constant near 5 ns, and Q1's base and the gain follow it, so every level still rises at its end.
+The 14 ns reads give an expansion of 3.57 dB at tt, 27 C and 3.65 dB at fast, 125 C.
+On the same grid the read at 10 ns lies 0.02 to 0.03 dB lower, and the read at 5 ns 0.10 to 0.13 dB lower.
+
+Two grids of the bench's length were run against the record (build/run/lvl, both points).
+A 1.5 dB grid with 4.5 ns levels read the expansion 0.34 to 0.37 dB low, a 2 dB grid whose levels of the expansion are held 5.5 to 6.5 ns read it 0.23 to 0.28 dB low, and the old sweep 0.25 to 0.51 dB low.
+The bench now uses the 2 dB grid: -24, -15, -11, -8.5, -6.5, -4.5, -2.5, -1, 0.5, 2 and 4 dBm in 63 ns, as before.
+With the copy's own VBC source it reads 3.29 dB at tt, 27 C and 3.32 dB at fast, 125 C, so 0.28 to 0.33 dB below the record.
+P1dB stays within 0.08 dB of the record and AM-PM within 0.4 deg.
+
+Reading the expansion within 0.05 dB of the settled value would take about 10 ns a level on a 1 dB grid, more than four times the bench's length.
+The CI budget does not hold that, so the aim stays in signoff/pending.
+A faster return, whose gate node settles in a nanosecond or two, would shorten the levels and is part of the lift law below.

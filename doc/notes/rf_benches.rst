@@ -33,7 +33,9 @@ self-heating VBIC instances, ngspice spends its time in device evaluation (the
 KLU solver gave no gain), and at strong drive the step falls to about 2.5 ps
 whatever the maximum step. The levels above -6 dBm of input settle within 3 ns
 and the expansion region within 0.15 dB over 9 ns, so the deck then held 14
-levels for 7 ns each, finer only near compression. For the CI budget it now
-holds 11 levels (-24, -12, -7, -5.5, -4, -2, -1, 0, 1, 2.5 and 4 dBm), -12 to
--4 dBm for 7 ns, where the bias settles slowest and the base lift is read, and
-the others for 5 ns, with a 16 ps step limit (the budget notes give the trials).
+levels for 7 ns each, finer only near compression. For the CI budget it then
+held 11 levels (-24, -12, -7, -5.5, -4, -2, -1, 0, 1, 2.5 and 4 dBm) for 5 to
+7 ns. The settling record showed that this grid read the expansion 0.25 to
+0.51 dB low, so the 11 levels are now -24, -15, -11, -8.5, -6.5, -4.5, -2.5,
+-1, 0.5, 2 and 4 dBm, with the levels of the expansion held longest, in the
+same 63 ns and with a 5 ps step limit (the linearizer note gives the trials).

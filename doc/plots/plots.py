@@ -96,23 +96,40 @@ def save(figure, name, sources):
     print(f"{path.relative_to(ROOT)}: {', '.join(sorted(map(str, sources)))}")
 
 
+def worst_ampm(folders):
+    """Corner, temperature and run of the compression point with the largest printed AM-PM."""
+    found = []
+    for corner, celsius, path in points(folders, "compression"):
+        figures = printed(path)
+        if "ampm_deg" not in figures:
+            raise PlotError(f"{path} printed no ampm_deg")
+        found.append((figures["ampm_deg"], corner, celsius if celsius is not None else corner_temperatures()[corner]))
+    if not found:
+        raise PlotError(f"no compression run in {', '.join(map(str, folders))}")
+    return max(found)
+
+
 def gain_and_phase(folders):
     own = corner_temperatures()
     figure, (gain_axis, phase_axis) = new_figure(2)
     sources = set()
-    for corner in CORNERS:
-        path = run_of(folders, "compression", corner, own[corner])
+    shown = [(corner, own[corner], COLOURS[corner], "o-") for corner in CORNERS]
+    ampm, corner, celsius = worst_ampm(folders)
+    if (corner, celsius) not in [(name, temperature) for name, temperature, _, _ in shown]:
+        shown.append((corner, celsius, "black", "s--"))
+    for corner, celsius, colour, style in shown:
+        path = run_of(folders, "compression", corner, celsius)
         sources.add(path.parents[2])
         rows = compression.levels(read(path / "compression.txt", compression.NAMES))
         pin = np.array([row["pin"] for row in rows])
         pout = np.array([row["pout"] for row in rows])
         phase = np.array([row["phase"] for row in rows])
         gain = pout - pin
-        label = f"{corner}, {own[corner]:g} C"
-        gain_axis.plot(pout, gain, "o-", markersize=3, color=COLOURS[corner], label=label)
+        label = f"{corner}, {celsius:g} C" + (f", worst AM-PM {ampm:.1f} deg" if style == "s--" else "")
+        gain_axis.plot(pout, gain, style, markersize=3, color=colour, label=label)
         _, p1db = compression.compression_point(pin, pout)
-        gain_axis.plot(p1db, gain[0] - 1, "x", markersize=8, color=COLOURS[corner])
-        phase_axis.plot(pout, (phase - phase[0] + 180) % 360 - 180, "o-", markersize=3, color=COLOURS[corner])
+        gain_axis.plot(p1db, gain[0] - 1, "x", markersize=8, color=colour)
+        phase_axis.plot(pout, (phase - phase[0] + 180) % 360 - 180, style, markersize=3, color=colour)
 
     gain_axis.set_ylabel("gain (dB)")
     gain_axis.legend(fontsize=8, loc="lower left")
