@@ -53,7 +53,8 @@ def points(folder, bench):
 
 def compression_rows(folder):
     names = ["p1db_dbm", "p1db_input_dbm", "harmonic_pout_dbm", "harmonic2_dbc", "harmonic3_dbc",
-             "icc_backoff_ma", "icc_low_drive_ma", "vce_peak_v", "vcb_peak_v"]
+             "icc_backoff_ma", "icc_low_drive_ma", "vce_peak_v", "vcb_peak_v", "gain_ss_db", "gain_expansion_db",
+             "ampm_deg", "harmonic2_max_dbc", "harmonic3_max_dbc"]
     runs = points(folder, "compression")
     rows = []
     for corner in CORNERS:
@@ -107,6 +108,12 @@ def main(arguments):
                            ["Corner", "Temperature", "Output at the level", "2nd harmonic", "3rd harmonic"],
                            [where(c, t) + [f"{f['harmonic_pout_dbm']:.1f} dBm", f"{f['harmonic2_dbc']:.1f} dBc",
                                            f"{f['harmonic3_dbc']:.1f} dBc"] for c, t, f in compression]),
+        "linearity": table("Gain expansion, AM-PM and the largest harmonics up to P1dB, compression testbench, extracted layout",
+                           ["Corner", "Temperature", "Gain at -24 dBm", "Expansion", "AM-PM", "Largest 2nd harmonic",
+                            "Largest 3rd harmonic"],
+                           [where(c, t) + [f"{f['gain_ss_db']:.2f} dB", f"{f['gain_expansion_db']:.2f} dB",
+                                           f"{f['ampm_deg']:.1f} deg", f"{f['harmonic2_max_dbc']:.1f} dBc",
+                                           f"{f['harmonic3_max_dbc']:.1f} dBc"] for c, t, f in compression]),
         "backoff": table("Supply current at 3 dB input back-off, compression testbench, extracted layout",
                          ["Corner", "Temperature", "Input P1dB", "Current at 3 dB back-off", "Current at -24 dBm"],
                          [where(c, t) + [f"{f['p1db_input_dbm']:.1f} dBm", f"{f['icc_backoff_ma']:.1f} mA",

@@ -150,6 +150,29 @@ it. Where the covering run belongs to a later part, the row says so.
      - The crossing corners live in signoff/crossings/crossings.toml, outside
        ``signoff/*.toml``, and run by make crossings.
      - make crossings; the crossings note
+   * - DR14
+     - Degeneration alone cancels the rise of gm only near gm RE = 1, about
+       3.5 ohm in all, which halves gm, costs about 5 dB of gain at slow,
+       125 C and 23 mV of VCE against 12.5 mV of margin, and moves with VT
+       over temperature.
+     - blocks gain_flatness; misdirects the AM-PM attempts
+     - A budget of every lever's effect on expansion, AM-PM, gain at slow,
+       125 C, P1dB and headroom was drawn up from schematic trials before the
+       attempts, with input-side compensation among the levers. It showed
+       that the phase turns at the cascode's voltage limit, so the attempts
+       softened the common-base bias instead of degenerating the emitters.
+       No attempt met the ampm row or flat gain, and both stay in
+       signoff/pending.
+     - the linearizer note's budget and attempt tables
+   * - DR15
+     - With resistance under the emitters, the quiescent bench would still
+       read VCE against ground and print a headroom that the circuit misses.
+     - a row passes on a circuit that misses it
+     - No attempt moved the emitters of Q1 or the bank off ground, so VCE
+       against ground is still the true VCE. A design that adds emitter
+       resistance must label one emitter net of a Q1 unit and of a bank unit
+       and read VCE across it.
+     - quiescent bench (headroom); the linearizer note's budget
    * - DR16
      - The plain-mirror reference of the compression bench typed in its own
        match and kept a ballast near 150 ohm and R2 of 1.5 kohm, while the
@@ -178,7 +201,7 @@ it. Where the covering run belongs to a later part, the row says so.
        0.33 dB low against that record, and the 0.05 dB aim would need about
        10 ns a level on a 1 dB grid, which the CI budget does not hold. The
        aim stays in signoff/pending.
-     - record-settling (doc/records/settling.rst); the linearizer note
+     - the record "Bias settling under a stepped tone" (make record-settling); the linearizer note
    * - DR18
      - From 198 to 150 CPU-minutes needs 48, the cuts in view came to 27 to
        37, and the flat-gain work then adds a settled model sweep, a second
@@ -191,6 +214,7 @@ it. Where the covering run belongs to a later part, the row says so.
        and the replica bench goes straight to gmin stepping and takes its
        normal-mode operating point at typical only.
      - .ci/run on clean clones of commit 41967c7: 85.4 minutes under
-       taskset -c 0,1 and 162.0 CPU-minutes on six cores beside it, so both
-       aims are missed and the budget stays in signoff/pending; the budget
-       note's table
+       taskset -c 0,1 and 162.0 CPU-minutes on six cores beside it. Of
+       commit 79ff959: 70.9 minutes under taskset -c 0,1 and 132.9
+       CPU-minutes on 8 cores alone, inside both aims; the budget note's
+       table

@@ -50,6 +50,42 @@ Under `taskset -c 0,1`, `make test` took 85.4 minutes, inside the project's 90 m
 On six cores beside it, it took 162.0 CPU-minutes, over both 135 and 150; that run shared the machine's memory and caches with the two-core run, and an 8-core run alone was not made, so the figure on 8 idle cores is not known.
 The budget stays open in signoff/pending.
 
+Runs of commit 79ff959
+----------------------
+
+Commit 79ff959 carries the compression bench of the flat-gain work (the plain copy on pa_match with its own VBC source, new levels in the same 63 ns, KLU with a pivot tolerance of 1e-2) and the redrawn layout script, whose drawing is unchanged.
+Its clean clone ran under `taskset -c 0,1` with the other cores busy with schematic runs on cores 2 to 7, and then alone on 8 cores, except for one pytest run of about 20 s on one core.
+
+=============================== ================ ================
+Figure                          79ff959, 8 cores 79ff959, 2 cores
+=============================== ================ ================
+`make test` wall time           1831 s           4253 s
+`make test` CPU-minutes         132.9            129.4
+crossing_ss_bcs wall time       279 s            303 s
+pa_core wall time               159 s            269 s
+scoutpa wall time               1504 s           3914 s
+scoutpa faults wall time        230 s            515 s
+=============================== ================ ================
+
+================ ====== ================ ================
+Bench            Runs   79ff959, 8 cores 79ff959, 2 cores
+================ ====== ================ ================
+compression      9      39.7             39.5
+replica          270    20.4             19.0
+whole            9      17.9             16.3
+detector         3      19.2             17.7
+model            3      10.0             9.4
+quiescent        3      6.6              6.3
+sparam           9      0.6              0.9
+refloop          9      0.1              0.1
+Rref fault       3      6.4              12.1
+================ ====== ================ ================
+
+Both runs passed, with SIGNOFF PASS for crossing_ss_bcs, pa_core and scoutpa and every planted fault caught.
+`make test` took 70.9 minutes under `taskset -c 0,1`, inside the aim of 80 minutes, and 132.9 CPU-minutes on 8 cores, inside the aim of 135.
+The benches of 41967c7 and 79ff959 simulate the same lengths, so most of the drop from the runs of 41967c7 comes from running without a second CI run beside them on the same machine.
+The compression bench ran 39.5 run-minutes where it had run 54.5, with the same 63 ns a point.
+
 Where the time goes
 -------------------
 

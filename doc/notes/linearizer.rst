@@ -124,7 +124,7 @@ Level settling
 ~~~~~~~~~~~~~~
 
 The old sweep held its levels 5 to 7 ns, had no level between -24 and -12 dBm, and stepped 5 dB from -12 to -7 dBm, just below the top of the expansion.
-The settling record (doc/records/settling.rst, make record-settling) holds a 1 dB grid 14 ns a level at tt, 27 C and at fast, 125 C on the extracted core.
+The record "Bias settling under a stepped tone" (make record-settling) holds a 1 dB grid 14 ns a level at tt, 27 C and at fast, 125 C on the extracted core.
 The slowest node is D4, the gate of the return mirror, whose 21 wide PMOS run near threshold at 10 uA.
 D4 settles with a time constant near 5 ns, and Q1's base and the gain follow it, so every level still rises at its end.
 The 14 ns reads give an expansion of 3.57 dB at tt, 27 C and 3.65 dB at fast, 125 C.
@@ -138,4 +138,129 @@ P1dB stays within 0.08 dB of the record and AM-PM within 0.4 deg.
 
 Reading the expansion within 0.05 dB of the settled value would take about 10 ns a level on a 1 dB grid, more than four times the bench's length.
 The CI budget does not hold that, so the aim stays in signoff/pending.
-A faster return, whose gate node settles in a nanosecond or two, would shorten the levels and is part of the lift law below.
+A faster return, whose gate node settles in a nanosecond or two, would shorten the levels, and belongs with the lift law among the levers below.
+
+Mechanism
+~~~~~~~~~
+
+Single-point runs of the compression bench on the schematic core (fast, -40 C and tt, 27 C, run folders ``lin-s1-*``) confirm the architecture's reading in part.
+The plain-mirror copy expands by 1.5 to 2.1 dB on its own while its base falls, and the linearizer's lift adds about 1.3 dB to that.
+AM-PM belongs to the stage: the plain copy turns by -25.7 deg against scoutpa's -27.4 deg at fast, -40 C and 4 dBm, and by -9.4 against -11.3 deg at tt, 27 C, so the lift law accounts for less than 2 deg.
+
+The phase turns where the collector reaches the cascode's voltage limit, not where Q1's mean current grows fastest.
+At fast, -40 C the phase is -0.8 deg at -12 dBm of input (8.6 dBm of output) and -16.5 deg at -7 dBm (14.1 dBm of output).
+Already at -12 dBm the trough of OUT is 0.64 V against CBB at 1.52 V, so Qcb's base-collector junction is forward biased by 0.83 V and MID falls from 0.50 to 0.16 V.
+The divider sets CBB to one VBE plus 89% of the rest of the supply, only 80 mV below VCC at 1.6 V and -40 C.
+Split by stage at fast, -40 C and 4 dBm, Q1's transconductance turns the phase by -8.7 deg, Qcb's current transfer by -12.1 deg and the input by -6.2 deg, and the load adds nothing.
+
+The schematic reads the small-signal gain 0.5 to 0.7 dB above the extracted core and AM-PM between 0.9 deg below and 2.5 deg above it, so the attempts below are compared with a schematic base run.
+The run folders named ``lin-*`` were made in a scratch copy of the tree at commit 40249a4 and its successor and are not kept.
+
+Budget of the levers
+~~~~~~~~~~~~~~~~~~~~
+
+The budget was drawn up before the attempts, from single-point trials on the schematic core (5 ns levels about 1.5 dB apart, run folders ``lin-t-*``) and from analysis.
+Expansion and AM-PM are given at tt, 27 C and fast, -40 C, the gain at slow, 125 C (rows gain and main, today 0.63 dB above 11 dB on the extracted core), and headroom as vce_min_v at slow (row headroom, at least 0.45 V).
+
+============================================ ============= ============== ===================== ============= ========== ===========
+Lever                                        Expansion     AM-PM (deg)    Gain at slow, 125 C   P1dB (dBm)    Headroom   Source
+                                             (dB)                                                             (V)
+============================================ ============= ============== ===================== ============= ========== ===========
+none (schematic base)                        3.42 / 2.99   10.4 / 23.9    12.30 dB              13.9 / 15.3   0.4625     trials
+CB divider 3.7 times softer, same ratio      3.41 / 3.12   7.5 / 18.0     unchanged             13.4 / 15.3   0.4557     trials
+CB divider 7 times softer, 91%               3.41 / 3.12   6.5 / 15.1     12.29 dB              13.0 / 15.2   0.4614     trials
+CB divider lower (69%)                       3.41 / 3.21   6.7 / 16.0     -0.06 dB              13.2 / 15.2   0.355      trials
+CB base from an ideal 1.35 V source          - / 3.29      - / 49.5       -                     -             -          trial
+Q2 of 11 units (Iq 9.4 mA), soft divider     -0.36 / -0.39 6.8 / 16.0     +0.60 dB              unchanged     0.4605     trials
+ballasts 300 ohm, R2 2.5 kohm                - / 2.59      - / 22.1       +1.4 dB at fast -40   15.0          not run    trial
+C2 halved (soft divider at 93%)              - / 2.96      - / 16.1       unchanged             15.2          -          trial
+no lift at all (plain copy)                  2.1 / 1.7     9.4 / 23.5     -                     -             -          trials
+2f0 trap in place of the 2 pF at OUT         3.73 / -      5.9 / -        -0.3 dB               13.7          -          trial
+load line 30 ohm in place of 22 ohm          unchanged     onset 1.35 dB  +1.35 dB              -1.35 dB      unchanged  analysis
+                                                           lower in Pout
+degeneration 30 ohm a unit (0.3 ohm in all)  about -0.5    unchanged      -0.55 dB              -             -2.2 mV    analysis
+degeneration for gm RE near 1 (3.5 ohm)      flat          -              about -5 dB           about 7       -23 mV     DR14
+input shunt 83 ohm in place of 150 ohm       -             about -1 at    part of the 2.4 dB    -             -          analysis
+                                                           fast -40       gained earlier
+capacitance at the base falling with drive   -             needs 0.4 to   -                     -             -          analysis
+                                                           0.6 pF
+============================================ ============= ============== ===================== ============= ========== ===========
+
+Only the common-base bias moves AM-PM by much, and nothing but removing the expansion's cause moves the expansion by more than 0.4 dB.
+The 2f0 trap drove Qcb's collector-emitter peak to 5.1 V, and 7.0 V with the lower divider, against a BVcbo near 3.8 V, so it was dropped.
+The fast, -40 C trap run stopped with a time step too small at 77 ns.
+A capacitance at the base that cancels 12 to 19 deg at fast, -40 C would over-compensate slow, 125 C, which needs under 4 deg.
+Emitter degeneration was left out because the small values do little and the large ones cost the gain and the headroom (DR14), so the emitters stay at ground and the headroom bench still reads VCE against ground correctly (DR15).
+
+Attempts at the AM-PM row
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt ran the compression bench of this note at the nine points on the schematic core (run folders ``lin-base-comp`` and ``lin-a*-comp``), the quiescent bench at slow for headroom and the sparam bench for the gain and k.
+The cells give ampm_deg, gain_expansion_db, gain_ss_db, p1db_dbm, p1db_gain_db and base_lift_mv.
+
+======= =======================================================================
+Attempt Change
+======= =======================================================================
+1       common-base divider XRTOP 1.6 kohm and XRBOT 16.9 kohm in place of 300 ohm and 2.4 kohm
+2       attempt 1 with XRTOP 1.55 kohm, and Q2 of 11 units in place of 12
+3       XRTOP 2.5 kohm and XRBOT 33.8 kohm (CBB at one VBE plus 93% of the rest), Q2 of 11 units
+======= =======================================================================
+
+=========== ========================== ========================== ========================== ==========================
+Point       Schematic base             Attempt 1                  Attempt 2                  Attempt 3
+=========== ========================== ========================== ========================== ==========================
+tt, -40 C   16.2 2.93 17.50 14.16      10.9 2.97 17.50 13.75      10.9 2.60 18.06 13.74      9.8 2.59 18.06 13.53
+            0.79 1.56                  0.85 1.54                  0.82 1.37                  0.83 1.36
+tt, 27 C    10.4 3.16 15.64 13.89      6.9 2.97 15.64 13.11       6.9 2.68 16.23 13.12       6.3 2.68 16.23 12.82
+            0.93 1.42                  1.07 1.40                  1.04 1.25                  1.04 1.25
+tt, 125 C   7.5 3.12 13.37 13.48       5.7 3.19 13.37 12.53       5.8 2.86 14.00 12.53       5.5 2.85 13.99 12.15
+            1.15 1.96                  1.24 1.89                  1.20 1.52                  1.15 1.51
+slow, -40 C 8.8 2.90 16.50 12.61       6.0 2.78 16.50 11.88       6.0 2.37 17.05 11.91       5.5 2.34 17.05 11.67
+            0.79 1.90                  0.81 1.87                  0.81 1.71                  0.79 1.70
+slow, 27 C  5.3 2.98 14.65 12.18       3.6 3.00 14.64 11.20       3.6 2.69 15.22 11.22       3.4 2.69 15.22 10.88
+            0.94 1.42                  0.93 1.40                  0.92 1.10                  0.85 1.09
+slow, 125 C 4.2 3.08 12.38 11.77       operating point lost       time step too small        3.7 2.68 12.96 10.14
+            1.15 1.73                                             at 58.5 ns                 0.86 1.32
+fast, -40 C 23.9 2.73 18.38 15.29      16.4 2.84 18.38 15.20      16.4 2.51 18.94 15.19      14.7 2.52 18.95 15.08
+            0.80 1.15                  0.80 1.14                  0.78 0.97                  0.78 0.97
+fast, 27 C  16.6 3.17 16.53 15.18      10.7 3.10 16.53 14.73      10.7 2.66 17.13 14.71      9.6 2.58 17.13 14.46
+            0.87 1.28                  1.03 1.26                  0.98 1.12                  1.02 1.11
+fast, 125 C 11.4 3.23 14.28 14.91      8.4 3.11 14.28 14.16       8.3 2.81 14.91 14.14       7.8 2.82 14.91 13.82
+            1.08 1.70                  1.31 1.65                  1.25 1.29                  1.27 1.28
+=========== ========================== ========================== ========================== ==========================
+
+================================= ============== ============== ============== ==============
+Other figures                     Base           Attempt 1      Attempt 2      Attempt 3
+================================= ============== ============== ============== ==============
+vce_min_v at slow                 0.4625         0.4614         0.4605         0.4598
+iq_ma at tt, 27 C                 not run        8.76           9.42           9.40
+s21_db at slow, 125 C             12.30          12.29          12.90          12.89
+k_min, worst of nine points       -              2.22           2.15           2.15
+loop_gain_max, largest            0.183          not run        not run        0.194
+model EVM at 3 dB back-off, tt    15.4%          14.9%          14.7%          14.7%
+model EVM, slow                   15.3%          15.0%          14.8%          14.8%
+model EVM, fast                   15.3%          stopped        stopped        stopped
+================================= ============== ============== ============== ==============
+
+The model bench ran on the schematic core of each design at its three corners (run folders ``m-*``).
+At fast the transistor sweep of attempts 1 to 3 stopped with a time step too small near 24 ns on a Qcb unit, so no EVM was obtained there, which is a third sign that the soft divider is hard on the solver.
+
+Attempt 3 cuts AM-PM from 4.2 to 23.9 deg to 3.4 to 14.7 deg and the expansion by about 0.4 dB, and it meets 5 deg at slow, 27 and 125 C only.
+On the schematic it holds the rows gain, kfactor, p1db, main, startup, iq_typ, iq_drift, ref_stability, technique_p1db (at least 0.78 dB), technique_lift (at least 0.97 mV), return_loop and headroom, and replica_error at tt, 27 C without mismatch (0.11%).
+Its P1dB falls by up to 1.6 dB, to 10.1 dBm at slow, 125 C, and Qcb's peaks rise to 2.89 V collector-emitter and 2.16 V collector-base.
+Attempts 1 and 2 lost the solution at slow, 125 C, which shows that a high-value divider sits close to the edge of convergence there.
+
+Attempt 3 is not carried into the core.
+It has not been drawn, extracted or run with mismatch and the detector, its model sweep stopped at fast, and with its base fed from about 2.3 kohm, Qcb near its peak voltages needs a breakdown review.
+The soft divider also puts a time constant near 20 ns on CBB (2.3 kohm against the 9.6 pF bypass), which adds memory under an OFDM envelope that the memoryless model cannot show.
+The AM-PM figures themselves are settled: a run with 20 ns levels at tt, 27 C read 7.53 deg against 7.54 deg with 5 ns levels.
+
+Why the row is out of reach
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast, -40 C the phase passes 5 deg at 10.5 dBm of output in the base design and 10.7 dBm in attempt 3, where the gain still stands 2.7 and 2.4 dB above its small-signal value.
+Even with a gain held flat at its peak up to a P1dB 1 dB below it, AM-PM at P1dB would be 19.4 deg (base) and 11.6 deg (attempt 3) at fast, -40 C, and 9.0 and 4.2 deg at tt, 27 C.
+Flat gain alone therefore does not close the fast corner, whose floor with the output stage of attempt 3 is 11 to 12 deg.
+At that P1dB, Q1's transconductance contributes about -7 deg, Qcb's current transfer -3.5 deg and the input -3.4 deg, and Q1 runs into saturation with MID down to 0.08 V.
+Lowering it asks for more voltage room at the collector, from a common-base bias that does not follow VCC (one VBE plus 0.45 V) or a different harmonic termination that keeps Qcb below its breakdown.
+The ampm row and the design target of flat gain stay in signoff/pending with these figures.
