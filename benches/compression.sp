@@ -31,7 +31,7 @@ RSOURCE src rfin 50
 * it stays a schematic, since the drawn core holds the linearizer
 .subckt plain_mirror IREF BASE VCC GND
 XR1 IREF X GND rppd w=2u l=1.2u
-XQ2_01 X B2 GND GND npn13G2 Nx=1 ; ten units for the linearizer's quiescent current without its return
+XQ2_01 X B2 GND GND npn13G2 Nx=1 ; ten units, nearest to scoutpa's quiescent current, which it misses by 1.5 to 10% low without the return
 XQ2_02 X B2 GND GND npn13G2 Nx=1
 XQ2_03 X B2 GND GND npn13G2 Nx=1
 XQ2_04 X B2 GND GND npn13G2 Nx=1

@@ -253,7 +253,7 @@ Gain expansion and AM-PM
 The class-AB stage expands before it compresses.
 The compression testbench reads the expansion as the largest rise of the gain above its value at -24 dBm of input, up to the input P1dB (gain_expansion_db), AM-PM as the largest phase change over the same drives (ampm_deg), and the largest second and third harmonics over the same drives (harmonic2_max_dbc and harmonic3_max_dbc).
 Its levels are still settling, so it reads the expansion about 0.3 dB below the settled value of the record "Bias settling under a stepped tone" (make record-settling).
-The specification's stretch row for AM-PM (at most 5 deg) is missed at the cold and typical points of the fast and tt corners, and the expansion is far above the design target of 0.5 dB; both stay in signoff/pending.
+The specification's stretch row for AM-PM (at most 5 deg) is missed at 6 of 9 points (every fast point, tt at -40 and 27 C, slow at -40 C), and the expansion is far above the design target of 0.5 dB, so both stay in signoff/pending.
 
 .. include:: datasheet_points_linearity.rst
 
