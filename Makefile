@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all bench test pytest layout picture plots crossings tester pending clean
-.PHONY: records record-sweep record-ofdm record-vbc record-settling
+.PHONY: records record-sweep record-ofdm record-vbc record-settling record-evm-floor
 
 all: $(PYTHON) layout
 	signoff sim signoff/scoutpa.toml whole --corner tt --at temp=27 --out $(RUNS)/whole > $(RUNS)/whole.log 2>&1 || (tail -20 $(RUNS)/whole.log; exit 1)
@@ -76,7 +76,7 @@ tester: $(PYTHON) layout
 
 # records too long for CI, written to doc/records with their logs; a failed run is recorded and the others still run
 records:
-	status=0; for record in record-sweep record-ofdm record-vbc record-settling; do \
+	status=0; for record in record-sweep record-ofdm record-vbc record-settling record-evm-floor; do \
 		$(MAKE) --no-print-directory $$record || status=1; \
 	done; exit $$status
 
@@ -93,6 +93,10 @@ record-vbc: $(PYTHON) layout
 # each level of a 1 dB grid held twice as long as in the compression bench, at two points
 record-settling: $(PYTHON) layout
 	$(PYTHON) records/settling.py
+
+# ideal memoryless limiters through the model bench's OFDM code, no simulation
+record-evm-floor: $(PYTHON)
+	$(PYTHON) records/evm_floor.py
 
 pending:
 	@echo "open items in signoff/pending:"

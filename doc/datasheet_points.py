@@ -66,6 +66,18 @@ def compression_rows(folder):
     return rows
 
 
+MODEL_FIGURES = ["p1db_dbm", "gain_error_db", "phase_error_p1db_deg", "gain_error_backoff_db",
+                 "phase_error_backoff_deg", "evm_pct", "evm_6db_pct", "backoff_4pct_db", "acpr_db"]
+
+
+def model_rows(folder):
+    """The model bench's figures at each corner, from the folders that signoff names by corner alone."""
+    base = folder / "spec" / "model"
+    if not base.is_dir():
+        raise PointsError(f"{base} is missing: give the folder of a signoff run")
+    return [(corner, figures(base / corner / "command.log", MODEL_FIGURES)) for corner in CORNERS]
+
+
 def spread_rows(folder):
     runs = points(folder, "replica")
     rows = []
@@ -96,6 +108,7 @@ def main(arguments):
     folder = Path(arguments[0]) if arguments else DEFAULT_FOLDER
     compression = compression_rows(folder)
     spread = spread_rows(folder)
+    model = model_rows(folder)
     where = lambda corner, temperature: [corner, f"{temperature} C"]
 
     try:
@@ -122,6 +135,15 @@ def main(arguments):
                        ["Corner", "Temperature", "Peak VCE", "Peak VCB", "VCB margin to BVcbo min"],
                        [where(c, t) + [f"{f['vce_peak_v']:.2f} V", f"{f['vcb_peak_v']:.2f} V",
                                        f"{BVCBO_MIN_V - f['vcb_peak_v']:.2f} V"] for c, t, f in compression]),
+        "model": table("Model against the transistors, and the EVM it predicts, model bench, extracted layout",
+                       ["Corner", "Output P1dB", "Gain error at P1dB", "Phase error at P1dB",
+                        "Gain error 3 dB below", "Phase error 3 dB below", "EVM at 3 dB back-off",
+                        "EVM at 6 dB back-off", "Back-off for 4% EVM", "ACPR at 3 dB back-off"],
+                       [[c, f"{f['p1db_dbm']:.2f} dBm", f"{f['gain_error_db']:.3f} dB",
+                         f"{f['phase_error_p1db_deg']:+.2f} deg", f"{f['gain_error_backoff_db']:+.3f} dB",
+                         f"{f['phase_error_backoff_deg']:+.2f} deg", f"{f['evm_pct']:.1f}%",
+                         f"{f['evm_6db_pct']:.1f}%", f"{f['backoff_4pct_db']:.1f} dB", f"{f['acpr_db']:.1f} dB"]
+                        for c, f in model]),
         "spread": table("Quiescent supply current over the mismatch samples, replica testbench, extracted layout",
                         ["Corner", "Temperature", "Samples", "Mean", "Least (sample)", "Most (sample)", "Standard deviation"],
                         [where(c, t) + [str(n), f"{mean:.2f} mA", f"{low[0]:.2f} mA ({low[1]})", f"{high[0]:.2f} mA ({high[1]})",

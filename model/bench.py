@@ -19,12 +19,18 @@ from model.drift import (detector_error_db, fit_detector, fitted_drift_pct, read
                          worst_signed)
 from model.noise import (NoiseFileError, density_at, noise_share_pct, output_noise_dbm_per_hz,  # noqa: E402
                          read_noise, read_noise_parts)
-from model.ofdm import acpr_db, backoff_input_dbm, crest_factor_db, evm_pct  # noqa: E402
+from model.ofdm import acpr_db, backoff_for_evm_db, backoff_input_dbm, crest_factor_db, evm_pct  # noqa: E402
 
 FREQUENCY = 2.45e9
-SWEEP_DBM = [-24, -16, -11, -8, -5, -2, 1, 4, 8]
-SWEEP_DWELL_NS = 4
+# the sweep runs the compression bench's own levels, options and time step, so that the model fits the
+# curve that the compression rows read, and one level more above it for the OFDM stream's peaks
+COMPRESSION_DECK = ROOT / "benches" / "compression.sp"
+EXTENSION_DBM = 8
+EXTENSION_NS = 6
+# the drive holds 3 dB below the model's P1dB input, where the EVM is read, and then the P1dB input itself
+DRIVE_BACKOFF_DB = 3
 DRIVE_DWELL_NS = 10
+EVM_TARGET_PCT = 4
 CYCLES = 5
 DRIFT_TEMPS = (-40, 27, 125)
 ROOM_C = 27
@@ -121,9 +127,55 @@ def simulate(folder, name, text, outputs):
 
 
 def source(levels_dbm, dwell_ns):
-    return "\n".join([PINS, envelope([amplitude(level) for level in levels_dbm], dwell_ns),
-                      "BSOURCE src 0 V = v(env)*sin(2*pi*2.45e9*time)",
-                      "RSOURCE src rfin 50"])
+    return tone(envelope([amplitude(level) for level in levels_dbm], dwell_ns))
+
+
+def tone(envelope_line):
+    return "\n".join([PINS, envelope_line, "BSOURCE src 0 V = v(env)*sin(2*pi*2.45e9*time)", "RSOURCE src rfin 50"])
+
+
+def seconds(text):
+    """A SPICE time such as 5p, 0.5n or 63n, in seconds."""
+    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+    try:
+        if text[-1].lower() in scale:
+            return float(text[:-1]) * scale[text[-1].lower()]
+        return float(text)
+    except (ValueError, IndexError):
+        raise RunError(f"{COMPRESSION_DECK.name}: {text!r} is not a time") from None
+
+
+def compression_deck(path=COMPRESSION_DECK):
+    """(options, envelope points as (s, V) pairs, tran step and tran ceiling in s) of the compression bench."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RunError(f"{path.name}: cannot be read ({error})") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+
+    def one(pattern):
+        found = [match for match in (re.fullmatch(pattern, line, re.IGNORECASE) for line in lines) if match]
+        if len(found) != 1:
+            raise RunError(f"{path.name}: {len(found)} lines match {pattern!r}, one is expected")
+        return found[0]
+
+    options = one(r"\.options\s+(.+)").group(1)
+    fields = one(r"VENV\s+env\s+0\s+pwl\((.+)\)").group(1).split()
+    if len(fields) % 2 or len(fields) < 4:
+        raise RunError(f"{path.name}: the envelope has {len(fields)} fields, not time and value pairs")
+    try:
+        points = [(seconds(time), float(value)) for time, value in zip(fields[::2], fields[1::2])]
+    except ValueError:
+        raise RunError(f"{path.name}: the envelope holds a value that is not a number") from None
+    step, stop, start, ceiling = (seconds(field) for field in one(r"tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)").groups())
+    if start != 0 or abs(stop - points[-1][0]) > 1e-12:
+        raise RunError(f"{path.name}: the tran line does not run from 0 to the envelope's end")
+    return options, points, step, ceiling
 
 
 def held_levels(path, count, supply=False):
@@ -146,24 +198,32 @@ def held_levels(path, count, supply=False):
 
 
 def sweep(folder):
-    stop = len(SWEEP_DBM) * SWEEP_DWELL_NS
-    control = (f"save v(env) v(src) v(rfout)\ntran 8p {stop}n 0 16p\n"
+    """Held levels of the compression bench's stepped tone and of one level above it, on scoutpa alone."""
+    options, points, step, ceiling = compression_deck()
+    end = points[-1][0]
+    top = amplitude(EXTENSION_DBM)
+    points = points + [(end + 0.5e-9, top), (end + EXTENSION_NS * 1e-9, top)]
+    line = "VENV env 0 pwl(" + " ".join(f"{time * 1e9:.6g}n {value:.6g}" for time, value in points) + ")"
+    count = len(plateaus(np.array([time for time, _ in points]), np.array([value for _, value in points])))
+    control = (f"save v(env) v(src) v(rfout)\ntran {step * 1e12:.6g}p {points[-1][0] * 1e9:.6g}n 0 {ceiling * 1e12:.6g}p\n"
                "wrdata sweep.txt v(env) v(src) v(rfout)")
-    text = deck("sweep", source(SWEEP_DBM, SWEEP_DWELL_NS), control, "method=gear reltol=1e-4 klu rshunt=1e12")
-    path, = simulate(folder, "sweep", text, ["sweep.txt"])
-    return held_levels(path, len(SWEEP_DBM))
+    path, = simulate(folder, "sweep", deck("sweep", tone(line), control, options), ["sweep.txt"])
+    return held_levels(path, count)
 
 
 def drive(folder, input_dbm):
-    """Output, phase and supply current at the model's own P1dB drive, held at the corner's temperature."""
-    control = (f"save v(env) v(src) v(rfout) i(vcc)\ntran 8p {DRIVE_DWELL_NS}n 0 16p\n"
+    """Output, phase and supply current 3 dB below the model's P1dB input and at it, on the sweep's options."""
+    options, _, step, ceiling = compression_deck()
+    levels = [input_dbm - DRIVE_BACKOFF_DB, input_dbm]
+    stop = len(levels) * DRIVE_DWELL_NS
+    control = (f"save v(env) v(src) v(rfout) i(vcc)\ntran {step * 1e12:.6g}p {stop}n 0 {ceiling * 1e12:.6g}p\n"
                "wrdata drive.txt v(env) v(src) v(rfout) i(vcc)")
-    text = deck("drive", source([input_dbm], DRIVE_DWELL_NS), control, "method=gear reltol=1e-4 klu rshunt=1e12")
-    path, = simulate(folder, "drive", text, ["drive.txt"])
-    row = held_levels(path, 1, supply=True)[0]
-    if abs(row[0] - input_dbm) > 1e-3:
-        raise RunError(f"the drive held {row[0]:.4f} dBm, not the model's P1dB input {input_dbm:.4f} dBm")
-    return row
+    path, = simulate(folder, "drive", deck("drive", source(levels, DRIVE_DWELL_NS), control, options), ["drive.txt"])
+    rows = held_levels(path, len(levels), supply=True)
+    for row, level in zip(rows, levels):
+        if abs(row[0] - level) > 1e-3:
+            raise RunError(f"the drive held {row[0]:.4f} dBm, not the model's {level:.4f} dBm")
+    return rows
 
 
 def quiescent(folder):
@@ -248,7 +308,7 @@ def main():
     levels = sweep(folder)
     amplifier = Amplifier.fit(levels[:, 0], levels[:, 1], levels[:, 2])
     input_dbm, output_dbm = amplifier.p1db()
-    driven = drive(folder, input_dbm)
+    backed, driven = drive(folder, input_dbm)
     transistor_gain = driven[1] - driven[0]
     model_gain = float(amplifier.gain_db(driven[0]))
 
@@ -259,6 +319,7 @@ def main():
     saturating = amplifier.limited()
     average_input = backoff_input_dbm(saturating, 3)
     peak_margin = amplifier.top_dbm - (average_input + crest_factor_db())
+    evm_backoff_db = backoff_for_evm_db(saturating, EVM_TARGET_PCT, floor)
 
     # bias drift
     temps, supply = quiescent(folder)
@@ -277,6 +338,11 @@ def main():
     figure("gain_p1db_transistor_db", transistor_gain)
     figure("gain_p1db_model_db", model_gain)
     figure("gain_error_db", abs(model_gain - transistor_gain))
+    # model less transistors, signed
+    figure("phase_error_p1db_deg", amplifier.phase_deg(driven[0]) - driven[2])
+    figure("backoff_drive_input_dbm", backed[0])
+    figure("gain_error_backoff_db", amplifier.gain_db(backed[0]) - (backed[1] - backed[0]))
+    figure("phase_error_backoff_deg", amplifier.phase_deg(backed[0]) - backed[2])
     figure("ampm_deg", amplifier.am_pm_deg(input_dbm))
     figure("noise_floor_dbm_hz", floor)
     figure("noise_rppd_share_pct", resistor_share)
@@ -284,6 +350,8 @@ def main():
     figure("crest_factor_db", crest_factor_db())
     figure("peak_margin_db", peak_margin)
     figure("evm_pct", evm_pct(saturating, average_input, floor))
+    figure("evm_6db_pct", evm_pct(saturating, backoff_input_dbm(saturating, 6), floor))
+    figure("backoff_4pct_db", evm_backoff_db)
     figure("acpr_db", acpr_db(saturating, average_input, floor))
 
     figure("iq_ma", iq_room)

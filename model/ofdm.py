@@ -103,6 +103,17 @@ def evm_pct(amplifier, average_input_dbm, output_noise_dbm_per_hz=None, seed=NOI
     return float(100 * np.sqrt(np.sum(np.abs(error) ** 2) / np.sum(np.abs(gain * symbols) ** 2)))
 
 
+def distortion_pct(amplifier, average_input_dbm):
+    """(rms error of the whole sampled output, in band and out of band, after the best complex linear gain, in percent,
+    and the magnitude of that gain) for the stream through any envelope callable, with no noise."""
+    samples, _ = _stream()
+    x = np.sqrt(2 * IMPEDANCE * 1e-3 * 10 ** (average_input_dbm / 10)) * samples
+    y = np.asarray(amplifier(x), dtype=complex)
+    gain = np.vdot(x, y) / np.vdot(x, x)
+    error = y - gain * x
+    return float(100 * np.sqrt(np.sum(np.abs(error) ** 2) / np.sum(np.abs(gain * x) ** 2))), float(abs(gain))
+
+
 def acpr_db(amplifier, average_input_dbm, output_noise_dbm_per_hz=None, seed=NOISE_SEED):
     """Power in the worse adjacent 20 MHz channel (offset 20 MHz) against the main channel, in dB."""
     output = _output(amplifier, average_input_dbm, output_noise_dbm_per_hz, seed)
@@ -141,3 +152,15 @@ def backoff_input_dbm(amplifier, backoff_db=3):
         if high > pin_1db + 10:
             raise ValueError(f"the average output never reaches {target:.2f} dBm")
     return float(brentq(short, low, high, xtol=1e-6))
+
+
+def backoff_for_evm_db(amplifier, target_pct, output_noise_dbm_per_hz=None, low_db=0.0, high_db=30.0):
+    """Back-off (dB) from the single-tone output P1dB at which the stream's EVM falls to target_pct."""
+    def excess(backoff_db):
+        return evm_pct(amplifier, backoff_input_dbm(amplifier, backoff_db), output_noise_dbm_per_hz) - target_pct
+
+    if excess(low_db) <= 0:
+        raise ValueError(f"the EVM is already at most {target_pct:g}% at {low_db:g} dB back-off")
+    if excess(high_db) > 0:
+        raise ValueError(f"the EVM is still above {target_pct:g}% at {high_db:g} dB back-off")
+    return float(brentq(excess, low_db, high_db, xtol=1e-3))

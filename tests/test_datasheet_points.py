@@ -59,3 +59,23 @@ def test_missing_corner_fails(tmp_path):
         run.rmdir()
     with pytest.raises(PointsError, match="0 replica samples at tt, 125 C"):
         spread_rows(tmp_path)
+
+
+def model_tree(root, corners=datasheet_points.CORNERS):
+    for number, corner in enumerate(corners):
+        run = root / "spec" / "model" / corner
+        run.mkdir(parents=True)
+        (run / "command.log").write_text("".join(f"{name} = {number + 0.5}\n" for name in datasheet_points.MODEL_FIGURES))
+    return root
+
+
+def test_model_rows_by_corner(tmp_path):
+    rows = datasheet_points.model_rows(model_tree(tmp_path))
+    assert [corner for corner, _ in rows] == list(datasheet_points.CORNERS)
+    assert rows[1][1]["backoff_4pct_db"] == 1.5
+
+
+def test_model_rows_need_every_corner(tmp_path):
+    model_tree(tmp_path, datasheet_points.CORNERS[:2])
+    with pytest.raises(PointsError, match="is missing"):
+        datasheet_points.model_rows(tmp_path)

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import ofdm
 from model.amplifier import Amplifier, amplitude_from_dbm, dbm_from_amplitude
 from model.corners import worst
+from model.limiter import Clipper, Rapp, clipped_gaussian
 from model.drift import (detector_error_db, drift_pct, fit_detector, fit_drift, fitted_drift_pct, read_points,
                          worst_signed)
 from model.noise import (NoiseFileError, density_at, noise_share_pct, output_noise_dbm_per_hz, read_noise,
@@ -208,6 +209,63 @@ def test_stream_peaks_beyond_the_sweep_raise():
     amplifier = Amplifier.fit(*cubic_sweep())
     with pytest.raises(ValueError, match="above the fitted range"):
         ofdm.evm_pct(amplifier, LEVELS[-1] - 3)
+
+
+def test_backoff_for_evm():
+    limiter = Rapp(2)
+    backoff = ofdm.backoff_for_evm_db(limiter, 4)
+    assert ofdm.evm_pct(limiter, ofdm.backoff_input_dbm(limiter, backoff)) == pytest.approx(4, abs=0.01)
+    assert backoff > 3
+
+
+def test_backoff_for_evm_refuses_an_unreached_target():
+    with pytest.raises(ValueError, match="already at most"):
+        ofdm.backoff_for_evm_db(Rapp(2), 50)
+    with pytest.raises(ValueError, match="still above"):
+        ofdm.backoff_for_evm_db(Rapp(2), 1e-6, high_db=3)
+
+
+# the EVM floor of ideal limiters
+
+@pytest.mark.parametrize("smoothness", [1, 2, 3, 5, 10])
+def test_rapp_p1db_is_one_db_down(smoothness):
+    limiter = Rapp(smoothness)
+    pin, pout = limiter.p1db()
+    assert dbm_from_amplitude(abs(limiter(amplitude_from_dbm(pin)))) == pytest.approx(pout, abs=1e-9)
+    small = amplitude_from_dbm(pin - 40)
+    assert abs(limiter(small)) == pytest.approx(small, rel=1e-4)
+    assert limiter(1j * small) == pytest.approx(1j * small, rel=1e-4)
+
+
+def test_clipper_p1db_is_one_db_down():
+    clipper = Clipper(10.0)
+    pin, pout = clipper.p1db()
+    assert pout == pytest.approx(10.0)
+    assert dbm_from_amplitude(abs(clipper(amplitude_from_dbm(pin)))) - pin == pytest.approx(-1)
+
+
+def test_bussgang_limits():
+    # far above the envelope nothing is clipped; far below, the hard limiter's distortion is 4/pi - 1 of the signal
+    assert clipped_gaussian(6.0) == pytest.approx((1.0, 0.0), abs=1e-9)
+    alpha, distortion = clipped_gaussian(1e-3)
+    assert alpha == pytest.approx(np.sqrt(np.pi) / 2 * 1e-3, rel=1e-3)
+    assert distortion == pytest.approx(4 / np.pi - 1, rel=1e-3)
+
+
+def test_clipper_on_the_stream_against_bussgang():
+    clipper = Clipper()
+    average = ofdm.backoff_input_dbm(clipper, 3)
+    total, gain = ofdm.distortion_pct(clipper, average)
+    ratio = amplitude_from_dbm(20.0) / amplitude_from_dbm(average)
+    alpha, distortion = clipped_gaussian(ratio)
+    assert gain == pytest.approx(alpha, abs=0.005)
+    assert total == pytest.approx(100 * np.sqrt(distortion), abs=0.5)
+
+
+def test_limiter_floor_lies_above_the_evm_row():
+    evm = [ofdm.evm_pct(Rapp(p), ofdm.backoff_input_dbm(Rapp(p), 3)) for p in (1, 2, 3, 5, 10)]
+    assert min(evm) > 4
+    assert evm == sorted(evm)
 
 
 # corners and drift

@@ -107,7 +107,7 @@ Two commands set the project up and check it:
 | `make crossings` | each block's shortest bench at the crossing corners of signoff/crossings/crossings.toml |
 | `make tester` | the detector and replica benches at the three corners, then the VPD and ITEST limits for the production tester (doc/tester.rst) |
 | `make plots RUN="folder ..."` | redraws the datasheet's plots from run folders |
-| `make records` | the records too long for CI (fine power sweep, long OFDM record, VBC range, bias settling), written to doc/records/ |
+| `make records` | the records too long for CI (fine power sweep, long OFDM record, VBC range, bias settling) and the EVM floor of ideal limiters, written to doc/records/ |
 
 The corners are written once, in the locked limits, and the nominal operating
 point once, in benches/nominal.inc.
