@@ -141,6 +141,7 @@ def document(limiters, clipper, streams, seconds):
 
 def main():
     start = time.monotonic()
+    revision()
     command = "build/venv/bin/python records/evm_floor.py"
     try:
         limiters, clipper, streams = rows(), clipper_check(), stream_rows()

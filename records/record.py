@@ -2,6 +2,7 @@ import os
 import subprocess
 import sys
 import time
+from functools import lru_cache
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,8 +36,12 @@ def simulate(arguments, out):
     return status, text, time.monotonic() - start, " ".join(line)
 
 
+@lru_cache(maxsize=1)
 def revision():
-    """Short commit of the checkout, marked when the tree holds uncommitted changes."""
+    """Short commit of the checkout, marked when the tree holds uncommitted changes.
+
+    The first call's answer holds for the whole record, so a record that calls it before it writes
+    is not marked by its own output."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                                 check=True).stdout.strip()
