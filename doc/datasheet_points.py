@@ -1,6 +1,7 @@
 import re
 import statistics
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -70,6 +71,12 @@ MODEL_FIGURES = ["p1db_dbm", "gain_error_db", "phase_error_p1db_deg", "gain_erro
                  "phase_error_backoff_deg", "evm_pct", "evm_6db_pct", "backoff_4pct_db", "acpr_db"]
 
 
+def corner_temperatures():
+    """Each locked corner's own temperature, at which the model bench runs."""
+    with open(ROOT / "signoff" / "scoutpa.limits.toml", "rb") as stream:
+        return {corner["name"]: corner["temp"] for corner in tomllib.load(stream)["corner"]}
+
+
 def model_rows(folder):
     """The model bench's figures at each corner, from the folders that signoff names by corner alone."""
     base = folder / "spec" / "model"
@@ -109,6 +116,7 @@ def main(arguments):
     compression = compression_rows(folder)
     spread = spread_rows(folder)
     model = model_rows(folder)
+    temperatures = corner_temperatures()
     where = lambda corner, temperature: [corner, f"{temperature} C"]
 
     try:
@@ -139,7 +147,7 @@ def main(arguments):
                        ["Corner", "Output P1dB", "Gain error at P1dB", "Phase error at P1dB",
                         "Gain error 3 dB below", "Phase error 3 dB below", "EVM at 3 dB back-off",
                         "EVM at 6 dB back-off", "Back-off for 4% EVM", "ACPR at 3 dB back-off"],
-                       [[c, f"{f['p1db_dbm']:.2f} dBm", f"{f['gain_error_db']:.3f} dB",
+                       [[f"{c}, {temperatures[c]} C", f"{f['p1db_dbm']:.2f} dBm", f"{f['gain_error_db']:.3f} dB",
                          f"{f['phase_error_p1db_deg']:+.2f} deg", f"{f['gain_error_backoff_db']:+.3f} dB",
                          f"{f['phase_error_backoff_deg']:+.2f} deg", f"{f['evm_pct']:.1f}%",
                          f"{f['evm_6db_pct']:.1f}%", f"{f['backoff_4pct_db']:.1f} dB", f"{f['acpr_db']:.1f} dB"]

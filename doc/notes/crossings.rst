@@ -62,4 +62,4 @@ In the sign-off run of commit 0dadb0f the planted Rref fault (tests/faults/rref_
 A 100 Gohm shunt with KLU held the fault at all three corners but lost the clean bench at slow.
 On the sparse solver, with the same tolerances and the 1 Tohm shunt, the clean bench converged at tt, slow and fast, at ss_bcs_high, ff_wcs_low and ss_bcs_low, with the same figures as with KLU (drift 2.29% at slow and ff_wcs_low, least VCE 0.4625 V at slow and 0.459 V at ss_bcs_low), and the faulty copy missed iq_drift at fast with 26.2%.
 These were signoff sim runs on copies of the project outside build/, and each run took about 2.5 times as long as with KLU.
-The quiescent bench now uses the sparse solver.
+The quiescent bench then used the sparse solver. It now uses KLU with a pivot tolerance of 1e-2, which converged at tt, slow, fast and ss_bcs_low on the clean bench and at tt, slow and fast with the planted rref fault, with the same figures as the sparse solver to the last printed digit, in about half the time (direct ngspice runs of copies of the run folders of the 8-core clean-clone sign-off of commit cae1a5b, not kept).
