@@ -5,10 +5,9 @@
 
 * rshunt gives every node a 1 Tohm path to ground, without which an npn13G2 of the replica bank stalled the
 * operating point of the extracted core at some corners and mismatch samples
-* klu with a pivot tolerance of 1e-2: at the default tolerance klu lost the operating point of the planted
-* rref fault at fast; with 1e-2 it converged at tt, slow and fast, clean and with that fault, with the same
-* figures as the sparse solver in about half its time
-.options method=gear reltol=1e-5 abstol=1e-12 rshunt=1e12 klu pivrel=1e-2
+* sparse solver: klu lost the operating point of the planted rref fault at fast, and a 100 gohm shunt
+* that mended that lost the clean bench at slow
+.options method=gear reltol=1e-5 abstol=1e-12 rshunt=1e12
 
 * normal mode
 VCC vcc 0 {vdd}

@@ -218,3 +218,22 @@ it. Where the covering run belongs to a later part, the row says so.
        commit 79ff959: 70.9 minutes under taskset -c 0,1 and 132.9
        CPU-minutes on 8 cores alone, inside both aims; the budget note's
        table
+   * - DR19
+     - The model fitted its own short sweep (nine levels of 4 ns, gear,
+       16 ps ceiling), on which the bias was still moving and the tone was
+       coarsely integrated, and was judged only at its own P1dB drive, made
+       the same way. Its curve sat off the compression bench's levels by up
+       to 0.69 dB of gain and 2.3 deg of phase, and its own row could not
+       show it.
+     - degrades margin; the model's EVM and curve could not stand as
+       predictions
+     - The model's sweep runs the compression bench's own levels, options
+       and time step, read from its deck, with one level above, and the
+       drive holds a second level 3 dB below the model's P1dB. The bench
+       prints its gain and phase error at both drive levels, and the model
+       note holds the comparison with the compression levels at each
+       corner.
+     - the sign-off run of the clean-clone .ci/run of commit 88e1d03
+       under taskset -c 0,1: the model within 0.021 dB and 0.34 deg of the
+       compression levels up to P1dB at every corner, and within 0.07 dB
+       and 0.04 deg at the drives it did not fit; the model note

@@ -201,3 +201,40 @@ On trap its sweep at fast stopped with a time step too small on a core npn13G2 a
 Against a sweep held to 3 ps steps at tt, its present sweep reads the gain 0.13 to 0.16 dB low at -24 and -16 dBm and 0.43 to 0.50 dB high from 1 to 8 dBm, with the phase 2 to 6 deg low, which the model's own accuracy work has to take up.
 
 The detector measurement now fails when the levels of a run are not held equally long, since a run that stops inside its last level still ends on a shorter plateau that the settling check alone would pass.
+
+Runs of commits 88e1d03 and cae1a5b
+-----------------------------------
+
+Commit 88e1d03 carries the model bench that sweeps the compression bench's own levels and holds a second drive level; cae1a5b changes only a record script after it.
+The clean clone of 88e1d03 ran under `taskset -c 0,1` while `make record-vbc` ran on the other six cores; that of cae1a5b ran on 8 cores alone afterwards.
+
+=============================== ================ ================
+Figure                          cae1a5b, 8 cores 88e1d03, 2 cores
+=============================== ================ ================
+`make test` wall time           1887 s           4971 s
+`make test` CPU-minutes         158.9            153.8
+crossing_ss_bcs wall time       340 s
+pa_core wall time               213 s
+scoutpa wall time               1500 s           4648 s
+=============================== ================ ================
+
+================ ====== ================ ================
+Bench            Runs   cae1a5b, 8 cores 88e1d03, 2 cores
+================ ====== ================ ================
+compression      9      44.6             45.4
+replica          270    19.6             21.9
+whole            9      22.5             19.5
+detector         3      19.0             21.7
+model            3      22.7             17.5
+quiescent        3      6.9              7.5
+sparam           9      0.8              0.7
+refloop          9      0.1              0.1
+Rref fault       3      7.8
+================ ====== ================ ================
+
+Both passed with SIGNOFF PASS for crossing_ss_bcs, pa_core and scoutpa and every planted fault caught.
+The two-core run is inside the project's 90 minutes, but both runs are over its 150 CPU-minutes, so the budget is open again in signoff/pending.
+The model grew by 12.7 run-minutes on 8 cores (10.0 in the 8-core run of 79ff959): its sweep of the compression bench's 69 ns at a 5 ps ceiling costs about as much as a compression run, and the drive holds 20 ns instead of 10.
+The compression and whole decks did not change, yet ran 12% and 26% longer on 8 cores than in the 8-core run of 79ff959, so part of the rise is the machine's, which these two runs cannot separate from the model's.
+One cut was tried and withdrawn: KLU for the quiescent bench lost the planted rref fault's operating point at slow and fast in the 8-core clean-clone run of commit 82de7d2, which ended in SIGNOFF FAIL (the crossings note).
+A 16 ps ceiling for the detector bench was tried on a copy of its tt run and took 506 s of wall time against about 380 s for the 8 ps run in the 8-core sign-off, so it was dropped.

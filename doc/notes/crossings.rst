@@ -62,4 +62,16 @@ In the sign-off run of commit 0dadb0f the planted Rref fault (tests/faults/rref_
 A 100 Gohm shunt with KLU held the fault at all three corners but lost the clean bench at slow.
 On the sparse solver, with the same tolerances and the 1 Tohm shunt, the clean bench converged at tt, slow and fast, at ss_bcs_high, ff_wcs_low and ss_bcs_low, with the same figures as with KLU (drift 2.29% at slow and ff_wcs_low, least VCE 0.4625 V at slow and 0.459 V at ss_bcs_low), and the faulty copy missed iq_drift at fast with 26.2%.
 These were signoff sim runs on copies of the project outside build/, and each run took about 2.5 times as long as with KLU.
-The quiescent bench then used the sparse solver. It now uses KLU with a pivot tolerance of 1e-2, which converged at tt, slow, fast and ss_bcs_low on the clean bench and at tt, slow and fast with the planted rref fault, with the same figures as the sparse solver to the last printed digit, in about half the time (direct ngspice runs of copies of the run folders of the 8-core clean-clone sign-off of commit cae1a5b, not kept).
+The quiescent bench now uses the sparse solver.
+
+KLU for the quiescent bench, withdrawn
+--------------------------------------
+
+To cut CI time, commit 82de7d2 put the quiescent bench on KLU with a pivot tolerance of 1e-2.
+Direct ngspice runs of copies of the run folders of the 8-core clean-clone sign-off of commit cae1a5b printed the same figures as the sparse solver, in about half the time, at tt, slow, fast and ss_bcs_low, clean and with the planted rref fault.
+Those trials compared only the printed figures and did not read ngspice's error output.
+In the 8-core clean-clone sign-off of commit 82de7d2 the operating point of the planted rref fault failed at slow and fast (Transient op failed, timestep too small), so iq_drift gave no value there, the fault was not caught and scoutpa ended in SIGNOFF FAIL.
+The stderr of the trials shows the same failure at slow and fast with the fault, so the figures they printed there were stale.
+Cause: KLU, even with the wider pivot tolerance, loses the operating point of the faulty circuit at slow and fast, as it did at fast at the default tolerance, while the clean circuit converges; why it does was not found.
+Fix: the bench is back on the sparse solver, and a solver trial now counts only runs whose error output is clean.
+

@@ -1,7 +1,7 @@
 Behavioural model
 =================
 
-The model is memoryless. The complex gain of the amplifier is a function of the available input power alone, with gain and phase each a cubic spline against input power in dBm, fitted to a coarse single-tone sweep made on the extracted core at the run's own corner.
+The model is memoryless. The complex gain of the amplifier is a function of the available input power alone, with gain and phase each a cubic spline against input power in dBm, fitted to a single-tone sweep made on the extracted core at the run's own corner.
 The spline has zero slope at the lowest level, where the stage is flat.
 Below the lowest level the small-signal gain and phase hold, and above the top level the envelope path holds the top level's output amplitude and phase.
 A query of gain or phase outside the fitted range is an error.
@@ -16,8 +16,9 @@ The command bench (model/bench.py) makes five ngspice runs at the corner it is g
 ============ ===================================================================================
 Run          Content
 ============ ===================================================================================
-sweep        nine held levels of a 2.45 GHz tone, -24 to 8 dBm available, 4 ns each
-drive        one level at the model's own input P1dB, held 10 ns, with the supply current
+sweep        the compression bench's eleven held levels, -24 to 4 dBm available in 63 ns, with its
+             options and time step, then one level of 8 dBm held 6 ns
+drive        10 ns 3 dB below the model's own input P1dB, then 10 ns at it, with the supply current
 noise        ngspice .noise at the output, 2.44 to 2.46 GHz, KLU off, each device's part kept
 quiescent    operating points at -40, 27 and 125 C, no RF, sparse solver
 detector     pa_shell alone, seven output levels of 40 ns at -40, 27 and 125 C
@@ -26,12 +27,16 @@ detector     pa_shell alone, seven output levels of 40 ns at -40, 27 and 125 C
 The sweep, drive, noise and quiescent runs simulate scoutpa with the extracted core and the schematic shell.
 Each run's log ends with the CPU time that ngspice took.
 
-The sweep ends 7.75 dB above the input P1dB at tt (0.25 dBm), so the OFDM stream's peaks stay inside the fitted range.
-The bench prints this distance as peak_margin_db, the top level less the stream's peak input at the back-off level.
+The sweep reads its levels, its .options line (trap, reltol 5e-5, KLU with a pivot tolerance of 1e-2) and its tran line (5 ps step and ceiling) from the compression bench's deck (benches/compression.sp) each time it runs, so the model fits the same stepped tone, held as long, that the compression rows read, and a change of that deck reaches the model without an edit here.
+The bench stops if the deck holds more or fewer than one such line, or a field it cannot read.
+The drive uses the same options and time step.
+The 8 dBm level above the deck's top keeps the OFDM stream's peaks inside the fitted range at most corners; the bench prints the distance as peak_margin_db, the top level less the stream's peak input at the back-off level.
 
-The drive level is the model's P1dB input itself, which lies between the fitted levels (0.75 dB from the nearest at tt).
-The bench stops if the drive's held level differs from it by more than 0.001 dB.
-gain_error_db is the difference between the model's gain and the transistors' gain there, and icc_rf_ma is the mean supply current over the last five cycles of the drive.
+The drive's two levels are the model's input P1dB less 3 dB, where the EVM of the evm row is read, and the input P1dB itself; neither is one of the fitted levels.
+The bench stops if a held level differs from its aim by more than 0.001 dB.
+gain_error_db, the row model_gain, is the magnitude of the model's gain less the transistors' gain at the P1dB level.
+phase_error_p1db_deg, gain_error_backoff_db and phase_error_backoff_deg are the signed errors, model less transistors, at the P1dB level and at the level 3 dB below it (whose input is printed as backoff_drive_input_dbm).
+icc_rf_ma is the mean supply current over the last five cycles of the P1dB level, which now follows 10 ns of the lower level.
 
 OFDM test signal
 ----------------
@@ -47,6 +52,7 @@ Cyclic prefix       16 samples
 Record              200 symbols, seed 2450, noise seed 1
 Crest factor        9.6 dB (peak to average of the stream)
 Back-off            average output 3 dB below the single-tone output P1dB
+Also printed        EVM at 6 dB back-off, and the back-off where it is 4%
 =================== ====================================================
 
 The best complex linear gain is removed before the subcarriers are demodulated, and the output noise floor from the .noise run is added as white noise.
@@ -87,8 +93,70 @@ At tt, 27 C (build/run/model-tt) it is 50.4%.
 The largest parts are XRB1 of pa_linearizer (89 ohm into Q1's base, 24.5%), XRIN of pa_cascode (150 ohm across the input, 10.3%), XR2 of pa_linearizer (7.7%) and XR3 of pa_linearizer (5.7%).
 The 50 ohm source makes 31.3% and the transistors together about 16%.
 
-Results
--------
+The model over its whole curve
+------------------------------
+
+Before the sweep took the compression bench's levels, it held nine levels of 4 ns each on gear at reltol 1e-4 with a 16 ps ceiling.
+At the same corner and temperature the compression bench's levels then sat off the model's curve by up to 0.69 dB of gain (fast, 125 C, -4 dBm of input, the top of the expansion) and 2.3 deg of phase (slow, -40 C, 4 dBm), in the clean-clone sign-off of commit d063f8f.
+Two causes added up: the bias was still moving at the end of the 4 ns levels (the return mirror's gate settles with about 5 ns, record "Bias settling under a stepped tone"), and gear with a 16 ps ceiling integrates the tone coarsely: a trial of that sweep at one corner against a 3 ps reference, whose folder was not kept, read the gain at 1 to 8 dBm 0.43 to 0.50 dB high and the phase 2 to 6 deg low.
+The model's own row could not see this, because the drive run used the same short levels and the same integration, and the gain at P1dB agreed.
+
+The sweep now runs the compression bench's own levels and integration, so the two read the same curve.
+The drive at 3 dB below P1dB is the check at a drive that the model did not fit; its aim, with the comparison below, is a gain within 0.25 dB and a phase within 1 deg over the curve up to P1dB.
+
+Comparison with the compression bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each model corner runs at its own temperature, so the model at tt, slow and fast is set against the compression levels at tt, 27 C, slow, -40 C and fast, 125 C.
+The tables give the model's gain and phase at each compression level, less the bench's, from the sign-off run of the clean-clone .ci/run of commit 88e1d03 under taskset -c 0,1 (build/signoff/scoutpa), extracted core, made by doc/model_comparison.py from the model's sweep waveform and the compression bench's waveform of the same run.
+The phase of each bench level is brought onto the model's turn of 360 deg before the difference.
+
+.. include:: model_comparison.rst
+
+Up to the bench's input P1dB the model lies within 0.021 dB of gain and 0.34 deg of phase of the compression levels at every corner, and within 0.062 dB and 0.71 deg over all levels up to 4 dBm, so the aim of 0.25 dB and 1 deg is reached at every corner, from 0.69 dB and 2.3 deg before.
+At the levels that the model fits, its sweep and the compression bench run the same deck lines, so what remains comes from the spline and from the compression bench's second copy, the plain mirror, which shares its time step; the phase difference grows with drive, to 0.7 deg at 4 dBm.
+
+The drive levels that the model did not fit give, in the same run (model less transistors):
+
+============ =============== ================= ===================== =======================
+Corner       Gain at P1dB    Phase at P1dB     Gain 3 dB below P1dB  Phase 3 dB below P1dB
+============ =============== ================= ===================== =======================
+tt, 27 C     -0.018 dB       -0.015 deg        +0.044 dB             +0.012 deg
+slow, -40 C  -0.011 dB       -0.014 deg        +0.062 dB             -0.032 deg
+fast, 125 C  -0.028 dB       -0.008 deg        +0.051 dB             +0.017 deg
+============ =============== ================= ===================== =======================
+
+The drive holds each level 10 ns from a standing start, shorter than the compression levels' history, and still meets the model within 0.07 dB and 0.04 deg.
+gain_error_db, the row model_gain, went from 0.04 to 0.12 dB (clean-clone sign-off of 79ff959) to 0.011 to 0.028 dB.
+
+EVM against back-off
+--------------------
+
+The stretch row evm reads the EVM at 3 dB back-off, the stream's average output 3 dB below the single-tone output P1dB.
+The bench prints beside it the EVM at 6 dB back-off (evm_6db_pct) and the back-off at which the predicted EVM falls to 4% (backoff_4pct_db), found by Brent's method between 0 and 30 dB of back-off, with the output noise floor added as in evm_pct.
+The datasheet's table "Model against the transistors, and the EVM it predicts" gives them at the three corners.
+
+In the sign-off run of the clean-clone .ci/run of commit 88e1d03 under taskset -c 0,1 (build/signoff/scoutpa), the EVM at 3 dB back-off is 14.93 to 15.23%, at 6 dB back-off 7.14 to 7.73%, and it falls to 4% only at 17.5 dB (slow, -40 C) to 19.4 dB (fast, 125 C) of back-off.
+The back-off is so deep because the gain expands before it compresses, by 3.0 to 3.3 dB at the three model corners (gain_expansion_db of the compression bench in the same run): the gain rises from -24 dBm of input up to -8.5 to -4.5 dBm, and 17 dB below P1dB the stream's peaks, 9.6 dB above its average, still reach into that rise.
+Flat gain below compression is the lever; the linearizer note records the three attempts at it, and the floor below bounds what flat gain alone can give.
+
+EVM floor
+~~~~~~~~~
+
+The record "EVM floor of ideal limiters" (make record-evm-floor, doc/records) passes the bench's own stream through ideal memoryless limiters of Rapp's form with no AM-PM, each read at 3 dB back-off from its own output P1dB as the row is.
+Smoothness 1, 2, 3, 5 and 10 give 5.32, 8.94, 11.09, 12.98 and 13.98% (record at commit cae1a5b, model code alone, no simulation).
+So no memoryless amplifier meets 4% at 3 dB back-off with this stream, however flat its gain below compression: at that back-off the stream's rms envelope is 0.71 of the P1dB tone's peak, so for a Rayleigh envelope exp(-2), or 13.5%, of its samples lie above the P1dB tone's amplitude, where the gain is already 1 dB down.
+The record checks the code against Bussgang's closed form for an ideal clipper on a complex Gaussian envelope (gain 0.8762 against 0.8780, total distortion 17.56% against 17.28%), and finds the EVM over the used subcarriers 80% of the total distortion, the rest falling outside the channel.
+The section Linearity: flat gain to P1dB of scoutpa architecture gives 5.0 to 13% for the same limiters with a 10 dB crest-factor stream.
+The project's figures are 0.3 to 1.0 points higher; the record shows that neither the crest factor (9.6 to 11.9 dB, at most 0.4 points), nor the back-off taken at the input (at most 0.17 points), nor the reference gain explains it, and the architecture does not give its stream or EVM definition, so the difference stays unexplained.
+pytest holds the floor: tests/test_model.py asserts that every limiter lies above 4% and that the EVM rises with the smoothness.
+
+Results of the earlier sweep
+----------------------------
+
+These figures were made before the sweep took the compression bench's levels, with nine levels of 4 to 6 ns on gear.
+The noise, quiescent and detector runs have not changed since; the amplifier and EVM figures are superseded by those of the section above.
+
 
 The figures below come from one signoff sim run of the bench at tt, 1.5 V and 27 C (build/run/model-tt), made with a copy of the configuration that lists the bench.
 The amplifier, noise and quiescent figures come from the extracted core with the schematic shell, and the detector figures from the schematic shell alone.
@@ -131,6 +199,22 @@ The VPD line bends, because the detector's slope grows from 3.7 mV/dB between -4
 
 Run time
 --------
+
+In the sign-off run of the clean-clone .ci/run of commit 88e1d03 under taskset -c 0,1 (build/signoff/scoutpa) the runs' logs record these CPU times, in seconds; the two-core run had a record (make record-vbc) running on the other six cores, so they hold some contention:
+
+=========== ====== ====== ======
+Run         tt     slow   fast
+=========== ====== ====== ======
+sweep       220.2  245.7  230.4
+drive       66.2   74.8   80.2
+noise       5.3    3.4    6.8
+quiescent   8.3    10.5   18.8
+detector    23.6   21.1   23.8
+total       323.6  355.5  360.0
+=========== ====== ====== ======
+
+The sweep of the compression bench's levels costs about twice the earlier short sweep, and the drive's second level about 30 s more.
+The tables below are those of the earlier sweep.
 
 The bench must stay under about 300 s of one core for a run at tt.
 The CPU times below are those that the runs' logs record, for three runs of the bench at tt.
