@@ -68,10 +68,10 @@ KLU for the quiescent bench, withdrawn
 --------------------------------------
 
 To cut CI time, commit 82de7d2 put the quiescent bench on KLU with a pivot tolerance of 1e-2.
-Direct ngspice runs of copies of the run folders of the 8-core clean-clone sign-off of commit cae1a5b printed the same figures as the sparse solver, in about half the time, at tt, slow, fast and ss_bcs_low, clean and with the planted rref fault.
+Direct ngspice runs of copies of the run folders of the 8-core clean-clone sign-off of commit cae1a5b printed the same figures as the sparse solver, in about half the time, at tt, slow, fast and ss_bcs_low, clean and with the planted rref fault (with the fault at slow and fast those figures were stale, see below).
 Those trials compared only the printed figures and did not read ngspice's error output.
 In the 8-core clean-clone sign-off of commit 82de7d2 the operating point of the planted rref fault failed at slow and fast (Transient op failed, timestep too small), so iq_drift gave no value there, the fault was not caught and scoutpa ended in SIGNOFF FAIL.
 The stderr of the trials shows the same failure at slow and fast with the fault, so the figures they printed there were stale.
 Cause: KLU, even with the wider pivot tolerance, loses the operating point of the faulty circuit at slow and fast, as it did at fast at the default tolerance, while the clean circuit converges; why it does was not found.
-Fix: the bench is back on the sparse solver, and a solver trial now counts only runs whose error output is clean.
+Fix: the bench is back on the sparse solver; a solver trial has to read ngspice's error output as well as its figures.
 
