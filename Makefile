@@ -10,6 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 .PHONY: records record-sweep record-ofdm record-vbc record-settling record-evm-floor
 
 all: $(PYTHON) layout
+	mkdir -p $(RUNS)
 	signoff sim signoff/scoutpa.toml whole --corner tt --at temp=27 --out $(RUNS)/whole > $(RUNS)/whole.log 2>&1 || (tail -20 $(RUNS)/whole.log; exit 1)
 	@grep -hE '^[a-z_0-9]+ = ' $(RUNS)/whole/spec/whole/*/run.log
 

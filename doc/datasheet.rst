@@ -121,7 +121,7 @@ Pins
    * - VBC
      - analog in
      - bias control, sets IREF at 3.0 mA/V, 100 kohm to GND on chip
-     - 0.10 to 0.30 V, nominal 0.25 V
+     - 0.25 V, where every row holds (see `VBC range`_); the reference loop is stable from 0.10 to 0.30 V
    * - TEST
      - logic in
      - high selects test mode
@@ -266,7 +266,8 @@ The EVM is that of a 64-QAM OFDM stream of 20 MHz with a 9.6 dB crest factor, pr
 The table comes from the sign-off run of the clean-clone .ci/run of commit 88e1d03 under taskset -c 0,1 (build/signoff/scoutpa).
 The model lies within 0.03 dB and 0.02 deg of the transistors at P1dB and within 0.07 dB and 0.04 deg 3 dB below it, and within 0.07 dB and 0.71 deg of every compression level up to 4 dBm (the design note "Behavioural model", section The model over its whole curve).
 The EVM misses the stretch row at every corner.
-Ideal memoryless limiters with no AM-PM give 5.3 to 14.0% with the same stream at 3 dB back-off (record "EVM floor of ideal limiters"), so the row lies below what any memoryless amplifier reaches.
+Ideal memoryless limiters with no AM-PM that are flat from small signal up to compression give 5.3 to 14.0% with the same stream at 3 dB back-off (record "EVM floor of ideal limiters").
+Curves that meet 4% exist, with a gain plateau 0.8 to 0.95 dB under the small-signal gain, but that shape would break the p1db and main rows (DR22 of the design review table), so the row is out of reach within the locked rows.
 
 .. include:: datasheet_points_model.rst
 

@@ -1,4 +1,5 @@
 import numpy as np
+from scipy.optimize import brentq
 from scipy.special import erfc
 
 from .amplifier import amplitude_from_dbm, dbm_from_amplitude
@@ -57,3 +58,48 @@ def clipped_gaussian(ratio):
     power = 1 - np.exp(-ratio ** 2)
     alpha = power + np.sqrt(np.pi) / 2 * ratio * erfc(ratio)
     return float(alpha), float((power - alpha ** 2) / alpha ** 2)
+
+
+class Shaped:
+    """Memoryless curve whose small-signal gain steps down to a plateau well below compression, no AM-PM.
+
+    The gain in dB is -step_db / (1 + exp(-(Pin - knee_dbm) / width_db)) plus Rapp's compression of the given
+    smoothness and saturated output. With step_db near 0.9 dB the 1 dB criterion is met only 0.05 to 0.1 dB
+    into the compression, so P1dB lands early on the curve and the stream at 3 dB back-off from it stays
+    nearly linear, though the gain near P1dB is 0.9 dB under the small-signal gain.
+    """
+
+    def __init__(self, step_db, knee_dbm, smoothness, saturation_dbm=20.0, width_db=2.0):
+        if not 0 <= step_db < 1:
+            raise ValueError(f"the step must lie in [0, 1) dB to leave a 1 dB point, not {step_db}")
+        self.step_db = float(step_db)
+        self.knee_dbm = float(knee_dbm)
+        self.width_db = float(width_db)
+        self.limiter = Rapp(smoothness, saturation_dbm)
+
+    def step_gain(self, input_dbm):
+        """Linear gain factor of the step alone at this input (dBm)."""
+        argument = np.clip(-(np.asarray(input_dbm, dtype=float) - self.knee_dbm) / self.width_db, -700, 700)
+        return 10 ** (-self.step_db / (1 + np.exp(argument)) / 20)
+
+    def gain_db(self, input_dbm):
+        amplitude = amplitude_from_dbm(input_dbm)
+        return float(20 * np.log10(np.abs(self(np.array([amplitude]))[0]) / amplitude))
+
+    def __call__(self, x):
+        x = np.asarray(x, dtype=complex)
+        with np.errstate(divide="ignore"):
+            level = dbm_from_amplitude(np.maximum(np.abs(x), 1e-300))
+        return self.limiter(x) * self.step_gain(level)
+
+    def p1db(self):
+        """(input dBm, output dBm) where the gain first falls 1 dB below its small-signal value."""
+        small = self.gain_db(self.knee_dbm - 40)
+        grid = np.arange(self.knee_dbm - 40, self.knee_dbm + 60, 0.01)
+        gains = np.array([self.gain_db(level) for level in grid])
+        below = np.nonzero(gains <= small - 1)[0]
+        if len(below) == 0:
+            raise ValueError("the curve never falls 1 dB below its small-signal gain")
+        index = below[0]
+        input_dbm = brentq(lambda level: self.gain_db(level) - small + 1, grid[index - 1], grid[index], xtol=1e-9)
+        return float(input_dbm), float(input_dbm + self.gain_db(input_dbm))

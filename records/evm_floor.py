@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from model import ofdm  # noqa: E402
 from model.amplifier import amplitude_from_dbm  # noqa: E402
-from model.limiter import Clipper, Rapp, clipped_gaussian  # noqa: E402
+from model.limiter import Clipper, Rapp, Shaped, clipped_gaussian  # noqa: E402
 from record import log, revision, table, title, write  # noqa: E402
 
 SMOOTHNESS = [1, 2, 3, 5, 10]
@@ -20,6 +20,12 @@ EVM_LIMIT_PCT = 4
 REVIEW_PCT = {1: "5.0", 10: "13"}
 # other streams: the bench's seed and length, two more seeds, and a ten times longer record
 STREAMS = [(ofdm.SEED, ofdm.SYMBOLS), (1, ofdm.SYMBOLS), (2, ofdm.SYMBOLS), (ofdm.SEED, 10 * ofdm.SYMBOLS)]
+# curves whose gain steps down to a plateau, as (step dB, smoothness); the knee sits KNEE_BELOW_DB under the
+# P1dB drive and the plateau is read from PLATEAU_BELOW_DB under it up to P1dB
+SHAPES = [(0.8, 2), (0.9, 2), (0.95, 2), (0.8, 3), (0.9, 3), (0.95, 3)]
+KNEE_BELOW_DB = 28
+PLATEAU_BELOW_DB = 20
+KNEE_WIDTH_DB = 1.5
 
 
 def use_stream(seed, symbols):
@@ -56,6 +62,26 @@ def rows():
     return found
 
 
+def shaped_rows():
+    use_stream(*STREAMS[0])
+    found = []
+    for step, smoothness in SHAPES:
+        # the knee follows the P1dB drive, which the step itself moves
+        knee = 0.0
+        for _ in range(3):
+            curve = Shaped(step, knee, smoothness, width_db=KNEE_WIDTH_DB)
+            knee = curve.p1db()[0] - KNEE_BELOW_DB
+        curve = Shaped(step, knee, smoothness, width_db=KNEE_WIDTH_DB)
+        pin_1db, pout_1db = curve.p1db()
+        plateau = [curve.gain_db(level) for level in np.arange(pin_1db - PLATEAU_BELOW_DB, pin_1db, 0.05)]
+        small = curve.gain_db(knee - 20)
+        average_input = ofdm.backoff_input_dbm(curve, BACKOFF_DB)
+        found.append({"step": step, "p": smoothness, "pin": pin_1db, "pout": pout_1db,
+                      "spread": max(plateau) - min(plateau), "plateau": small - max(plateau),
+                      "evm": ofdm.evm_pct(curve, average_input)})
+    return found
+
+
 def clipper_check():
     """The ideal clipper on the stream against Bussgang's closed form for a complex Gaussian envelope."""
     use_stream(*STREAMS[0])
@@ -78,7 +104,7 @@ def stream_rows():
     return found
 
 
-def document(limiters, clipper, streams, seconds):
+def document(limiters, clipper, streams, shaped, seconds):
     low, high = limiters[0], limiters[-1]
     body = [[f"{row['p']:g}", f"{row['pin']:.2f}", f"{row['pout']:.2f}", f"{row['input']:.2f}", f"{row['evm']:.2f}",
              f"{row['total']:.2f}", f"{row['input_ref']:.2f}", f"{row['small_ref']:.2f}"] for row in limiters]
@@ -97,9 +123,13 @@ def document(limiters, clipper, streams, seconds):
         "linear gain is removed. No noise is added.",
         f"The EVM at {BACKOFF_DB} dB back-off is {low['evm']:.2f} % for smoothness {low['p']:g} and {high['evm']:.2f} % "
         f"for smoothness {high['p']:g}. "
-        + (f"Every limiter is above the evm row's {EVM_LIMIT_PCT:g} %, so no memoryless amplifier, however flat its "
-           "gain below compression, meets the row with this stream." if above else
+        + (f"Every limiter is above the evm row's {EVM_LIMIT_PCT:g} %, so no curve that is flat from small signal up "
+           "to compression meets the row with this stream." if above else
            f"Not every limiter is above the evm row's {EVM_LIMIT_PCT:g} %."),
+        "That holds for Rapp's family alone. A curve whose gain steps down by most of a dB to a plateau well below "
+        f"compression can meet it ({sum(row['evm'] <= EVM_LIMIT_PCT for row in shaped)} of the {len(shaped)} curves "
+        f"in the section below, from {min(row['evm'] for row in shaped):.2f} %), because the 1 dB criterion then "
+        "places P1dB only a tenth of a dB into the compression.",
         title("Limiters", "-"),
         "Input and output P1dB are those of the limiter with a saturated output of 20 dBm and unity gain. "
         "Total is the error of the whole sampled output, in band and out of band, after the best linear gain. "
@@ -107,6 +137,20 @@ def document(limiters, clipper, streams, seconds):
         "Small-signal reference takes the error against the limiter's small-signal gain instead of the best linear gain.",
         table(["Smoothness", "Input P1dB (dBm)", "Output P1dB (dBm)", "Average input (dBm)", "EVM (%)", "Total (%)",
                "Input reference (%)", "Small-signal reference (%)"], body),
+        title("Curves with a plateau", "-"),
+        f"Each curve is the product of a Rapp limiter (saturated output 20 dBm) and a gain step of the given size, "
+        f"a logistic in dB against input power {KNEE_WIDTH_DB:g} dB wide, centred {KNEE_BELOW_DB} dB under the "
+        f"curve's own input P1dB, with no AM-PM. Plateau spread is the range of the gain from {PLATEAU_BELOW_DB} dB "
+        "under the P1dB input up to it, and plateau drop the small-signal gain less the plateau's highest gain. "
+        "Such a curve meets the evm row only by where its 1 dB point falls. Its plateau lies within a tenth or two "
+        "of a dB of the 1 dB criterion, so a plateau that wanders by 0.2 dB sets P1dB at its first dip, up to 14 dB "
+        "early, and the plateau takes 0.8 to 0.95 dB from the gain that the main row reads at -10 dBm, where the design "
+        "review table (DR22) gives scoutpa 0.63 dB of margin at slow, 125 C. The shape would break the p1db and main rows, so the evm row is out "
+        "of reach within the locked rows, and the shape is not a design target.",
+        table(["Step (dB)", "Smoothness", "Input P1dB (dBm)", "Output P1dB (dBm)", "Plateau drop (dB)",
+               "Plateau spread (dB)", "EVM (%)"],
+              [[f"{row['step']:g}", f"{row['p']:g}", f"{row['pin']:.2f}", f"{row['pout']:.2f}",
+                f"{row['plateau']:.2f}", f"{row['spread']:.2f}", f"{row['evm']:.2f}"] for row in shaped]),
         title("Check against a closed form", "-"),
         "An ideal envelope clipper, the limit of large smoothness, on a complex Gaussian envelope has Bussgang's "
         "closed form: with the clip amplitude r times the rms envelope, the output power is 1 - exp(-r^2) of the "
@@ -132,7 +176,7 @@ def document(limiters, clipper, streams, seconds):
         table(["Seed", "Symbols", "Crest factor (dB)", f"EVM, smoothness {low['p']:g} (%)",
                f"EVM, smoothness {high['p']:g} (%)"], variants),
         "That paragraph gives neither its stream nor its EVM definition, so the difference stays unexplained. "
-        "It does not change the conclusion: the floor lies above the row at every smoothness.",
+        "It does not change the conclusion: the floor of Rapp's family lies above the row at every smoothness.",
         title("Run", "-"),
         f"The record was made by ``make record-evm-floor`` at commit {revision()} in {seconds:.0f} s. "
         "It runs no simulation; every figure is from the model bench's OFDM code and the limiters alone.",
@@ -144,7 +188,7 @@ def main():
     revision()
     command = "build/venv/bin/python records/evm_floor.py"
     try:
-        limiters, clipper, streams = rows(), clipper_check(), stream_rows()
+        limiters, clipper, streams, shaped = rows(), clipper_check(), stream_rows(), shaped_rows()
     except (OSError, ValueError) as error:
         write("evm_floor.rst", "\n\n".join([title("EVM floor of ideal limiters"),
                                            f"The record failed at commit {revision()}, so it holds no result.",
@@ -152,8 +196,10 @@ def main():
         log("evm_floor", command, 1, time.monotonic() - start, f"record-evm-floor: {error}")
         sys.exit(f"record-evm-floor: {error}")
     seconds = time.monotonic() - start
-    write("evm_floor.rst", document(limiters, clipper, streams, seconds))
+    write("evm_floor.rst", document(limiters, clipper, streams, shaped, seconds))
     lines = [f"smoothness {row['p']:g}: evm {row['evm']:.4f} %, total {row['total']:.4f} %" for row in limiters]
+    lines += [f"step {row['step']:g} dB, smoothness {row['p']:g}: evm {row['evm']:.4f} %, plateau spread "
+              f"{row['spread']:.4f} dB" for row in shaped]
     lines.append(f"clipper: gain {clipper['gain']:.5f} against {clipper['alpha']:.5f}, total {clipper['total']:.4f} % "
                  f"against {clipper['closed']:.4f} %")
     log("evm_floor", command, 0, seconds, "\n".join(lines))

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import ofdm
 from model.amplifier import Amplifier, amplitude_from_dbm, dbm_from_amplitude
 from model.corners import worst
-from model.limiter import Clipper, Rapp, clipped_gaussian
+from model.limiter import Clipper, Rapp, Shaped, clipped_gaussian
 from model.drift import (detector_error_db, drift_pct, fit_detector, fit_drift, fitted_drift_pct, read_points,
                          worst_signed)
 from model.noise import (NoiseFileError, density_at, noise_share_pct, output_noise_dbm_per_hz, read_noise,
@@ -266,6 +266,30 @@ def test_limiter_floor_lies_above_the_evm_row():
     evm = [ofdm.evm_pct(Rapp(p), ofdm.backoff_input_dbm(Rapp(p), 3)) for p in (1, 2, 3, 5, 10)]
     assert min(evm) > 4
     assert evm == sorted(evm)
+
+
+def test_shaped_curve_p1db_and_plateau():
+    curve = Shaped(0.9, -10, 2)
+    pin, pout = curve.p1db()
+    small = curve.gain_db(-60)
+    assert small == pytest.approx(0, abs=1e-6)
+    assert curve.gain_db(pin) == pytest.approx(small - 1, abs=1e-6)
+    assert pout == pytest.approx(pin - 1, abs=1e-6)
+    # on the plateau the step is done and the limiter has not yet compressed
+    assert curve.gain_db(5) == pytest.approx(-0.9, abs=0.01)
+    assert pin > 10
+    with pytest.raises(ValueError):
+        Shaped(1.2, -10, 2)
+
+
+def test_a_plateau_can_meet_the_evm_row_where_rapp_cannot():
+    curve = Shaped(0.9, -20, 2, width_db=1.5)
+    knee = curve.p1db()[0] - 28
+    curve = Shaped(0.9, knee, 2, width_db=1.5)
+    assert ofdm.evm_pct(curve, ofdm.backoff_input_dbm(curve, 3)) < 4
+    flat = Shaped(0.0, knee, 2, width_db=1.5)
+    assert ofdm.evm_pct(flat, ofdm.backoff_input_dbm(flat, 3)) == pytest.approx(
+        ofdm.evm_pct(Rapp(2), ofdm.backoff_input_dbm(Rapp(2), 3)), abs=1e-6)
 
 
 # corners and drift

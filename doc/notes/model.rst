@@ -145,11 +145,16 @@ EVM floor
 
 The record "EVM floor of ideal limiters" (make record-evm-floor, doc/records) passes the bench's own stream through ideal memoryless limiters of Rapp's form with no AM-PM, each read at 3 dB back-off from its own output P1dB as the row is.
 Smoothness 1, 2, 3, 5 and 10 give 5.32, 8.94, 11.09, 12.98 and 13.98% (record at commit cae1a5b, model code alone, no simulation).
-So no memoryless amplifier meets 4% at 3 dB back-off with this stream, however flat its gain below compression: at that back-off the stream's rms envelope is 0.71 of the P1dB tone's peak, so for a Rayleigh envelope exp(-2), or 13.5%, of its samples lie above the P1dB tone's amplitude, where the gain is already 1 dB down.
+So no curve that is flat from small signal up to compression meets 4% at 3 dB back-off with this stream: at that back-off the stream's rms envelope is 0.71 of the P1dB tone's peak, so for a Rayleigh envelope exp(-2), or 13.5%, of its samples lie above the P1dB tone's amplitude, where the gain is already 1 dB down.
+That is shown for Rapp's family alone.
+The same record adds curves whose small-signal gain steps down by 0.8 to 0.95 dB to a plateau that holds within 0.05 to 0.2 dB from 20 dB under the P1dB drive up to P1dB, with Rapp's soft saturation (smoothness 2 and 3) and no AM-PM, and five of the six meet 4% (0.98 to 3.59%).
+They meet it only because the 1 dB criterion places their P1dB a tenth of a dB into the compression.
+On scoutpa such a plateau would break two locked rows (DR22 of the design review table): a plateau that wanders by 0.2 dB puts P1dB at its first dip, up to 14 dB early, and it takes 0.8 to 0.95 dB from the gain at -10 dBm that the main row reads, against 0.63 dB of margin at slow, 125 C.
+The evm row is therefore out of reach within the locked rows, and the shape is not a design target.
 The record checks the code against Bussgang's closed form for an ideal clipper on a complex Gaussian envelope (gain 0.8762 against 0.8780, total distortion 17.56% against 17.28%), and finds the EVM over the used subcarriers 80% of the total distortion, the rest falling outside the channel.
 The section Linearity: flat gain to P1dB of scoutpa architecture gives 5.0 to 13% for the same limiters with a 10 dB crest-factor stream.
 The project's figures are 0.3 to 1.0 points higher; the record shows that neither the crest factor (9.6 to 11.9 dB, at most 0.4 points), nor the back-off taken at the input (at most 0.17 points), nor the reference gain explains it, and the architecture does not give its stream or EVM definition, so the difference stays unexplained.
-pytest holds the floor: tests/test_model.py asserts that every limiter lies above 4% and that the EVM rises with the smoothness.
+pytest holds the floor: tests/test_model.py asserts that every Rapp limiter lies above 4% and that the EVM rises with the smoothness, and that a plateau curve of 0.9 dB meets 4%.
 
 Results of the earlier sweep
 ----------------------------

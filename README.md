@@ -77,7 +77,7 @@ describe the floorplan and the matching.
 |---|---|---|
 | RFIN | RF in | 50 ohm source, 2.45 GHz |
 | RFOUT | RF out | 50 ohm load |
-| VBC | analog in | 0.10 to 0.30 V, nominal 0.25 V, pulled down on chip |
+| VBC | analog in | 0.25 V, the only value at which every row holds (datasheet, section VBC range); the reference loop is stable from 0.10 to 0.30 V; pulled down on chip |
 | TEST | logic in | 0 or VCC, high selects test mode |
 | VPD | analog out | drives 1 Mohm in parallel with 2 pF |
 | ITEST | analog | test mode: forced to 0.8 V, the replica current flows out of the pin; normal mode: off |
@@ -97,7 +97,7 @@ Two commands set the project up and check it:
   side by side on half the cores of the process's affinity each, then scoutpa
   on all of them), and prints signoff/pending.
 
-.ci/run calls `make test` and prints its wall and CPU time.
+.ci/run calls `make` and then `make test`, and prints the wall and CPU time of each.
 
 | Target | What it does |
 |---|---|
