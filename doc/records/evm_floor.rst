@@ -3,7 +3,9 @@ EVM floor of ideal limiters
 
 The model bench's 64-QAM OFDM stream (200 symbols, seed 2450, crest factor 9.57 dB) is passed through ideal memoryless limiters of Rapp's form with no AM-PM, smoothness 1, 2, 3, 5, 10, with the model bench's own code (model/ofdm.py). Each is read at 3 dB back-off from its own output P1dB, as the evm row is: the average output 3 dB below the single-tone output P1dB, and EVM over the used subcarriers after the best complex linear gain is removed. No noise is added.
 
-The EVM at 3 dB back-off is 5.32 % for smoothness 1 and 13.98 % for smoothness 10. Every limiter is above the evm row's 4 %, so no memoryless amplifier, however flat its gain below compression, meets the row with this stream.
+The EVM at 3 dB back-off is 5.32 % for smoothness 1 and 13.98 % for smoothness 10. Every limiter is above the evm row's 4 %, so no curve that is flat from small signal up to compression meets the row with this stream.
+
+That holds for Rapp's family alone. A curve whose gain steps down by most of a dB to a plateau well below compression can meet it (5 of the 6 curves in the section below, from 0.98 %), because the 1 dB criterion then places P1dB only a tenth of a dB into the compression.
 
 Limiters
 --------
@@ -19,6 +21,22 @@ Smoothness Input P1dB (dBm) Output P1dB (dBm) Average input (dBm) EVM (%) Total 
 5          20.67            19.67             17.72               12.98   16.04     12.82               17.34
 10         20.95            19.95             18.01               13.98   17.35     13.81               18.08
 ========== ================ ================= =================== ======= ========= =================== ==========================
+
+Curves with a plateau
+---------------------
+
+Each curve is the product of a Rapp limiter (saturated output 20 dBm) and a gain step of the given size, a logistic in dB against input power 1.5 dB wide, centred 28 dB under the curve's own input P1dB, with no AM-PM. Plateau spread is the range of the gain from 20 dB under the P1dB input up to it, and plateau drop the small-signal gain less the plateau's highest gain. Such a curve meets the evm row only by where its 1 dB point falls. Its plateau lies within a tenth or two of a dB of the 1 dB criterion, so a plateau that wanders by 0.2 dB sets P1dB at its first dip, up to 14 dB early, and the plateau takes 0.8 to 0.95 dB from the gain that the main row reads at -10 dBm, where the design review table (DR22) gives scoutpa 0.63 dB of margin at slow, 125 C. The shape would break the p1db and main rows, so the evm row is out of reach within the locked rows, and the shape is not a design target.
+
+========= ========== ================ ================= ================= =================== =======
+Step (dB) Smoothness Input P1dB (dBm) Output P1dB (dBm) Plateau drop (dB) Plateau spread (dB) EVM (%)
+========= ========== ================ ================= ================= =================== =======
+0.8       2          14.92            13.92             0.80              0.20                3.14
+0.9       2          13.37            12.37             0.90              0.10                1.80
+0.95      2          11.84            10.84             0.95              0.05                0.98
+0.8       3          17.24            16.24             0.80              0.20                5.39
+0.9       3          16.18            15.18             0.90              0.10                3.59
+0.95      3          15.15            14.15             0.95              0.05                2.26
+========= ========== ================ ================= ================= =================== =======
 
 Check against a closed form
 ---------------------------
@@ -43,9 +61,9 @@ Seed Symbols Crest factor (dB) EVM, smoothness 1 (%) EVM, smoothness 10 (%)
 2450 2000    11.88             5.32                  14.03
 ==== ======= ================= ===================== ======================
 
-That paragraph gives neither its stream nor its EVM definition, so the difference stays unexplained. It does not change the conclusion: the floor lies above the row at every smoothness.
+That paragraph gives neither its stream nor its EVM definition, so the difference stays unexplained. It does not change the conclusion: the floor of Rapp's family lies above the row at every smoothness.
 
 Run
 ---
 
-The record was made by ``make record-evm-floor`` at commit cae1a5b in 3 s. It runs no simulation; every figure is from the model bench's OFDM code and the limiters alone.
+The record was made by ``make record-evm-floor`` at commit ad2ca28 with uncommitted changes in 12 s. It runs no simulation; every figure is from the model bench's OFDM code and the limiters alone.
