@@ -6,13 +6,13 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all bench test pytest layout picture plots crossings tester pending clean
-.PHONY: records record-sweep record-ofdm record-vbc record-settling record-evm-floor
+.PHONY: all bench test pytest layout picture plots crossings tester pending clean kit-newton
+.PHONY: records record-sweep record-ofdm record-vbc record-settling record-evm-floor record-twotone
 
 all: $(PYTHON) layout
 	mkdir -p $(RUNS)
 	signoff sim signoff/scoutpa.toml whole --corner tt --at temp=27 --out $(RUNS)/whole > $(RUNS)/whole.log 2>&1 || (tail -20 $(RUNS)/whole.log; exit 1)
-	@grep -hE '^[a-z_0-9]+ = ' $(RUNS)/whole/spec/whole/*/run.log
+	@grep -hE '^[a-z_0-9]+ = ' $(RUNS)/whole/spec/whole/*/post.log
 
 bench: $(PYTHON) layout
 	@test -n "$(BENCH)" || (echo "usage: make bench BENCH=name [CORNER=tt|slow|fast]"; exit 2)
@@ -77,7 +77,7 @@ tester: $(PYTHON) layout
 
 # records too long for CI, written to doc/records with their logs; a failed run is recorded and the others still run
 records:
-	status=0; for record in record-sweep record-ofdm record-vbc record-settling record-evm-floor; do \
+	status=0; for record in record-sweep record-ofdm record-vbc record-settling record-evm-floor record-twotone; do \
 		$(MAKE) --no-print-directory $$record || status=1; \
 	done; exit $$status
 
@@ -98,6 +98,23 @@ record-settling: $(PYTHON) layout
 # ideal memoryless limiters through the model bench's OFDM code, no simulation
 record-evm-floor: $(PYTHON)
 	$(PYTHON) records/evm_floor.py
+
+# two tones at 10 and 40 MHz of spacing on each corner, beside the model fitted to its compression bench
+record-twotone: $(PYTHON) layout
+	$(PYTHON) records/twotone.py
+
+# the kit note's smallest deck three ways: as it is, with selft=0 on q4, and with both thermal nodes started at 0
+KIT_NEWTON := $(RUNS)/kit-newton
+kit-newton:
+	@for variant in plain selft0 nodeset; do \
+		folder=$(KIT_NEWTON)/$$variant; mkdir -p $$folder; cp doc/kit/hbt_cold_nan.sp $$folder/; \
+		printf '.lib %s/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ\n.lib %s/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ\n.param selft=%s\n' \
+			"$$PDK_ROOT" "$$PDK_ROOT" "$$( [ $$variant = selft0 ] && echo 0 || echo 1 )" > $$folder/kit.inc; \
+		if [ $$variant = nodeset ]; then echo '.nodeset v(xq3.t)=0 v(xq4.t)=0' > $$folder/start.inc; else : > $$folder/start.inc; fi; \
+		echo 'set num_threads=1' > $$folder/.spiceinit; \
+		(cd $$folder && SPICE_USERINIT_DIR=. ngspice -b hbt_cold_nan.sp > run.log 2>&1); \
+		echo "$$variant: $$(grep -h 'Total iterations' $$folder/run.log) $$(grep -h '^v(y)' $$folder/run.log)"; \
+	done
 
 pending:
 	@echo "open items in signoff/pending:"

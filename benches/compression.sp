@@ -19,8 +19,8 @@ XDUT rfin rfout vbc test vpd itest vcc 0 scoutpa
 RLOAD rfout 0 50
 
 * stepped 2.45 GHz tone behind 50 ohm, available power from -24 to 4 dBm
-* the return's gate node settles with about 5 ns, so the levels of the expansion are held longest and
-* spaced 2 dB; at this length no grid reads the expansion within 0.05 dB of the settled value
+* the levels of the expansion are held longest and spaced 2 dB, because the bias of q4 still settles there:
+* the return's gate d4 within about 2 ns, and y behind q3's 58.5 kohm base lead more slowly
 VENV env 0 pwl(0 0 0.5n 0.03991 5n 0.03991 5.5n 0.1125 11n 0.1125 11.5n 0.1783 17n 0.1783 17.5n 0.2377
 + 24n 0.2377 24.5n 0.2992 31n 0.2992 31.5n 0.3767 37.5n 0.3767 38n 0.4743 43n 0.4743 43.5n 0.5637 48n 0.5637
 + 48.5n 0.6699 53n 0.6699 53.5n 0.7962 58n 0.7962 58.5n 1.002 63n 1.002)

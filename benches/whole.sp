@@ -1,7 +1,8 @@
 * scoutpa from power-up: supply ramp and a test-mode cycle, then an RF burst
 .include nominal.inc
 .include ../design/scoutpa.sp
-.param teston=2u testoff=3u rfstart=5n rfstop=45n
+* the burst is 25 ns, since the return settles within about 2 ns; a 15 ns burst read the gain 0.02 dB low
+.param teston=2u testoff=3u rfstart=5n rfstop=30n
 .param level=0.2 ramp=1 tone=0
 * rshunt gives every node a 1 Tohm path to ground, without which an npn13G2 of the replica bank stalled the
 * operating point of the extracted core at some corners and mismatch samples
@@ -45,7 +46,7 @@ reset
 * stronger burst goes back to gear
 option method=trap
 * the tone holds the step near 10 ps by itself, and the 100 ps limit lets the tail after the burst run fast
-tran 16p 150n 0 100p
+tran 16p 120n 0 100p
 let icc = -i(vcc)
 wrdata whole_rf.txt v(env) v(src) v(rfout) icc
 .endc

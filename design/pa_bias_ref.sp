@@ -27,4 +27,8 @@ XCV VBC GND cparasitic c=50f
 XOP FB VBC GATE VCC GND pa_opamp
 XST GATE FB IREF VCC GND pa_ref_stage
 
+* start value of the pass gate, since the kit's psp103 has no newton step limiting and the loop,
+* started from 0 V, swings its nodes by tens of volts for 300 iterations or more
+.nodeset v(gate)=0.6
+
 .ends pa_bias_ref

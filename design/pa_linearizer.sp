@@ -41,26 +41,26 @@ XC2 BASE E4 cap_cmim w=25u l=25u ; 0.94 pF, 69 ohm against r3, so q4's emitter f
 * return mirror, 1:20 into x, 0.2 ma quiescent
 * the return enters x through its own resistor, so that its current can be read on the extracted core
 XRRET RET X GND rppd w=2u l=1.1u ; 178 ohm, 36 mv at the quiescent 0.2 ma
-XMD D4 D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u ; wide, near threshold at 10 ua, leaves q4 0.47 V at 1.4 V and -40 C
-XMR01 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u ; twenty copies of xmd
-XMR02 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR03 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR04 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR05 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR06 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR07 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR08 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR09 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR10 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR11 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR12 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR13 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR14 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR15 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR16 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR17 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR18 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR19 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
-XMR20 RET D4 VCC VCC sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
+XMD D4 D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u ; shortest hv gate, so d4 settles in about 2 ns; w/l of 11, the least that leaves q4 0.47 V at 1.4 V and -40 C
+XMR01 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u ; twenty copies of xmd
+XMR02 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+XMR03 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+XMR04 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+XMR05 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+XMR06 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+XMR07 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+XMR08 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+XMR09 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+XMR10 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+XMR11 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+XMR12 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+XMR13 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+XMR14 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+XMR15 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+XMR16 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+XMR17 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+XMR18 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+XMR19 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
+XMR20 RET D4 VCC VCC sg13_hv_pmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=8.4u pd=8.4u
 
 .ends pa_linearizer

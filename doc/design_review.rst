@@ -237,3 +237,39 @@ it. Where the covering run belongs to a later part, the row says so.
        under taskset -c 0,1: the model within 0.021 dB and 0.34 deg of the
        compression levels up to P1dB at every corner, and within 0.07 dB
        and 0.04 deg at the drives it did not fit; the model note
+   * - DR20
+     - The flat-gain law asks a base feed near Q1's r-pi, about 1.2 kohm at
+       slow, 125 C and about 5 kohm at fast, -40 C. A fixed 2.4 kohm rppd
+       feed is 2.1 r-pi at slow, 125 C, which puts the gain 1 dB down near
+       2 dBm of output, under the p1db row, and 0.48 r-pi at fast, -40 C,
+       which leaves 1.6 dB of expansion.
+     - blocks p1db at slow, misses flatness at fast
+     - No attempt at the base-feed law is made. A fixed resistor matches one
+       end of the range only, and a feed that tracks beta VT would need a
+       second VBE at X, which the headroom at 1.4 V rules out.
+     - the lever table of the linearizer note (the ballast and R2 trial) and
+       the section Linearity: flat gain to P1dB of the architecture
+   * - DR21
+     - At 6 dBm of output, where base_lift_mv is read, flat gain needs Q1's
+       internal junction 12 to 29 mV under its quiescent value, so the lift
+       would land near -9 to -25 mV and fail technique_lift at all nine
+       points. The row's text said "at the P1dB drive" while the bench reads
+       it at 6 dBm of output.
+     - fails a met row
+     - Flat gain is pursued only as far as technique_lift allows, as a
+       budgeted attempt; no gate is eased. The row's text now says 6 dBm of
+       output.
+     - the lever table and attempts of the linearizer note; compression
+       bench (technique_lift) in every sign-off run
+   * - DR22
+     - A small-signal gain 0.8 to 0.95 dB above a plateau that wanders within
+       0.2 dB meets the evm row, but puts P1dB at the plateau's first dip,
+       near -4 dBm instead of 10 dBm at slow, 125 C, and the gain at -10 dBm
+       at 10.7 to 10.8 dB against the main row's 11 dB.
+     - breaks p1db and main
+     - The shape is not a design target. The evm row stays a stretch row,
+       printed unmet, with this analysis as the reason it is out of reach
+       within the locked rows.
+     - the record "EVM floor of ideal limiters", whose plateau curves give
+       0.98 to 5.39% at 3 dB back-off (five of six under 4%);
+       signoff/pending (evm)

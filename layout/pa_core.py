@@ -256,16 +256,17 @@ def draw_linearizer(layout, cell, x, y):
     router.stub("GND", units[-1] + 5.0, row - 2.88)
 
     # return mirror, one 42-finger pmos: the centre drain is xmd, the other twenty are xmr01 to xmr20 on ret
-    pitch, fingers, finger = 1.38, 42, 8.0
+    length, fingers, finger = 0.45, 42, 2.5
+    pitch = length + 0.38
     mx, my = 2.0, 130.0
-    pen.device("pmosHV", mx, my, w=f"{fingers * finger}u", l="1u", ng=fingers)
+    pen.device("pmosHV", mx, my, w=f"{fingers * finger:g}u", l=f"{length}u", ng=fingers)
     strips = [mx + 0.15 + pitch * k for k in range(fingers + 1)]
-    for k in range(fingers):
-        pen.box("GatPoly", mx + 0.34 + pitch * k, my + finger + 0.18, mx + 1.34 + pitch * k, my + finger + 0.8)
-        cx = mx + 0.84 + pitch * k
+    heads = [mx + 0.34 + length / 2 + pitch * k for k in range(fingers)]
+    for cx in heads:
+        pen.box("GatPoly", cx - length / 2, my + finger + 0.18, cx + length / 2, my + finger + 0.8)
         pen.box("Cont", cx - 0.08, my + finger + 0.57, cx + 0.08, my + finger + 0.73)
-    pen.box("GatPoly", mx + 0.34, my + finger + 0.5, mx + 1.34 + pitch * (fingers - 1), my + finger + 0.8)
-    pen.box("Metal1", mx + 0.6, my + finger + 0.52, mx + 1.08 + pitch * (fingers - 1), my + finger + 0.78)
+    pen.box("GatPoly", heads[0] - length / 2, my + finger + 0.5, heads[-1] + length / 2, my + finger + 0.8)
+    pen.box("Metal1", heads[0] - 0.24, my + finger + 0.52, heads[-1] + 0.24, my + finger + 0.78)
     centre = fingers // 2
     for k, sx in enumerate(strips):
         if k % 2 == 0:
@@ -277,13 +278,13 @@ def draw_linearizer(layout, cell, x, y):
             pen.box("Via1", sx - 0.095, my + finger - 0.845, sx + 0.095, my + finger - 0.655)
     pen.wire("Metal2", [(strips[1] - 0.2, my + finger - 0.75), (strips[-2] + 0.2, my + finger - 0.75)], 0.5)
     router.stub("RET", strips[-2] + 0.2, my + finger - 0.75, "Metal2")
-    gate_end = mx + 1.08 + pitch * (fingers - 1)
+    gate_end = heads[-1] + 0.24
     pen.wire("Metal1", [(gate_end - 0.2, my + finger + 0.65), (gate_end + 2.0, my + finger + 0.65)], 0.26)
     router.stub("D4", gate_end + 2.0, my + finger + 0.65)
 
     # source bar and nwell tap
     pen.box("Metal1", mx, my - 1.7, strips[-1] + 1.7, my - 1.3)
-    pen.tap("ntap1", mx, my - 3.6, 58, 1)
+    pen.tap("ntap1", mx, my - 3.6, round(strips[-1] - mx), 1)
     pen.box("NWell", mx - 0.62, my - 4.0, strips[-1] + 0.62, my)
     pen.wire("Metal1", [(mx + 1.0, my - 3.1), (mx + 1.0, my - 1.5)], 0.4)
     router.stub("VCC", strips[-1] + 1.5, my - 1.5)

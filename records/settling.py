@@ -1,4 +1,6 @@
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -75,10 +77,11 @@ def document(results, commit, reread):
         "pa_core at the corner's supply and VBC 0.25 V, with the compression bench's integration (trap, reltol 5e-5, 5 ps "
         "largest step), at the points where the sign-off run showed the largest residual slope (tt, 27 C) and "
         "the largest expansion (fast, 125 C).",
-        "The gate node D4 of the return mirror, 21 wide PMOS near threshold at 10 uA, is the slowest node. "
-        "It still moves several mV between 7 and 14 ns into a level, with a time constant near 5 ns, and Q1's base "
-        "and the gain follow it. Even on this grid the expansion read at 10 ns lies 0.02 to 0.03 dB below the "
-        "read at 14 ns, which is itself not quite settled.",
+        "The last two columns of each level table give how far Q1's mean base and the return's gate D4 still move "
+        "between 7 and 14 ns into the level. "
+        + " ".join(f"At {corner}, {temperature:g} C the expansion read at 10 ns lies "
+                   f"{figures(rows, 4)['gain_expansion_db'] - figures(rows, 3)['gain_expansion_db']:.3f} dB below the read at "
+                   f"14 ns." for (corner, temperature), (rows, _) in results.items()),
         f"The record comes from run folders build/run/records-settling-* at commit {commit} (deck records/settling.sp), "
         + ("written again by ``records/settling.py --reread`` from those folders, and doc/records/settling.log "
            "says how the runs were made." if reread else "made by ``make record-settling``."),
@@ -102,17 +105,20 @@ def main():
     results = {}
     console_all = []
     status_all = 0
-    total = 0.0
-    for corner, temperature in POINTS:
+    start = time.monotonic()
+    # the points run side by side, one core each
+    if not reread:
+        with ThreadPoolExecutor(max_workers=len(POINTS)) as pool:
+            runs = list(pool.map(lambda point: simulate(
+                [CONFIG, "settling", "--corner", point[0], "--at", f"temp={point[1]:g}"], out_folder(*point)), POINTS))
+    for k, (corner, temperature) in enumerate(POINTS):
         out = out_folder(corner, temperature)
         try:
             if reread:
                 status, console, command = 0, "", f"reread of {out.relative_to(RUNS.parent.parent)}"
                 seconds = ngspice_seconds(out)
             else:
-                status, console, seconds, command = simulate(
-                    [CONFIG, "settling", "--corner", corner, "--at", f"temp={temperature:g}"], out)
-            total += seconds
+                status, console, seconds, command = runs[k]
             console_all.append(f"{command}\nexit status {status}, {seconds:.0f} s\n{console}")
             if status != 0:
                 raise RecordError(f"signoff sim exited with status {status}")
@@ -126,7 +132,7 @@ def main():
     text = "\n".join(console_all)
     # --reread writes the record again from the run folders and keeps the log of the runs
     if not reread:
-        log("settling", "make record-settling", status_all, total, text)
+        log("settling", "make record-settling", status_all, time.monotonic() - start, text)
     if status_all:
         write("settling.rst", "\n\n".join([title("Bias settling under a stepped tone"),
                                            f"The record failed at commit {revision()}, so it holds no result.",
