@@ -4,8 +4,8 @@
 * rshunt gives every node a 10 Gohm path to ground, without which an npn13G2 of the replica bank stalled the
 * operating point of the extracted core at some corners and mismatch samples
 .options method=gear reltol=1e-4 rshunt=1e10
-* both ops go straight to gmin stepping, since plain newton from the zero start goes to nan in its first
-* iterate, in the self-heating of the npn13G2, and its failed iterations cost more than the stepping itself
+* both ops go straight to gmin stepping, since plain newton from the zero start cools a self-heating npn13G2
+* below 0 K within a dozen iterations and ends in nan, and its failed iterations cost more than the stepping itself
 .options noopiter
 
 VCC vcc 0 {vdd}

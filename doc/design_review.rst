@@ -5,7 +5,11 @@ The plan was reviewed before design by reviewers who had only the requirements
 and the plan. Their findings DR1 to DR8 were fixed in the plan, and a second
 reading of the plan gave R2-1. The plans for the drawn core and the model were
 reviewed the same way after the whole circuit worked, which gave DR9 to DR13, the
-plan to land CI on a two-core machine gave DR18, and the plan for flat gain to P1dB gave DR14 to DR17. The table keeps each failing case, its severity,
+plan to land CI on a two-core machine gave DR18, and the plan for flat gain to P1dB gave DR14 to DR17.
+The plans for a cheaper sign-off, for flat gain by the base-feed law, for
+standby and for the drawn shell gave DR20 to DR24, of which DR24 belongs to the
+drawn shell and is not built yet, and the same review's reading of the sign-off
+cost and of the model gave R4-1 and R4-2. The table keeps each failing case, its severity,
 the fix that the circuit now carries, and the bench figure or test that covers
 it. Where the covering run belongs to a later part, the row says so.
 
@@ -194,14 +198,15 @@ it. Where the covering run belongs to a later part, the row says so.
        their ends, so an unsettled bias read the expansion low.
      - degrades margin; gain_flatness could pass falsely
      - The settling record holds a 1 dB grid 14 ns a level at tt, 27 C and
-       fast, 125 C. It shows that the return mirror's gate D4 settles with
-       about 5 ns and that the old sweep read the expansion 0.25 to 0.51 dB
-       low. The bench now spaces the expansion's levels 2 dB and holds them
-       longest, at the same 63 ns. It still reads the expansion 0.28 to
-       0.33 dB low against that record, and the 0.05 dB aim would need about
-       10 ns a level on a 1 dB grid, which the CI budget does not hold. The
-       aim stays in signoff/pending.
-     - the record "Bias settling under a stepped tone" (make record-settling); the linearizer note
+       fast, 125 C. On the first drawn core it showed the old sweep reading
+       the expansion 0.25 to 0.51 dB low, because the return mirror's gate D4
+       settled with 11 to 13 ns. The bench spaces the expansion's levels
+       2 dB and holds them longest, at the same 63 ns, and the return now
+       settles with 1.9 to 2.6 ns, so the bench reads the expansion 0.042
+       and 0.027 dB below the record, inside the 0.05 dB aim.
+     - the record "Bias settling under a stepped tone" made at commit
+       d1ff7b3 against the sign-off run of the clean-clone .ci/run of
+       d1ff7b3; the linearizer note
    * - DR18
      - From 198 to 150 CPU-minutes needs 48, the cuts in view came to 27 to
        37, and the flat-gain work then adds a settled model sweep, a second
@@ -273,3 +278,45 @@ it. Where the covering run belongs to a later part, the row says so.
      - the record "EVM floor of ideal limiters", whose plateau curves give
        0.98 to 5.39% at 3 dB back-off (five of six under 4%);
        signoff/pending (evm)
+   * - DR23
+     - The review's machine ran the same testbenches 1.75 to 2.35 times
+       slower than the project's, and identical decks vary 12 to 26% from
+       run to run, so 60 minutes on a fast machine can pass CI's 120-minute
+       stop on a slow one. A base feed of kohms at BASE would also lengthen
+       the levels again.
+     - breaks the CI limit
+     - The limit is 45 minutes of .ci/run under taskset -c 0,1 on the
+       machine that runs it, with the CPU time of make test measured beside
+       that of commit d079103. No base-feed attempt was made, so BASE keeps
+       its time constant.
+     - .ci/run on clean clones of d1ff7b3 under taskset -c 0,1 and of
+       d079103 beside it: 90.2 minutes, and 161.0 against 167.3
+       CPU-minutes of make test, so both limits are missed and listed in
+       signoff/pending (ci_budget); the budget note
+   * - R4-1
+     - The sign-off's cost sits in the circuit's slow nodes: the return
+       mirror's gate D4 (11 to 13 ns), VPD (about 9 ns into the pin load)
+       and operating points that fail plain Newton and need gmin stepping
+       at every run.
+     - blocks landing from a slow two-core machine
+     - The return mirror is on 0.45 um gates and settles with 1.9 to 2.6 ns,
+       and the whole testbench's burst is 25 ns. The plain-Newton failure is
+       the kit model's (kit note), and a faster VPD pole costs slope in
+       proportion, so both stay; Y behind Q3's 58.5 kohm base lead still sets
+       the compression levels' length.
+     - the linearizer note, section Return speed; the kit note "Operating
+       points and npn13G2 self-heating" (make kit-newton); the budget note
+   * - R4-2
+     - The bias has a memory of the envelope: on the first drawn core the
+       third-order products of two tones at -13 dBm each (tt, 27 C) stood
+       2.8 dB apart at 10 MHz of spacing and 10.7 dB apart at 40 MHz, where
+       the memoryless model gives equal sides, so its EVM and ACPR rest on
+       an unchecked assumption.
+     - degrades the model's predictions
+     - The return settles five times faster, and the two-tone record states
+       over what envelope bandwidth the model's IM3 holds.
+     - the record "Two tones against the memoryless model" (make
+       record-twotone, commit d1ff7b3): at -13 dBm a tone the sides lie
+       0.96, 1.60 and 0.69 dB apart at 10 MHz and 3.73, 7.24 and 2.43 dB at
+       40 MHz at tt, slow and fast, so the design target is missed and
+       listed in signoff/pending (twotone_memory); the model note

@@ -79,9 +79,9 @@ def document(results, commit, reread):
         "the largest expansion (fast, 125 C).",
         "The last two columns of each level table give how far Q1's mean base and the return's gate D4 still move "
         "between 7 and 14 ns into the level. "
-        + " ".join(f"At {corner}, {temperature:g} C the expansion read at 10 ns lies "
-                   f"{figures(rows, 4)['gain_expansion_db'] - figures(rows, 3)['gain_expansion_db']:.3f} dB below the read at "
-                   f"14 ns." for (corner, temperature), (rows, _) in results.items()),
+        + " ".join(f"At {corner}, {temperature:g} C the expansion read at 10 ns lies within "
+                   f"{abs(figures(rows, 4)['gain_expansion_db'] - figures(rows, 3)['gain_expansion_db']):.3f} dB of the "
+                   f"read at 14 ns." for (corner, temperature), (rows, _) in results.items()),
         f"The record comes from run folders build/run/records-settling-* at commit {commit} (deck records/settling.sp), "
         + ("written again by ``records/settling.py --reread`` from those folders, and doc/records/settling.log "
            "says how the runs were made." if reread else "made by ``make record-settling``."),

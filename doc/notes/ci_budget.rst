@@ -3,105 +3,80 @@ CI budget
 
 `make test` runs the pytest tests and then `signoff run` on every configuration in signoff/.
 crossing_ss_bcs and pa_core run side by side with half the cores of the process's CPU affinity each, then scoutpa runs with all of them, so no core is shared by two configurations.
-The two short ones are mostly single runs in a row (an extraction, DRC, LVS and one quiescent run), which leave a core idle when each has all of them.
-On 2 cores they took 353 s and 230 s one after another in the clean-clone run of commit f16bd0b, and 314 s and 275 s side by side, one core each, in that of commit 41967c7.
-The project's limits are 90 minutes of `.ci/run` on a clean clone under `taskset -c 0,1` and 150 CPU-minutes of `make test` on 8 cores, faults included.
-The aim is 80 minutes and 135 CPU-minutes, which leaves room for the flat-gain work and the next drawn block.
-.ci/run prints the wall and CPU time of `make test`, and `make test` prints the wall time of each sign-off run.
+.ci/run runs `make` (the whole testbench at nominal) before `make test` and prints the wall and CPU time of each, and `make test` prints the wall time of each sign-off run.
+The project's limits are 45 minutes of `.ci/run` on a clean clone under `taskset -c 0,1`, and a `make test` that takes at most half the CPU time of that of commit d079103, measured side by side on one machine, faults included.
 
 Final runs
 ----------
 
-Each run is `.ci/run` on a clean clone with an empty HOME and a copy of the shared documents beside it.
-The clone of commit d063f8f is the run before this work, on 8 idle cores and under `taskset -c 0,1` (six other simulations used the other cores during part of it).
-The two runs of commit 41967c7 ran at the same time, one under `taskset -c 0,1` and one under `taskset -c 2-7`, so each had the other's load beside it; an 8-core run alone was not made.
+Both runs are `.ci/run` on clean clones with an empty HOME and a copy of the shared documents beside each, started together on one machine: commit d1ff7b3 under `taskset -c 0,1` and commit d079103 under `taskset -c 2,3`.
+During their first 13 minutes a `signoff run --only faults` on three unpinned cores and two records pinned to cores 4 to 7 ran beside them, and the records ran to the end, so the machine was fully loaded throughout; both runs saw the same load.
+The run of d079103 has no `make` step, since its .ci/run runs `make test` alone.
 
-=============================== ================ ================ ================ ================
-Figure                          d063f8f, 8 cores d063f8f, 2 cores 41967c7, 6 cores 41967c7, 2 cores
-=============================== ================ ================ ================ ================
-`make test` wall time           1934 s           6762 s           2221 s           5124 s
-`make test` CPU-minutes         198              208              162.0            158.3
-crossing_ss_bcs wall time       379 s                             308 s            314 s
-pa_core wall time               260 s                             172 s            275 s
-scoutpa wall time                                                 1870 s           4772 s
-scoutpa faults wall time        372 s                             258 s            519 s
-=============================== ================ ================ ================ ================
+========================= ================== ==================
+Figure                    d1ff7b3, cores 0,1 d079103, cores 2,3
+========================= ================== ==================
+`make` wall time          188 s              not run
+`make test` wall time     5226 s             5434 s
+`make test` CPU-minutes   161.0              167.3
+.ci/run wall time         90.2 min           90.6 min
+crossing_ss_bcs wall time 232 s              335 s
+pa_core wall time         321 s              301 s
+scoutpa wall time         4875 s             5059 s
+========================= ================== ==================
 
-Run-minutes of the scoutpa benches, summed over each bench's runs from its deck to its last file, so that they hold the time a run waited for a core as well:
+Run-minutes of the scoutpa testbenches, summed over each testbench's runs from its deck to its last file:
 
-================ ====== ================ ================ ================
-Bench            Runs   d063f8f, 8 cores 41967c7, 6 cores 41967c7, 2 cores
-================ ====== ================ ================ ================
-compression      9      71               51.4             54.5
-replica          270    38               24.9             22.8
-whole            9      24               21.6             20.4
-detector         3      20               21.6             20.3
-model            3      12               13.1             11.6
-quiescent        3      13               7.8              7.4
-sparam           9      1                1.1              0.7
-refloop          9      0.1              0.1              0.1
-Rref fault       3                       6.9              12.0
-================ ====== ================ ================ ================
+=========== ==== ======= =======
+Testbench   Runs d1ff7b3 d079103
+=========== ==== ======= =======
+compression 9    50.3    49.7
+replica     270  24.3    23.3
+detector    3    23.6    23.7
+model       3    21.1    20.4
+whole       9    14.2    19.9
+quiescent   3    7.1     7.8
+sparam      9    1.2     0.8
+refloop     9    0.1     0.1
+Rref fault  3    11.0    13.0
+=========== ==== ======= =======
 
-The crossing's one quiescent run took 3.9 run-minutes and pa_core's nine sparam runs 1.0 in the six-core run.
-
-Both runs of commit 41967c7 passed, with SIGNOFF PASS for crossing_ss_bcs, pa_core and scoutpa, both planted faults of scoutpa and the one of pa_core caught, and the stretch rows ampm (24.8 deg) and evm (15.3%) printed as missed.
-Under `taskset -c 0,1`, `make test` took 85.4 minutes, inside the project's 90 minutes but over the aim of 80, and 158.3 CPU-minutes.
-On six cores beside it, it took 162.0 CPU-minutes, over both 135 and 150; that run shared the machine's memory and caches with the two-core run, and an 8-core run alone was not made, so the figure on 8 idle cores is not known.
-The budget stays open in signoff/pending.
-
-Runs of commit 79ff959
-----------------------
-
-Commit 79ff959 carries the compression bench of the flat-gain work (the plain copy on pa_match with its own VBC source, new levels in the same 63 ns, KLU with a pivot tolerance of 1e-2) and the redrawn layout script, whose drawing is unchanged.
-Its clean clone ran under `taskset -c 0,1` with the other cores busy with schematic runs on cores 2 to 7, and then alone on 8 cores, except for one pytest run of about 20 s on one core.
-
-=============================== ================ ================
-Figure                          79ff959, 8 cores 79ff959, 2 cores
-=============================== ================ ================
-`make test` wall time           1831 s           4253 s
-`make test` CPU-minutes         132.9            129.4
-crossing_ss_bcs wall time       279 s            303 s
-pa_core wall time               159 s            269 s
-scoutpa wall time               1504 s           3914 s
-scoutpa faults wall time        230 s            515 s
-=============================== ================ ================
-
-================ ====== ================ ================
-Bench            Runs   79ff959, 8 cores 79ff959, 2 cores
-================ ====== ================ ================
-compression      9      39.7             39.5
-replica          270    20.4             19.0
-whole            9      17.9             16.3
-detector         3      19.2             17.7
-model            3      10.0             9.4
-quiescent        3      6.6              6.3
-sparam           9      0.6              0.9
-refloop          9      0.1              0.1
-Rref fault       3      6.4              12.1
-================ ====== ================ ================
-
-Both runs passed, with SIGNOFF PASS for crossing_ss_bcs, pa_core and scoutpa and every planted fault caught.
-`make test` took 70.9 minutes under `taskset -c 0,1`, inside the aim of 80 minutes, and 132.9 CPU-minutes on 8 cores, inside the aim of 135.
-The benches of 41967c7 and 79ff959 simulate the same lengths, so most of the drop from the runs of 41967c7 comes from running without a second CI run beside them on the same machine.
-The compression bench ran 39.5 run-minutes where it had run 54.5, with the same 63 ns a point.
+Both ended in SIGNOFF PASS for crossing_ss_bcs, pa_core and scoutpa, with both planted circuit faults and the layout fault caught and the stretch rows ampm and evm printed as missed.
+`make test` of d1ff7b3 took 0.96 of the CPU time of d079103's, against the limit of 0.5, and .ci/run took 90.2 minutes against 45, so both limits are missed and listed in signoff/pending (ci_budget).
+The only cut that shows is the whole testbench's, 5.7 run-minutes, and `make` adds 3.1 minutes that .ci/run did not spend before.
 
 Where the time goes
 -------------------
 
-Almost all of a run's time is device evaluation.
-In the compression run at tt, 27 C, loading the matrix took 307 s of 383 s, factoring 38.5 s, solving 10.9 s and the truncation-error checks 7.3 s, over 22,975 time points of which 6,543 (28%) were rejected by the truncation-error control, with about 4.2 Newton iterations a point.
-The rejections are not Newton failures: an 8 ns piece at 4 dBm gave the same counts with itl4 at 40 as at 10.
-Fewer saved vectors would not help.
-The whole bench's RF run and the detector bench show the same split (matrix load 108 s of 134 s and 88 s of 121 s a temperature).
+Almost all of a run's time is device evaluation: 223 npn13G2 in the extracted core, of which the 100 of the replica bank are off in every RF testbench, and 109 more in the compression testbench's plain-mirror copy.
+In the compression run at tt, 27 C the scoutpa part alone takes about 213 s of analysis and the whole deck about 270 s, so the plain copy costs a fifth of the testbench.
+The RF testbenches cost in proportion to the RF time they simulate at their step ceilings: 63 ns at 5 ps in the compression testbench and 69 plus 20 ns in the model's sweep and drive, 720 ns at 8 ps in the detector testbench (six 40 ns levels at three temperatures), and a 25 ns burst in the whole testbench.
+The operating points of the replica, quiescent and whole testbenches fail plain Newton and complete through gmin stepping, for a reason that lies in the kit's npn13G2 model as ngspice evaluates it (kit note "Operating points and npn13G2 self-heating"): a replica sample spends about 4 s of its 5 to 6 s there, and about 1.2 s loading the kit's models and the netlist.
 
-The operating points of the replica bench fail plain Newton, on the extracted core and on the schematic alike, and complete through dynamic gmin stepping, and so do those of the quiescent bench and the whole bench's first run.
-The first Newton iterate is already NaN: from the junction start voltages, the self-heating of Q3 and Q4 overflows at the high-impedance nodes B3 and D4 (the linearizer alone reproduces it, and not with selft=0).
-The op-amp loop of the reference crawls on its own as well, with 465 to 527 plain Newton iterations.
-A replica sample at tt, 27 C made 1332 iterations in its two operating points, and the 100 failed plain-Newton iterations of each, on NaN matrices, cost more than the gmin stepping that followed.
+Three causes lie in the circuit, and this round took each in turn:
 
-Trials
-------
+- The return mirror's gate D4 settled with 11 to 13 ns. Its gates are now 0.45 um long, so it settles with 1.9 to 2.6 ns (linearizer note, section Return speed), and the whole testbench's burst is 25 ns instead of 40 ns. The compression levels keep their length, because Y, the base of Q4, settles behind Q3's 58.5 kohm base lead and still moves the gain at -15 and -11 dBm by 0.10 to 0.16 dB over the last 2 ns of those levels; the levels now read the expansion within 0.05 dB of the settling record, which they did not before.
+- The operating points: no node of the circuit lacks a DC path, and no start value or solver option found saves time at every corner (trials below), so the kit note records the cause and the testbenches keep gmin stepping.
+- VPD settles with about 9 ns (4 kohm into the 2 pF pin load). Its slope is proportional to the load resistor at these levels, so a faster pole costs slope (trial below), and the detector testbench keeps its levels.
+
+Cuts and trials of this round
+-----------------------------
+
+The return mirror moved to 0.45 um gates (linearizer note, section Return speed), which moves the compression figures: at tt, 27 C the expansion reads 3.518 dB against 3.315 dB, technique_p1db 0.79 dB against 0.67 dB and base_lift_mv 3.94 against 3.66 mV (signoff sim runs of the compression testbench before and after, build/run/cost/comp-tt27 and a3-comp); the new levels lie within 0.05 dB of the settling record.
+
+The whole testbench's burst went from 40 to 25 ns and its run from 150 to 120 ns, since the RF recovery now takes 7 to 8 ns instead of 28 ns.
+At tt, 27 C the gain reads 18.034 dB against 18.040 dB with 40 ns (the `make` step of the clean-clone .ci/run of d1ff7b3 against build/run/cost/a3-whole), and a 15 ns burst read 18.017 and 17.020 dB against 18.040 and 17.038 dB at tt and slow, 27 C, so it was not taken.
+
+Dropped trials, each on a copy of a deck that signoff had written, run directly with ngspice on a loaded machine:
+
+- The plain-mirror copy with Q1 as ten units of Nx=10 instead of 100 of Nx=1 read p1db_plain_dbm 13.506 dBm against 12.965 dBm at tt, 27 C, which halves technique_p1db, and took 234 s of analysis against 213 s for the deck without any plain copy, so it saves nothing.
+- A detector load of 1.3 kohm instead of 4 kohm (a 2.8 ns pole) gave 2.29 to 2.78 mV/dB of slope against 5.83 mV/dB, with the bias raised by a compensating diode of one unit, RA of 8 kohm or R1 of 4 kohm (pa_shell alone with a tone current at OUT, as the model bench drives it, tt).
+- For a replica sample at tt, 27 C, gminfactor 3 cut the iterations from 987 to 713 and at slow, -40 C from 423 to 282, but the analysis time fell at one and rose at the other (4.81 to 3.48 s, 1.58 to 1.78 s), and the quiescent testbench at tt took 101.3 s against 100.4 s, so it was not kept.
+- KLU made the same replica sample take 1852 iterations and 5.44 s (4.77 s with a pivot tolerance of 1e-2) against 987 and 4.81 s, and source stepping in place of gmin stepping failed.
+- Start values on the thermal nodes let the sample converge by plain Newton but made it no faster (kit note).
+
+Earlier trials
+--------------
 
 A first clean-clone run under `taskset -c 0,1`, of commit f16bd0b (the compression, whole and replica cuts below and the configurations one after another), was stopped 50 minutes in, inside scoutpa, because its run-minutes so far put its end near 93 minutes.
 Its six-core twin took 2605 s and 173.4 CPU-minutes, with the quiescent bench still at 13.1 run-minutes.
@@ -202,39 +177,4 @@ Against a sweep held to 3 ps steps at tt, its present sweep reads the gain 0.13 
 
 The detector measurement now fails when the levels of a run are not held equally long, since a run that stops inside its last level still ends on a shorter plateau that the settling check alone would pass.
 
-Runs of commits 88e1d03 and cae1a5b
------------------------------------
-
-Commit 88e1d03 carries the model bench that sweeps the compression bench's own levels and holds a second drive level; cae1a5b changes only a record script after it.
-The clean clone of 88e1d03 ran under `taskset -c 0,1` while `make record-vbc` ran on the other six cores; that of cae1a5b ran on 8 cores alone afterwards.
-
-=============================== ================ ================
-Figure                          cae1a5b, 8 cores 88e1d03, 2 cores
-=============================== ================ ================
-`make test` wall time           1887 s           4971 s
-`make test` CPU-minutes         158.9            153.8
-crossing_ss_bcs wall time       340 s
-pa_core wall time               213 s
-scoutpa wall time               1500 s           4648 s
-=============================== ================ ================
-
-================ ====== ================ ================
-Bench            Runs   cae1a5b, 8 cores 88e1d03, 2 cores
-================ ====== ================ ================
-compression      9      44.6             45.4
-replica          270    19.6             21.9
-whole            9      22.5             19.5
-detector         3      19.0             21.7
-model            3      22.7             17.5
-quiescent        3      6.9              7.5
-sparam           9      0.8              0.7
-refloop          9      0.1              0.1
-Rref fault       3      7.8
-================ ====== ================ ================
-
-Both passed with SIGNOFF PASS for crossing_ss_bcs, pa_core and scoutpa and every planted fault caught.
-The two-core run is inside the project's 90 minutes, but both runs are over its 150 CPU-minutes, so the budget is open again in signoff/pending.
-The model grew by 12.7 run-minutes on 8 cores (10.0 in the 8-core run of 79ff959): its sweep of the compression bench's 69 ns at a 5 ps ceiling costs about as much as a compression run, and the drive holds 20 ns instead of 10.
-The compression and whole decks did not change, yet ran 12% and 26% longer on 8 cores than in the 8-core run of 79ff959, so part of the rise is the machine's, which these two runs cannot separate from the model's.
-One cut was tried and withdrawn: KLU for the quiescent bench lost the planted rref fault's operating point at slow and fast in the 8-core clean-clone run of commit 82de7d2, which ended in SIGNOFF FAIL (the crossings note).
-A 16 ps ceiling for the detector bench was tried on a copy of its tt run and took 506 s of wall time against about 380 s for the 8 ps run in the 8-core sign-off, so it was dropped.
+One cut was tried and withdrawn after those: KLU for the quiescent testbench lost the planted Rref fault's operating point at slow and fast in the 8-core clean-clone run of commit 82de7d2 (the crossings note).

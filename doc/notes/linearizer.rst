@@ -136,9 +136,55 @@ The bench now uses the 2 dB grid: -24, -15, -11, -8.5, -6.5, -4.5, -2.5, -1, 0.5
 With the copy's own VBC source it reads 3.29 dB at tt, 27 C and 3.32 dB at fast, 125 C, so 0.28 to 0.33 dB below the record.
 P1dB stays within 0.08 dB of the record and AM-PM within 0.4 deg.
 
-Reading the expansion within 0.05 dB of the settled value would take about 10 ns a level on a 1 dB grid, more than four times the bench's length.
-The CI budget does not hold that, so the aim stays in signoff/pending.
-A faster return, whose gate node settles in a nanosecond or two, would shorten the levels, and belongs with the lift law among the levers below.
+On the core before the faster return, reading the expansion within 0.05 dB of the settled value would have taken about 10 ns a level on a 1 dB grid.
+The return's gate now settles about five times faster (section Return speed), and the record was made again on that core (make record-settling at commit d1ff7b3).
+Its reads at 7, 10 and 14 ns agree within 0.002 dB, with an expansion of 3.560 dB at tt, 27 C and 3.670 dB at fast, 125 C.
+The compression bench, unchanged in its levels, reads 3.518 dB and 3.643 dB there in the sign-off run of the clean-clone .ci/run of d1ff7b3, so 0.042 and 0.027 dB below the record, inside the 0.05 dB aim.
+
+Return speed
+~~~~~~~~~~~~
+
+The return mirror's gate D4 is loaded by the gates of the diode and its twenty copies.
+With 16/1 um devices at 10.7 uA the diode's transconductance is only about 90 uS (VSG near 0.84 V at tt, 27 C), so D4 had a time constant of 11 to 13 ns, not the 5 ns that the earlier reading of the settling record suggested.
+At a fixed VSG the time constant scales with the number of copies plus one times the square of the gate length, whatever the current, so the levers are the gate length and the ratio.
+The time constant is measured on the extracted core in a copy of the sparam deck with both ports in 50 ohm, as the -3 dB frequency of D4's node impedance (1 A of AC into D4), and checked by the 63% time of a 0.5 uA step into D4.
+
+Three attempts were made, each drawn, DRC clean and LVS matched (run folders ``build/run/return-a1/t1-*``, ``build/run/cost/a2-*`` and ``build/run/cost/a3-*``, not kept):
+
+======== ============================================================================================ ================ ==========================================================================================================================================================================================================================================
+Attempt  Change                                                                                       D4 time constant Result
+======== ============================================================================================ ================ ==========================================================================================================================================================================================================================================
+1        11 PMOS of 14/0.45 um (1:10) at 29 uA, RY 1.04 kohm so that Q3 runs at Q4's density          1.0 to 1.4 ns    compression at slow, -40 C stopped with a time step too small at 58.5 ns, the quiescent operating point at fast, 125 C was lost with every node NaN, and so was one replica sample; drift 5.6% at slow against 2.3%, Q4's headroom 0.458 V
+2        three Q4 units at Q3's density (32 uA), R3 124 ohm, 7 PMOS of 18/0.45 um (1:6), RY as before not measured     S21 at slow, 125 C 10.59 dB, under the 11 dB row: Q4's emitter node falls from 325 to 108 ohm, so C2 takes 6.6 mS from BASE against 2.9 mS
+3 (kept) 21 PMOS of 5/0.45 um (1:20) at 10.7 uA, everything else as before                            1.89 to 2.55 ns  every row met at the nine points
+======== ============================================================================================ ================ ==========================================================================================================================================================================================================================================
+
+Attempt 2 could keep BASE's load only with C2 cut to about 0.48 pF, which leaves 0.62 of the base swing on Q4's emitter instead of 0.97 and so about a third of the lift, and attempt 1 moves the share of IREF into Q3 from 44 to 125 uA, which is where its drift and its lost operating points come from.
+The kept mirror has the least width that leaves Q4 0.47 V at 1.4 V and -40 C, since a narrower diode is faster but needs more VSG.
+The 1.5 ns aim is therefore missed by 0.4 to 1.1 ns with this topology and is listed in signoff/pending.
+
+=========== ====================== =====================
+Point       Before, AC / step (ns) After, AC / step (ns)
+=========== ====================== =====================
+tt, -40 C   not run                2.02 / 2.01
+tt, 27 C    11.57 / 10.99          2.15 / 2.10
+tt, 125 C   not run                2.41 / 2.33
+slow, -40 C 10.97 / 10.56          2.15 / 2.10
+slow, 27 C  not run                2.27 / 2.18
+slow, 125 C not run                2.55 / 2.41
+fast, -40 C not run                1.89 / 1.89
+fast, 27 C  not run                2.01 / 2.00
+fast, 125 C 12.87 / 11.88          2.26 / 2.22
+=========== ====================== =====================
+
+The figures of attempt 3 against the core before it (signoff sim runs on the extracted core, ``build/run/cost/a3-*``, and the sign-off run of the clean-clone .ci/run of 88e1d03):
+the quiescent current at tt, 27 C is 8.95 mA against 8.96 mA, the drift 2.02, 2.36 and 1.84% at tt, slow and fast against 1.94% at tt and at most 2.29% before, and the headroom 0.4627 V at slow (Q1; Q4 0.4695 V against 0.4716 V).
+S21 at slow, 125 C is 11.62 dB against 11.63 dB and K at least 2.48.
+P1dB is 11.61 dBm at worst (slow, 125 C), technique_p1db 0.57 to 1.06 dB, technique_lift 2.69 to 5.53 mV, return_loop at most 0.18 and the replica error at fast, 125 C 4.07% against 4.09%.
+The lift grows because each level now ends closer to its settled bias.
+
+With D4 settled, the compression levels still move at -15 and -11 dBm: the gain by 0.10 to 0.16 dB over the last 2 ns of those 5.5 ns levels and the return current by 3 to 5% (tt, 27 C and slow, 125 C).
+That is Y, the base of Q4, which Q3 restores only through its 58.5 kohm base lead, so the levels keep their length.
 
 Mechanism
 ~~~~~~~~~

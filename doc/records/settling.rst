@@ -3,104 +3,104 @@ Bias settling under a stepped tone
 
 The compression bench reads every level over its last five carrier cycles, so a level that is still moving at its end reads the gain expansion short. This record holds each level of a 1 dB grid from -24 to 4 dBm of available input 14 ns, twice the compression bench's longest level, and reads gain, phase and Q1's mean base voltage at several times into each level. It drives scoutpa with the extracted pa_core at the corner's supply and VBC 0.25 V, with the compression bench's integration (trap, reltol 5e-5, 5 ps largest step), at the points where the sign-off run showed the largest residual slope (tt, 27 C) and the largest expansion (fast, 125 C).
 
-The gate node D4 of the return mirror, 21 wide PMOS near threshold at 10 uA, is the slowest node. It still moves several mV between 7 and 14 ns into a level, with a time constant near 5 ns, and Q1's base and the gain follow it. Even on this grid the expansion read at 10 ns lies 0.02 to 0.03 dB below the read at 14 ns, which is itself not quite settled.
+The last two columns of each level table give how far Q1's mean base and the return's gate D4 still move between 7 and 14 ns into the level. At tt, 27 C the expansion read at 10 ns lies within 0.002 dB of the read at 14 ns. At fast, 125 C the expansion read at 10 ns lies within 0.001 dB of the read at 14 ns.
 
-The record comes from run folders build/run/records-settling-* at commit 40249a4 with uncommitted changes (deck records/settling.sp), written again by ``records/settling.py --reread`` from those folders, and doc/records/settling.log says how the runs were made.
+The record comes from run folders build/run/records-settling-* at commit d1ff7b3 with uncommitted changes (deck records/settling.sp), written again by ``records/settling.py --reread`` from those folders, and doc/records/settling.log says how the runs were made.
 
 tt, 27 C
 --------
-
-The run took 25 min of wall time.
-
-============ ========== ================ ============== ===========
-Read at (ns) P1dB (dBm) Input P1dB (dBm) Expansion (dB) AM-PM (deg)
-============ ========== ================ ============== ===========
-3            13.819     -0.193           3.411          8.805
-5            13.825     -0.202           3.474          8.801
-7            13.830     -0.206           3.515          8.809
-10           13.834     -0.215           3.549          8.813
-14           13.836     -0.226           3.571          8.818
-============ ========== ================ ============== ===========
-
-========= ================= ================= ================= ================== ================== ==================== ==================
-Pin (dBm) Gain at 3 ns (dB) Gain at 5 ns (dB) Gain at 7 ns (dB) Gain at 10 ns (dB) Gain at 14 ns (dB) Base, 14 - 7 ns (mV) D4, 14 - 7 ns (mV)
-========= ================= ================= ================= ================== ================== ==================== ==================
--24       15.012            15.026            15.037            15.050             15.061             +0.10                -1.50
--23       15.103            15.109            15.116            15.123             15.129             +0.06                -0.82
--22       15.175            15.180            15.185            15.192             15.197             +0.03                -0.71
--21       15.251            15.258            15.263            15.270             15.277             +0.05                -0.80
--20       15.343            15.350            15.357            15.366             15.373             +0.08                -0.97
--19       15.455            15.464            15.472            15.483             15.492             +0.07                -1.20
--18       15.590            15.602            15.612            15.626             15.637             +0.08                -1.48
--17       15.756            15.770            15.784            15.799             15.813             +0.15                -1.83
--16       15.956            15.973            15.989            16.009             16.026             +0.16                -2.23
--15       16.195            16.218            16.238            16.261             16.282             +0.15                -2.74
--14       16.479            16.507            16.530            16.559             16.583             +0.25                -3.30
--13       16.812            16.844            16.873            16.907             16.935             +0.32                -3.95
--12       17.192            17.231            17.265            17.303             17.336             +0.31                -4.69
--11       17.552            17.595            17.631            17.674             17.707             +0.41                -5.46
--10       17.822            17.873            17.915            17.960             17.995             +0.56                -6.24
--9        18.058            18.117            18.163            18.213             18.250             +0.56                -7.11
--8        18.260            18.333            18.387            18.440             18.477             +0.64                -8.02
--7        18.423            18.500            18.551            18.599             18.632             +0.80                -8.86
--6        18.319            18.357            18.388            18.420             18.439             +0.73                -9.56
--5        17.840            17.868            17.892            17.915             17.929             +0.58                -10.02
--4        17.194            17.219            17.238            17.256             17.267             +0.65                -10.26
--3        16.453            16.473            16.489            16.503             16.511             +0.66                -10.47
--2        15.631            15.646            15.658            15.669             15.673             +0.27                -10.94
--1        14.752            14.762            14.771            14.778             14.781             +0.29                -11.40
-0         13.834            13.840            13.845            13.849             13.851             +0.44                -10.38
-1         12.901            12.902            12.905            12.906             12.907             -0.04                -3.52
-2         11.948            11.947            11.947            11.947             11.948             -0.03                -0.41
-3         10.988            10.989            10.989            10.989             10.989             +0.09                -0.05
-4         10.040            10.036            10.036            10.036             10.036             +0.05                +0.13
-========= ================= ================= ================= ================== ================== ==================== ==================
-
-fast, 125 C
------------
 
 The run took 23 min of wall time.
 
 ============ ========== ================ ============== ===========
 Read at (ns) P1dB (dBm) Input P1dB (dBm) Expansion (dB) AM-PM (deg)
 ============ ========== ================ ============== ===========
-3            14.896     2.205            3.444          9.579
-5            14.908     2.209            3.522          9.583
-7            14.916     2.212            3.572          9.590
-10           14.923     2.212            3.618          9.594
-14           14.927     2.209            3.650          9.600
+3            13.779     -0.254           3.505          8.790
+5            13.773     -0.289           3.550          8.765
+7            13.772     -0.302           3.560          8.764
+10           13.772     -0.310           3.562          8.764
+14           13.771     -0.313           3.560          8.764
 ============ ========== ================ ============== ===========
 
 ========= ================= ================= ================= ================== ================== ==================== ==================
 Pin (dBm) Gain at 3 ns (dB) Gain at 5 ns (dB) Gain at 7 ns (dB) Gain at 10 ns (dB) Gain at 14 ns (dB) Base, 14 - 7 ns (mV) D4, 14 - 7 ns (mV)
 ========= ================= ================= ================= ================== ================== ==================== ==================
--24       13.691            13.699            13.704            13.711             13.718             +0.07                -0.97
--23       13.745            13.748            13.752            13.756             13.760             +0.05                -0.57
--22       13.790            13.794            13.797            13.800             13.804             +0.02                -0.50
--21       13.840            13.843            13.847            13.851             13.855             +0.04                -0.56
--20       13.899            13.904            13.908            13.913             13.917             +0.06                -0.67
--19       13.973            13.978            13.983            13.989             13.995             +0.05                -0.83
--18       14.062            14.069            14.075            14.083             14.090             +0.06                -1.04
--17       14.174            14.182            14.190            14.200             14.209             +0.11                -1.30
--16       14.312            14.321            14.331            14.343             14.354             +0.12                -1.61
--15       14.479            14.493            14.505            14.520             14.534             +0.11                -2.01
--14       14.684            14.701            14.716            14.734             14.751             +0.20                -2.47
--13       14.933            14.952            14.971            14.994             15.014             +0.25                -3.04
--12       15.229            15.254            15.277            15.304             15.329             +0.23                -3.72
--11       15.567            15.597            15.624            15.657             15.685             +0.34                -4.51
--10       15.881            15.916            15.947            15.983             16.014             +0.48                -5.36
--9        16.154            16.196            16.231            16.272             16.307             +0.48                -6.34
--8        16.409            16.465            16.508            16.556             16.594             +0.58                -7.48
--7        16.667            16.737            16.787            16.837             16.879             +0.82                -8.70
--6        16.922            16.999            17.053            17.110             17.152             +0.90                -9.99
--5        17.135            17.221            17.276            17.330             17.368             +0.92                -11.32
--4        17.119            17.169            17.205            17.242             17.268             +1.05                -12.73
--3        16.710            16.741            16.770            16.800             16.820             +1.12                -13.95
--2        16.103            16.133            16.158            16.182             16.198             +0.89                -14.82
--1        15.394            15.421            15.442            15.462             15.474             +0.93                -15.24
-0         14.608            14.633            14.651            14.666             14.676             +1.09                -15.53
-1         13.769            13.787            13.800            13.811             13.817             +0.57                -16.07
-2         12.880            12.892            12.902            12.909             12.913             +0.49                -16.95
-3         11.957            11.966            11.972            11.976             11.978             +0.45                -14.83
-4         11.018            11.021            11.024            11.025             11.025             +0.10                -3.72
+-24       15.033            15.062            15.074            15.081             15.084             +0.04                -0.35
+-23       15.126            15.132            15.135            15.138             15.139             +0.02                -0.09
+-22       15.189            15.197            15.201            15.203             15.204             -0.00                -0.10
+-21       15.266            15.276            15.281            15.284             15.285             +0.01                -0.13
+-20       15.361            15.373            15.379            15.383             15.384             +0.04                -0.15
+-19       15.479            15.493            15.500            15.505             15.506             +0.01                -0.18
+-18       15.620            15.640            15.648            15.654             15.656             +0.01                -0.22
+-17       15.795            15.818            15.829            15.835             15.837             +0.05                -0.26
+-16       16.006            16.033            16.045            16.052             16.055             +0.04                -0.29
+-15       16.255            16.290            16.305            16.314             16.317             +0.00                -0.34
+-14       16.553            16.593            16.610            16.620             16.623             +0.06                -0.38
+-13       16.899            16.945            16.965            16.976             16.980             +0.08                -0.40
+-12       17.293            17.347            17.368            17.379             17.384             +0.01                -0.44
+-11       17.658            17.714            17.735            17.747             17.751             +0.06                -0.46
+-10       17.932            17.996            18.019            18.031             18.035             +0.14                -0.45
+-9        18.176            18.244            18.268            18.281             18.285             +0.05                -0.44
+-8        18.381            18.460            18.487            18.500             18.504             +0.04                -0.46
+-7        18.538            18.612            18.634            18.643             18.645             +0.12                -0.42
+-6        18.400            18.428            18.433            18.435             18.434             +0.06                -0.30
+-5        17.896            17.909            17.911            17.911             17.911             -0.07                -0.37
+-4        17.228            17.235            17.236            17.236             17.236             +0.03                -0.36
+-3        16.465            16.468            16.469            16.469             16.469             +0.12                -0.23
+-2        15.624            15.625            15.626            15.626             15.624             -0.17                -0.27
+-1        14.731            14.728            14.729            14.729             14.729             -0.01                -0.15
+0         13.794            13.791            13.790            13.790             13.790             +0.23                -0.09
+1         12.848            12.843            12.843            12.843             12.843             -0.11                -0.06
+2         11.894            11.889            11.889            11.889             11.889             -0.04                -0.03
+3         10.941            10.939            10.939            10.939             10.939             +0.09                +0.04
+4         9.999             9.994             9.993             9.993              9.993              +0.05                +0.28
+========= ================= ================= ================= ================== ================== ==================== ==================
+
+fast, 125 C
+-----------
+
+The run took 22 min of wall time.
+
+============ ========== ================ ============== ===========
+Read at (ns) P1dB (dBm) Input P1dB (dBm) Expansion (dB) AM-PM (deg)
+============ ========== ================ ============== ===========
+3            14.881     2.154            3.567          9.559
+5            14.880     2.136            3.644          9.555
+7            14.880     2.129            3.665          9.556
+10           14.880     2.124            3.671          9.558
+14           14.879     2.121            3.670          9.560
+============ ========== ================ ============== ===========
+
+========= ================= ================= ================= ================== ================== ==================== ==================
+Pin (dBm) Gain at 3 ns (dB) Gain at 5 ns (dB) Gain at 7 ns (dB) Gain at 10 ns (dB) Gain at 14 ns (dB) Base, 14 - 7 ns (mV) D4, 14 - 7 ns (mV)
+========= ================= ================= ================= ================== ================== ==================== ==================
+-24       13.727            13.744            13.751            13.756             13.758             +0.03                -0.26
+-23       13.785            13.789            13.791            13.792             13.793             +0.02                -0.06
+-22       13.825            13.830            13.832            13.834             13.835             -0.00                -0.08
+-21       13.875            13.881            13.884            13.886             13.887             +0.01                -0.10
+-20       13.937            13.944            13.948            13.950             13.951             +0.03                -0.12
+-19       14.014            14.023            14.027            14.030             14.032             +0.01                -0.15
+-18       14.108            14.120            14.126            14.129             14.131             +0.00                -0.19
+-17       14.225            14.240            14.247            14.252             14.254             +0.05                -0.22
+-16       14.371            14.388            14.396            14.402             14.405             +0.04                -0.26
+-15       14.547            14.570            14.581            14.587             14.591             +0.01                -0.32
+-14       14.763            14.791            14.803            14.811             14.815             +0.06                -0.37
+-13       15.024            15.057            15.072            15.081             15.086             +0.09                -0.42
+-12       15.335            15.375            15.392            15.403             15.408             +0.02                -0.48
+-11       15.686            15.732            15.752            15.765             15.770             +0.07                -0.53
+-10       16.006            16.059            16.081            16.094             16.099             +0.15                -0.55
+-9        16.290            16.350            16.374            16.388             16.393             +0.07                -0.57
+-8        16.556            16.630            16.659            16.674             16.680             +0.07                -0.61
+-7        16.823            16.911            16.942            16.957             16.962             +0.19                -0.59
+-6        17.085            17.177            17.210            17.225             17.229             +0.15                -0.51
+-5        17.294            17.388            17.416            17.427             17.428             +0.04                -0.51
+-4        17.242            17.286            17.297            17.300             17.300             +0.11                -0.46
+-3        16.802            16.826            16.831            16.834             16.834             +0.16                -0.35
+-2        16.176            16.192            16.195            16.197             16.197             -0.07                -0.39
+-1        15.444            15.455            15.457            15.458             15.458             +0.01                -0.35
+0         14.636            14.644            14.646            14.647             14.647             +0.28                -0.27
+1         13.776            13.780            13.781            13.781             13.781             -0.10                -0.16
+2         12.872            12.873            12.873            12.873             12.873             -0.03                -0.08
+3         11.930            11.929            11.929            11.929             11.929             +0.12                -0.09
+4         10.977            10.973            10.973            10.973             10.973             +0.04                +0.10
 ========= ================= ================= ================= ================== ================== ==================== ==================

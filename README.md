@@ -39,20 +39,21 @@ match) from their schematics, except in the detector bench, which uses the
 core's schematic because the specification holds VPD on schematic transistors.
 The rows still open are listed in signoff/pending.
 
-Key figures of the clean-clone sign-off run of commit 79ff959 (.ci/run under
+Key figures of the clean-clone sign-off run of commit d1ff7b3 (.ci/run under
 taskset -c 0,1), worst over tt, slow and fast at -40, 27 and 125 C:
 
 | Figure | Worst | Limit | Source |
 |---|---|---|---|
-| Small-signal gain at 2.45 GHz | 11.63 dB (slow, 125 C) | at least 11 dB | extracted core |
-| Output P1dB into 50 ohm | 11.69 dBm (slow, 125 C) | at least 5 dBm | extracted core |
-| Quiescent current at typical, 27 C | 8.96 mA | at most 10 mA | extracted core |
-| Largest quiescent drift, -40 to 125 C | 2.29% (slow) | at most 8% | extracted core |
-| Replica error, 30 mismatch samples a point | 4.09% (fast, 125 C, sample 19) | at most 5% | extracted core |
-| Model gain against the transistors at P1dB | 0.12 dB (fast) | within 0.5 dB | model |
-| EVM, 64-QAM OFDM at 3 dB back-off | 15.3% (tt) | at most 4% (stretch, missed) | model |
-| AM-PM up to P1dB | 24.7 deg (fast, -40 C) | at most 5 deg (stretch, missed) | extracted core |
-| Gain expansion up to P1dB | 3.32 dB (fast, 125 C) | design target 0.5 dB (pending) | extracted core |
+| Small-signal gain at 2.45 GHz | 11.61 dB (slow, 125 C) | at least 11 dB | extracted core |
+| Output P1dB into 50 ohm | 11.61 dBm (slow, 125 C) | at least 5 dBm | extracted core |
+| Quiescent current at typical, 27 C | 8.95 mA | at most 10 mA | extracted core |
+| Largest quiescent drift, -40 to 125 C | 2.36% (slow) | at most 8% | extracted core |
+| Replica error, 30 mismatch samples a point | 4.07% (fast, 125 C, sample 19) | at most 5% | extracted core |
+| Model gain against the transistors at P1dB | 0.004 dB (slow) | within 0.5 dB | model |
+| EVM, 64-QAM OFDM at 3 dB back-off | 15.3% (fast) | at most 4% (stretch, missed) | model |
+| AM-PM up to P1dB | 24.6 deg (fast, -40 C) | at most 5 deg (stretch, missed) | extracted core |
+| Gain expansion up to P1dB | 3.64 dB (fast, 125 C) | design target 0.5 dB (pending) | extracted core |
+| Return mirror's gate time constant | 2.55 ns (slow, 125 C) | design target 1.5 ns (pending) | extracted core |
 
 The full table, with VPD, K, start-up, stability and the project's own rows,
 is doc/datasheet_figures.rst.
@@ -107,7 +108,8 @@ Two commands set the project up and check it:
 | `make crossings` | each block's shortest bench at the crossing corners of signoff/crossings/crossings.toml |
 | `make tester` | the detector and replica benches at the three corners, then the VPD and ITEST limits for the production tester (doc/tester.rst) |
 | `make plots RUN="folder ..."` | redraws the datasheet's plots from run folders |
-| `make records` | the records too long for CI (fine power sweep, long OFDM record, VBC range, bias settling) and the EVM floor of ideal limiters, written to doc/records/ |
+| `make records` | the records too long for CI (fine power sweep, long OFDM record, VBC range, bias settling, two tones against the model) and the EVM floor of ideal limiters, written to doc/records/ |
+| `make kit-newton` | the kit note's smallest deck, in which npn13G2 self-heating defeats plain Newton (doc/notes/kit_newton.rst) |
 
 The corners are written once, in the locked limits, and the nominal operating
 point once, in benches/nominal.inc.
