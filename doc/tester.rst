@@ -20,7 +20,7 @@ ITEST  high (VCC) off                            forced to 0.8 V   current sourc
 ====== ========== ============================== ================= ===============================
 
 In the VPD test the tone is set by the power that RFOUT delivers into 50 ohm, as in the specification's VPD row, and VPD is read once it has settled.
-VPD settles in about 9 ns after a step of the tone (Power detector, Design), and on the 40 ns levels of the detector testbench it moved by at most 0.40 mV over the last 4 ns (row detector_settled, in the run below).
+VPD settles in about 9 ns after a step of the tone (Power detector, Design), and on the 40 ns levels of the detector testbench it moved by at most 0.22 mV over the last 4 ns (row detector_settled, in the run below).
 In the ITEST test the tester forces the pin to 0.8 V and measures the current that the pin sources.
 A meter that counts the current into the pin as positive reads the values below negated, with low and high exchanged.
 
@@ -32,32 +32,33 @@ They lie inside the -4 to 6 dBm range over which the specification holds VPD, an
 Below 0 dBm the slope falls, to 2.6 mV/dB at -4 dBm (slow, 125 C), where the meter's error alone would be worth 0.4 dB.
 
 The levels are set at the output because the gain moves with the corner and temperature.
-At 0 dBm of output it spans 13.6 dB (slow, 125 C) to 19.0 dB (fast, -40 C) in the run below.
+At 0 dBm of output it spans 13.6 dB (slow, 125 C) to 19.0 dB (fast, -40 C) in the `make tester` run of commit 8108e71.
 A tone set at the source would spread the output level by about 5.4 dB, which is close to 30 mV of VPD at 0 dBm and wider than the windows below, so those windows do not apply to it.
 
 The testbench holds six input levels 3.6 dB apart, and VPD bends upward against output power in dBm.
 The script therefore reads VPD at a tone level from a cubic in dBm through the four held levels nearest to it.
 Straight lines between neighbouring levels, as the detector measurement uses for the vpd_drift row, read VPD up to 2.8 mV high at these levels (fast, 27 C, 6 dBm).
+The slopes, gains and interpolation errors of this section come from the `make tester` run of commit 8108e71; the VPD limits below have moved by at most 0.3 mV since.
 
 Limits
 ------
 
-The table below was printed by tester/limits.py on build/tester, the folder of one `make tester` run on the design of commit 8108e71.
+The table below was printed by tester/limits.py on build/signoff/scoutpa, the folder of the sign-off run of the clean-clone .ci/run of commit d1ff7b3, whose detector and replica testbenches are those that `make tester` runs.
 The VPD figures come from the schematic of pa_core, the ITEST figures from its extracted layout.
 Least and greatest give the spread over the runs.
 Low and high are the limits with the guard band added, rounded outward to 0.1.
 
 ::
 
-  scoutpa tester limits from build/tester
+  scoutpa tester limits from build/signoff/scoutpa
 
   VPD with TEST low and a 2.45 GHz tone, its level the output power into 50 ohm at RFOUT
 
     tone      low     high    least  greatest   guard  least at, greatest at
      dBm       mV       mV       mV        mV      mV
-       0     44.8     56.4    48.78     52.51    3.89  slow 125 C, fast 125 C
-       3     62.0     77.7    67.19     72.49    5.16  slow 125 C, fast 125 C
-       6     84.9    107.8    91.67    101.04    6.75  slow -40 C, fast 125 C
+       0     45.0     56.5    48.90     52.55    3.89  slow 125 C, fast 125 C
+       3     62.2     77.8    67.42     72.56    5.17  slow 125 C, fast 125 C
+       6     85.1    108.0    91.94    101.17    6.77  slow -40 C, fast 125 C
 
   guard band: 1 mV of meter accuracy, plus 0.5 dB of tone-level accuracy at the steepest run, as the change of VPD that it makes at that level
   from: bench detector, pa_core schematic, nominal models (no mismatch), -40 27 125 C in one run a corner, 9 points
@@ -67,13 +68,13 @@ Low and high are the limits with the guard band added, rounded outward to 0.1.
 
       low     high    least  greatest   guard  least at, greatest at
        uA       uA       uA        uA      uA
-     60.4     93.1    61.40     92.10    1.00  slow -40 C sample 11, fast 125 C sample 26
+     60.1     93.2    61.15     92.12    1.00  slow -40 C sample 11, fast 125 C sample 26
 
   guard band: 1 uA of meter accuracy
   from: bench replica, pa_core extracted from its layout, mismatch samples 1 to 30, -40 27 125 C, 270 runs
   corners: tt (tt, 1.5 V), slow (ss, 1.4 V, res wcs, cap wcs, hbt wcs), fast (ff, 1.6 V, res bcs, cap bcs, hbt bcs)
 
-The ITEST spread is mostly the output-stage current itself, which moves with process, supply and mismatch, while the replica followed it within 4.09% in every run (row replica_error, fast, 125 C, sample 19).
+The ITEST spread is mostly the output-stage current itself, which moves with process, supply and mismatch, while the replica followed it within 4.07% in every run (row replica_error, fast, 125 C, sample 19).
 
 Guard bands
 -----------
