@@ -44,6 +44,7 @@ Rref fault  3    11.0    13.0
 Both ended in SIGNOFF PASS for crossing_ss_bcs, pa_core and scoutpa, with both planted circuit faults and the layout fault caught and the stretch rows ampm and evm printed as missed.
 `make test` of d1ff7b3 took 0.96 of the CPU time of d079103's, against the limit of 0.5, and .ci/run took 90.2 minutes against 45, so both limits are missed and listed in signoff/pending (ci_budget).
 The only cut that shows is the whole testbench's, 5.7 run-minutes, and `make` adds 3.1 minutes that .ci/run did not spend before.
+A clean-clone .ci/run of commit 3818e54, which changes only documents, plots and a comment after d1ff7b3, ran on all 8 cores with `make crossings` on two of them beside it and passed with SIGNOFF PASS for all three configurations: `make` took 219 s and `make test` 2062 s and 172.2 CPU-minutes.
 
 Where the time goes
 -------------------
