@@ -75,3 +75,6 @@ The stderr of the trials shows the same failure at slow and fast with the fault,
 Cause: KLU, even with the wider pivot tolerance, loses the operating point of the faulty circuit at slow and fast, as it did at fast at the default tolerance, while the clean circuit converges; why it does was not found.
 Fix: the bench is back on the sparse solver; a solver trial has to read ngspice's error output as well as its figures.
 
+
+`make crossings` ran again on the core with the return mirror on 0.45 um gates (commit 3436225, build/run/crossings), and every testbench converged at all six crossings.
+The least S21 is 11.64 dB (ff_wcs_low, 125 C), K at least 2.49, the quiescent drift at most 2.37%, the headroom at least 0.455 V (ss_bcs_low), VPD's drift at most 4.87 mV, detector_settled at most 0.26 mV, the reference loop's phase margin at least 68.7 deg, and the nominal replica error at most 0.79%.
