@@ -10,7 +10,7 @@ Final runs
 ----------
 
 Both runs are `.ci/run` on clean clones with an empty HOME and a copy of the shared documents beside each, started together on one machine: commit d1ff7b3 under `taskset -c 0,1` and commit d079103 under `taskset -c 2,3`.
-During their first 13 minutes a `signoff run --only faults` on three unpinned cores and two records pinned to cores 4 to 7 ran beside them, and the records ran to the end, so the machine was fully loaded throughout; both runs saw the same load.
+During their first 13 minutes a `signoff run --only faults` ran beside them on three unpinned cores, and the settling record (cores 4 and 5, the first 25 minutes) and the two-tone record (cores 6 and 7, the first 72 minutes) ran as well; both runs saw the same load.
 The run of d079103 has no `make` step, since its .ci/run runs `make test` alone.
 
 ========================= ================== ==================
