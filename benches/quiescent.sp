@@ -29,6 +29,14 @@ RVPDT vpdt 0 1meg
 CVPDT vpdt 0 2p
 VITESTT itestt 0 {vitest}
 
+* one npn13G2 unit on q4's own terminal voltages, for beta4 at q4's quiescent point
+EQ4C q4cforce 0 xnormal.xcore.d4 0 1
+VQ4C q4cforce q4c 0
+EQ4B q4bforce 0 xnormal.xcore.y 0 1
+VQ4B q4bforce q4b 0
+EQ4E q4e 0 xnormal.xcore.e4 0 1
+XQ4COPY q4c q4b q4e 0 npn13G2 Nx=1
+
 .control
 set iqlist = ( )
 let q1_floor = 10
@@ -50,6 +58,14 @@ foreach t -40 -25 -10 5 20 27 35 50 65 80 95 110 125
     echo itest_off_ua = $&itest_off_ua
     let bias_load_ua = (v(xnormal.xcore.x) - v(xnormal.xcore.bias))/(v(balcopy)/0.2m)*1e6
     echo bias_load_ua = $&bias_load_ua
+
+    * rule (1), one q4 unit against four of q3
+    let beta4 = i(vq4c)/i(vq4b)
+    echo beta4 = $&beta4
+    let r3 = v(r3copy)/10u
+    let r2y = v(r2ycopy)/60n
+    let rule_ratio = 0.25/(r2y/((beta4 - 1)*r3))
+    echo rule_ratio = $&rule_ratio
   end
 
   * rule (1) residual, q3 against q4
