@@ -11,6 +11,6 @@ XRYCOPY rycopy 0 0 rppd w=1u l=16u
 IBALCOPY 0 balcopy 0.2m
 XBALCOPY balcopy 0 0 rppd w=4u l=1.1u
 IR3COPY 0 r3copy 10u
-XR3COPY r3copy 0 0 rppd w=2u l=2.6u
+XR3COPY r3copy 0 0 rppd w=2u l=2.13u
 IR2YCOPY 0 r2ycopy 60n
 XR2YCOPY r2ycopy 0 0 rppd w=0.5u l=115u

@@ -34,8 +34,8 @@ XR2Y Y B3 GND rppd w=0.5u l=115u ; 58.5 kohm, q3's base lead in rule (1)
 XC1 Y GND cap_cmim w=40u l=40u ; 2.4 pF, holds q4's base at rf ground
 
 * q4 rectifier, rule (1) sets r3 = r2y a3 / ((beta4 - 1) a4)
-XQ4 D4 Y E4 GND npn13G2 Nx=1 ; a quarter of q3, 10 ua quiescent
-XR3 E4 GND GND rppd w=2u l=2.6u ; 371 ohm, rule (1) for beta4 of 632
+XQ4 D4 Y E4 GND npn13G2 Nx=1 ; a quarter of q3, 11 ua quiescent
+XR3 E4 GND GND rppd w=2u l=2.13u ; 310 ohm, rule (1) for beta4 of 756
 XC2 BASE E4 cap_cmim w=25u l=25u ; 0.94 pF, 69 ohm against r3, so q4's emitter follows the base swing
 
 * return mirror, 1:20 into x, 0.2 ma quiescent

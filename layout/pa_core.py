@@ -296,7 +296,7 @@ def draw_linearizer(layout, cell, x, y):
         (2.0, 5.5, "B2", "X", 145.6, 157.8),
         (4.0, 1.1, "BASE", "X", 144.4, 153.0),
         (4.0, 1.1, "BIAS", "X", 143.2, 154.2),
-        (2.0, 2.6, "GND", "E4", 142.0, 156.6),
+        (2.0, 2.13, "GND", "E4", 142.0, 156.6),
         (2.0, 1.1, "X", "RET", 140.8, 159.0),
     ]
     for k, (w, l, low, high, low_stub, high_stub) in enumerate(resistors):
