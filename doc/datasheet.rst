@@ -48,15 +48,19 @@ A 2 kohm and 0.2 pF feedback path from OUT to BASE and a 150 ohm input shunt hol
 Linearizer
 ~~~~~~~~~~
 
-The linearizer is a Q2/Q4 mirror with a rectifying Q4 whose base is held at RF ground.
+The linearizer keeps the reference circuit's rectifying Q4, whose base C1 holds at RF ground, but mirrors Q4 from its own diode Q3 instead of from Q2.
+The reference's stack of two base-emitter drops cannot be biased from a 1.4 V supply, and the folded Q2/Q4 form fails the cases DR2 and R2-1 of the design review.
+Q3, with R2Y in its base lead, takes the roles of the reference's Q2 and R2, and there is no level shifter.
 IREF enters node X through R1 (190 ohm) and feeds Q2, 12 diode-connected units with R2 (0.75 kohm) in their base lead.
 Q2 is the mirror reference of Q1, which X drives through the 89 ohm ballast XRB1.
 A fixed share of IREF (about 44 uA) leaves the IREF pin through RY into Q3, four diode-connected units, which bias Q4 (one unit).
-C1 holds the base of Q4 at RF ground, and C2 couples the swing on BASE into the emitter of Q4, so the base-emitter junction of Q4 rectifies the input.
+C2 couples the swing on BASE into the emitter of Q4, which R3 returns to GND, so the base-emitter junction of Q4 rectifies the input.
 A PMOS mirror returns the collector current of Q4 into X at 1:20, so the rise of the mean current in Q4 under drive raises the current in Q2 and with it the base bias of Q1.
-The mirror's gate settles with a time constant of 1.9 to 2.6 ns at every corner and temperature (extracted layout, AC impedance of the gate in copies of the sparam testbench at commit d1ff7b3), so the bias follows the envelope of a 20 MHz channel more closely than the 11 to 13 ns of the first drawn core.
+The mirror's gate settles with a time constant of 1.9 to 2.5 ns at every corner and temperature (extracted layout, AC impedance of the gate in copies of the sparam testbench at commit 2b6d300), so the bias follows the envelope of a 20 MHz channel more closely than the 11 to 13 ns of the first drawn core.
 
-The pair Q3 and Q4 is sized by rule (1) of the reference circuit ("High-Linearity and Temperature-Insensitive 2.4 GHz SiGe Power Amplifier with Dynamic-Bias Control", Hua et al., sections III.A and III.B), A_E(Q4)/A_E(Q3) = R2Y/((beta4 - 1) R3), for a beta4 of 632 (A_E(Q4)/A_E(Q3) = 1/4, R2Y = 58.5 kohm, R3 = 371 ohm).
+Rule (1) of the reference circuit ("High-Linearity and Temperature-Insensitive 2.4 GHz SiGe Power Amplifier with Dynamic-Bias Control", Hua et al., sections III.A and III.B) is applied with Q3 and R2Y in place of the reference's Q2 and R2, A_E(Q4)/A_E(Q3) = R2Y/((beta4 - 1) R3).
+beta4 is 756 at tt, 27 C, read on one npn13G2 unit held at the terminal voltages of Q4 (quiescent testbench, extracted layout, in the sign-off run named under `Figures of the specification`_), so A_E(Q4)/A_E(Q3) = 1/4 and R2Y = 58.5 kohm give R3 = 310 ohm.
+The project row rule_ratio holds the ratio of the two sides at tt, and the VBE difference of Q3 and Q4 that the same testbench prints at every corner and temperature is given in the design notes of the linearizer.
 Q4 is biased from Q3 behind C1, which the return does not reach, so the only loop left runs through RY. Its gain at quiescence is 0.02 to 0.05 (quiescent testbench, extracted layout, every corner and temperature, signoff sim run build/run/datasheet-short).
 The compression testbench also simulates the same cascode and match on a plain diode mirror with the linearizer's own R1, R2, CX and ballast, so that the gain of the technique is measured in every run.
 

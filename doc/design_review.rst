@@ -9,7 +9,8 @@ plan to land CI on a two-core machine gave DR18, and the plan for flat gain to P
 The plans for a cheaper sign-off, for flat gain by the base-feed law, for
 standby and for the drawn shell gave DR20 to DR24, of which DR24 belongs to the
 drawn shell and is not built yet, and the same review's reading of the sign-off
-cost and of the model gave R4-1 and R4-2. The table keeps each failing case, its severity,
+cost and of the model gave R4-1 and R4-2. A reading of the linearizer's sizing
+against the kit's beta gave R5-1. The table keeps each failing case, its severity,
 the fix that the circuit now carries, and the bench figure or test that covers
 it. Where the covering run belongs to a later part, the row says so.
 
@@ -202,7 +203,7 @@ it. Where the covering run belongs to a later part, the row says so.
        the expansion 0.25 to 0.51 dB low, because the return mirror's gate D4
        settled with 11 to 13 ns. The bench spaces the expansion's levels
        2 dB and holds them longest, at the same 63 ns, and the return now
-       settles with 1.9 to 2.6 ns, so the bench reads the expansion 0.042
+       settles with 1.9 to 2.5 ns, so the bench reads the expansion 0.042
        and 0.027 dB below the record, inside the 0.05 dB aim.
      - the record "Bias settling under a stepped tone" made at commit
        d1ff7b3 against the sign-off run of the clean-clone .ci/run of
@@ -299,7 +300,7 @@ it. Where the covering run belongs to a later part, the row says so.
        and operating points that fail plain Newton and need gmin stepping
        at every run.
      - blocks landing from a slow two-core machine
-     - The return mirror is on 0.45 um gates and settles with 1.9 to 2.6 ns,
+     - The return mirror is on 0.45 um gates and settles with 1.9 to 2.5 ns,
        and the whole testbench's burst is 25 ns. The plain-Newton failure is
        the kit model's (kit note), and a faster VPD pole costs slope in
        proportion, so both stay; Y behind Q3's 58.5 kohm base lead still sets
@@ -320,3 +321,9 @@ it. Where the covering run belongs to a later part, the row says so.
        0.96, 1.60 and 0.69 dB apart at 10 MHz and 3.73, 7.24 and 2.43 dB at
        40 MHz at tt, slow and fast, so the design target is missed and
        listed in signoff/pending (twotone_memory); the model note
+   * - R5-1
+     - R3 was sized for a beta4 of 632, but npn13G2 gives 755 at Q4's
+       quiescent point, so rule (1) was missed by 20%.
+     - misses the technique's sizing
+     - R3 is 310 ohm.
+     - project row rule_ratio (quiescent bench, tt)

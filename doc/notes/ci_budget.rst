@@ -56,7 +56,7 @@ The operating points of the replica, quiescent and whole testbenches fail plain 
 
 Three causes lie in the circuit, and this round took each in turn:
 
-- The return mirror's gate D4 settled with 11 to 13 ns. Its gates are now 0.45 um long, so it settles with 1.9 to 2.6 ns (linearizer note, section Return speed), and the whole testbench's burst is 25 ns instead of 40 ns. The compression levels keep their length, because Y, the base of Q4, settles behind Q3's 58.5 kohm base lead and still moves the gain at -15 and -11 dBm by 0.10 to 0.16 dB over the last 2 ns of those levels; the levels now read the expansion within 0.05 dB of the settling record, which they did not before.
+- The return mirror's gate D4 settled with 11 to 13 ns. Its gates are now 0.45 um long, so it settles with 1.9 to 2.5 ns (linearizer note, section Return speed), and the whole testbench's burst is 25 ns instead of 40 ns. The compression levels keep their length, because Y, the base of Q4, settles behind Q3's 58.5 kohm base lead and still moves the gain at -15 and -11 dBm by 0.10 to 0.16 dB over the last 2 ns of those levels; the levels now read the expansion within 0.05 dB of the settling record, which they did not before.
 - The operating points: no node of the circuit lacks a DC path, and no start value or solver option found saves time at every corner (trials below), so the kit note records the cause and the testbenches keep gmin stepping.
 - VPD settles with about 9 ns (4 kohm into the 2 pF pin load). Its slope is proportional to the load resistor at these levels, so a faster pole costs slope (trial below), and the detector testbench keeps its levels.
 

@@ -19,10 +19,16 @@ current from X in test mode. It stays below 0.06 at every corner and
 temperature (signoff sim, quiescent bench, schematic).
 
 Rule (1) is applied to the Q3 and Q4 pair: A_E(Q4)/A_E(Q3) = R2Y/((beta4 - 1) R3).
-With A_E(Q4)/A_E(Q3) = 1/4, R2Y = 58.5 kohm and R3 = 371 ohm it holds for a beta4
-of 632. The quiescent bench prints the VBE difference of Q3 and Q4 as the
-residual: 0.58 mV at tt, 27 C, from -1.4 to 1.8 mV at tt over -40 to 125 C, and
-down to -5.3 mV at the slow corner, where beta is lower.
+The quiescent bench reads beta4 on one npn13G2 unit held at the terminal
+voltages of Q4 and prints the ratio of the two sides, with R2Y and R3 from
+copies of their drawn geometries. At tt, 27 C beta4 is 756, so A_E(Q4)/A_E(Q3)
+= 1/4 and R2Y = 58.5 kohm give R3 = 310 ohm, and the ratio is 1.000. The bench
+also prints the VBE difference of Q3 and Q4 as the residual, which is -0.002 mV
+at tt, 27 C and moves from 1.28 mV at -40 C to -2.06 mV at 125 C. At 27 C the
+slow corner reads a beta4 of 426 and the fast corner 1405, so the ratio is 0.56
+and 1.88 there, and the residual runs from 0.06 to -6.09 mV
+(slow) and from 2.05 to 0.44 mV (fast) over -40 to 125 C (signoff sim,
+quiescent bench, extracted core, build/run/rule-after).
 
 Design notes
 ------------
@@ -160,8 +166,9 @@ Attempt  Change                                                                 
 ======== ============================================================================================ ================ ==========================================================================================================================================================================================================================================
 
 Attempt 2 could keep BASE's load only with C2 cut to about 0.48 pF, which leaves 0.62 of the base swing on Q4's emitter instead of 0.97 and so about a third of the lift, and attempt 1 moves the share of IREF into Q3 from 44 to 125 uA, which is where its drift and its lost operating points come from.
-The kept mirror has the least width that leaves Q4 0.47 V at 1.4 V and -40 C, since a narrower diode is faster but needs more VSG.
-The 1.5 ns aim is therefore missed by 0.4 to 1.1 ns with this topology and is listed in signoff/pending.
+The kept mirror has the least width that leaves Q4 about 0.47 V at 1.4 V and -40 C, since a narrower diode is faster but needs more VSG.
+The table below gives it with R3 at 371 ohm, and with R3 at 310 ohm, where Q4 runs at 10.85 uA, the AC figures are 1.86 to 2.52 ns over the nine points (copies of the sparam testbench at commit 2b6d300, build/run/tau-after).
+The 1.5 ns aim is therefore missed by 0.4 to 1.0 ns with this topology and is listed in signoff/pending.
 
 =========== ====================== =====================
 Point       Before, AC / step (ns) After, AC / step (ns)

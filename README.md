@@ -53,7 +53,7 @@ taskset -c 0,1), worst over tt, slow and fast at -40, 27 and 125 C:
 | EVM, 64-QAM OFDM at 3 dB back-off | 15.3% (fast) | at most 4% (stretch, missed) | model |
 | AM-PM up to P1dB | 24.6 deg (fast, -40 C) | at most 5 deg (stretch, missed) | extracted core |
 | Gain expansion up to P1dB | 3.64 dB (fast, 125 C) | design target 0.5 dB (pending) | extracted core |
-| Return mirror's gate time constant | 2.55 ns (slow, 125 C; AC runs on copies of the sparam decks of d1ff7b3, linearizer note) | design target 1.5 ns (pending) | extracted core |
+| Return mirror's gate time constant | 2.52 ns (slow, 125 C; AC runs on copies of the sparam decks of 2b6d300, linearizer note) | design target 1.5 ns (pending) | extracted core |
 
 The full table, with VPD, K, start-up, stability and the project's own rows,
 is doc/datasheet_figures.rst.
