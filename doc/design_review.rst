@@ -317,8 +317,8 @@ it. Where the covering run belongs to a later part, the row says so.
      - The return settles five times faster, and the two-tone record states
        over what envelope bandwidth the model's IM3 holds.
      - the record "Two tones against the memoryless model" (make
-       record-twotone, commit d1ff7b3): at -13 dBm a tone the sides lie
-       0.96, 1.60 and 0.69 dB apart at 10 MHz and 3.73, 7.24 and 2.43 dB at
+       record-twotone, commit a96bf31): at -13 dBm a tone the sides lie
+       0.95, 1.64 and 0.67 dB apart at 10 MHz and 3.69, 7.45 and 2.37 dB at
        40 MHz at tt, slow and fast, so the design target is missed and
        listed in signoff/pending (twotone_memory); the model note
    * - R5-1

@@ -38,12 +38,12 @@ A tone set at the source would spread the output level by about 5.4 dB, which is
 The testbench holds six input levels 3.6 dB apart, and VPD bends upward against output power in dBm.
 The script therefore reads VPD at a tone level from a cubic in dBm through the four held levels nearest to it.
 Straight lines between neighbouring levels, as the detector measurement uses for the vpd_drift row, read VPD up to 2.8 mV high at these levels (fast, 27 C, 6 dBm).
-The slopes, gains and interpolation errors of this section come from the `make tester` run of commit 8108e71; the VPD limits below have moved by at most 0.3 mV since.
+The slopes, gains and interpolation errors of this section come from the `make tester` run of commit 8108e71; the VPD limits below have moved by at most 0.4 mV since.
 
 Limits
 ------
 
-The table below was printed by tester/limits.py on build/signoff/scoutpa, the folder of the sign-off run of the clean-clone .ci/run of commit d1ff7b3, whose detector and replica testbenches are those that `make tester` runs.
+The table below was printed by tester/limits.py on build/signoff/scoutpa, the folder of the sign-off run of the clean-clone .ci/run of commit a96bf31, whose detector and replica testbenches are those that `make tester` runs.
 The VPD figures come from the schematic of pa_core, the ITEST figures from its extracted layout.
 Least and greatest give the spread over the runs.
 Low and high are the limits with the guard band added, rounded outward to 0.1.
@@ -56,9 +56,9 @@ Low and high are the limits with the guard band added, rounded outward to 0.1.
 
     tone      low     high    least  greatest   guard  least at, greatest at
      dBm       mV       mV       mV        mV      mV
-       0     45.0     56.5    48.90     52.55    3.89  slow 125 C, fast 125 C
-       3     62.2     77.8    67.42     72.56    5.17  slow 125 C, fast 125 C
-       6     85.1    108.0    91.94    101.17    6.77  slow -40 C, fast 125 C
+       0     44.9     56.5    48.89     52.53    3.90  slow 125 C, fast 125 C
+       3     62.2     77.7    67.37     72.53    5.16  slow 125 C, fast 125 C
+       6     85.0    107.9    91.82    101.10    6.75  slow -40 C, fast 125 C
 
   guard band: 1 mV of meter accuracy, plus 0.5 dB of tone-level accuracy at the steepest run, as the change of VPD that it makes at that level
   from: bench detector, pa_core schematic, nominal models (no mismatch), -40 27 125 C in one run a corner, 9 points
@@ -68,7 +68,7 @@ Low and high are the limits with the guard band added, rounded outward to 0.1.
 
       low     high    least  greatest   guard  least at, greatest at
        uA       uA       uA        uA      uA
-     60.1     93.2    61.15     92.12    1.00  slow -40 C sample 11, fast 125 C sample 26
+     60.4     93.7    61.42     92.62    1.00  slow -40 C sample 11, fast 125 C sample 26
 
   guard band: 1 uA of meter accuracy
   from: bench replica, pa_core extracted from its layout, mismatch samples 1 to 30, -40 27 125 C, 270 runs

@@ -46,6 +46,23 @@ Both ended in SIGNOFF PASS for crossing_ss_bcs, pa_core and scoutpa, with both p
 The only cut that shows is the whole testbench's, 5.7 run-minutes, and `make` adds 3.1 minutes that .ci/run did not spend before.
 A clean-clone .ci/run of commit 3818e54, which changes only documents, plots and a comment after d1ff7b3, ran on all 8 cores with `make crossings` on two of them beside it and passed with SIGNOFF PASS for all three configurations: `make` took 219 s and `make test` 2062 s and 172.2 CPU-minutes.
 
+The clean-clone .ci/run of commit a96bf31 (R3 at 310 ohm and the copy of Q4 in the quiescent testbench) under `taskset -c 0,1`, with an empty HOME and nothing beside the clone, passed with SIGNOFF PASS for all three configurations, but took 152.7 minutes: `make` 309 s and `make test` 8856 s and 277.4 CPU-minutes.
+The two-tone record ran on cores 2 and 3 for its first 121 minutes, and every testbench ran 1.4 to 1.9 times its run-minutes of d1ff7b3 (compression 90.8, detector 44.3, replica 41.0, model 36.3, whole 24.2, quiescent 10.0, Rref fault 16.0), including the detector testbench, whose cost the change does not move.
+Single testbenches of f678dce and a96bf31, started together after that run on one core each unless the table says otherwise, give the change's own cost at tt, 27 C:
+
+============================================ ======= ======= =====
+Testbench                                    f678dce a96bf31 Ratio
+============================================ ======= ======= =====
+compression                                  593 s   601 s   1.01
+detector (three temperatures)                926 s   907 s   0.98
+whole                                        204 s   218 s   1.07
+replica, 4 samples, two cores each           59 s    67 s    1.14
+quiescent, ngspice alone, four decks at once 251 s   306 s   1.22
+============================================ ======= ======= =====
+
+The quiescent decks split the cost: the copy of Q4 on the old core took 252 s and 8333 iterations against 251 s and 8263, and the new core without the copy 286 s and 8748 iterations, so the operating points of the resized core take about 6% more Newton iterations in gmin stepping.
+Weighted by the run-minutes of d1ff7b3, the change adds about 9 run-minutes, near 5% of `make test`.
+
 Where the time goes
 -------------------
 

@@ -27,8 +27,8 @@ also prints the VBE difference of Q3 and Q4 as the residual, which is -0.002 mV
 at tt, 27 C and moves from 1.28 mV at -40 C to -2.06 mV at 125 C. At 27 C the
 slow corner reads a beta4 of 426 and the fast corner 1405, so the ratio is 0.56
 and 1.88 there, and the residual runs from 0.06 to -6.09 mV
-(slow) and from 2.05 to 0.44 mV (fast) over -40 to 125 C (signoff sim,
-quiescent bench, extracted core, build/run/rule-after).
+(slow) and from 2.05 to 0.44 mV (fast) over -40 to 125 C (quiescent bench,
+extracted core, sign-off run of the clean-clone .ci/run of commit a96bf31).
 
 Design notes
 ------------

@@ -108,12 +108,12 @@ Comparison with the compression bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each model corner runs at its own temperature, so the model at tt, slow and fast is set against the compression levels at tt, 27 C, slow, -40 C and fast, 125 C.
-The tables give the model's gain and phase at each compression level, less the bench's, from the sign-off run of the clean-clone .ci/run of commit d1ff7b3 under taskset -c 0,1 (build/signoff/scoutpa), extracted core, made by doc/model_comparison.py from the model's sweep waveform and the compression bench's waveform of the same run.
+The tables give the model's gain and phase at each compression level, less the bench's, from the sign-off run of the clean-clone .ci/run of commit a96bf31 under taskset -c 0,1 (build/signoff/scoutpa), extracted core, made by doc/model_comparison.py from the model's sweep waveform and the compression bench's waveform of the same run.
 The phase of each bench level is brought onto the model's turn of 360 deg before the difference.
 
 .. include:: model_comparison.rst
 
-Up to the bench's input P1dB the model lies within 0.021 dB of gain and 0.34 deg of phase of the compression levels at every corner, and within 0.055 dB and 0.65 deg over all levels up to 4 dBm, so the aim of 0.25 dB and 1 deg is reached at every corner, from 0.69 dB and 2.3 deg before the sweep ran the bench's levels.
+Up to the bench's input P1dB the model lies within 0.021 dB of gain and 0.34 deg of phase of the compression levels at every corner, and within 0.056 dB and 0.66 deg over all levels up to 4 dBm, so the aim of 0.25 dB and 1 deg is reached at every corner, from 0.69 dB and 2.3 deg before the sweep ran the bench's levels.
 At the levels that the model fits, its sweep and the compression bench run the same deck lines, so what remains comes from the spline and from the compression bench's second copy, the plain mirror, which shares its time step; the phase difference grows with drive, to 0.7 deg at 4 dBm.
 
 The drive levels that the model did not fit give, in the same run (model less transistors):
@@ -121,13 +121,13 @@ The drive levels that the model did not fit give, in the same run (model less tr
 ============ =============== ================= ===================== =======================
 Corner       Gain at P1dB    Phase at P1dB     Gain 3 dB below P1dB  Phase 3 dB below P1dB
 ============ =============== ================= ===================== =======================
-tt, 27 C     +0.002 dB       -0.020 deg        -0.004 dB             +0.019 deg
-slow, -40 C  +0.004 dB       -0.029 deg        +0.004 dB             +0.021 deg
-fast, 125 C  +0.001 dB       -0.007 deg        -0.003 dB             -0.003 deg
+tt, 27 C     +0.002 dB       -0.015 deg        -0.004 dB             +0.020 deg
+slow, -40 C  +0.005 dB       -0.034 deg        +0.001 dB             +0.021 deg
+fast, 125 C  +0.002 dB       -0.005 deg        -0.004 dB             -0.001 deg
 ============ =============== ================= ===================== =======================
 
-The drive holds each level 10 ns from a standing start, shorter than the compression levels' history, and still meets the model within 0.005 dB and 0.03 deg, where the core before the faster return gave 0.07 dB and 0.04 deg (clean-clone sign-off of 88e1d03).
-gain_error_db, the row model_gain, went from 0.04 to 0.12 dB (clean-clone sign-off of 79ff959) to 0.011 to 0.028 dB (88e1d03) and to 0.001 to 0.004 dB (d1ff7b3).
+The drive holds each level 10 ns from a standing start, shorter than the compression levels' history, and still meets the model within 0.005 dB and 0.04 deg, where the core before the faster return gave 0.07 dB and 0.04 deg (clean-clone sign-off of 88e1d03).
+gain_error_db, the row model_gain, went from 0.04 to 0.12 dB (clean-clone sign-off of 79ff959) to 0.011 to 0.028 dB (88e1d03), to 0.001 to 0.004 dB (d1ff7b3) and to 0.002 to 0.005 dB (a96bf31).
 
 EVM against back-off
 --------------------
@@ -136,16 +136,16 @@ The stretch row evm reads the EVM at 3 dB back-off, the stream's average output 
 The bench prints beside it the EVM at 6 dB back-off (evm_6db_pct) and the back-off at which the predicted EVM falls to 4% (backoff_4pct_db), found by Brent's method between 0 and 30 dB of back-off, with the output noise floor added as in evm_pct.
 The datasheet's table "Model against the transistors, and the EVM it predicts" gives them at the three corners.
 
-In the sign-off run of the clean-clone .ci/run of commit d1ff7b3 under taskset -c 0,1 (build/signoff/scoutpa), the EVM at 3 dB back-off is 15.05 to 15.30%, at 6 dB back-off 7.31 to 7.88%, and it falls to 4% only at 18.7 dB (slow, -40 C) to 20.6 dB (fast, 125 C) of back-off.
-The back-off is so deep because the gain expands before it compresses, by 3.3 to 3.6 dB at the three model corners (gain_expansion_db of the compression bench in the same run): the gain rises from -24 dBm of input up to -8.5 to -4.5 dBm, and 17 dB below P1dB the stream's peaks, 9.6 dB above its average, still reach into that rise.
+In the sign-off run of the clean-clone .ci/run of commit a96bf31 under taskset -c 0,1 (build/signoff/scoutpa), the EVM at 3 dB back-off is 15.05 to 15.29%, at 6 dB back-off 7.36 to 7.90%, and it falls to 4% only at 18.7 dB (slow, -40 C) to 20.6 dB (fast, 125 C) of back-off.
+The back-off is so deep because the gain expands before it compresses, by 3.3 to 3.7 dB at the three model corners (gain_expansion_db of the compression bench in the same run): the gain rises from -24 dBm of input up to -8.5 to -4.5 dBm, and 17 dB below P1dB the stream's peaks, 9.6 dB above its average, still reach into that rise.
 Flat gain below compression is the lever; the linearizer note records the three attempts at it, and the floor below bounds what flat gain alone can give.
 
 Envelope bandwidth
 ~~~~~~~~~~~~~~~~~~
 
 The model is memoryless, so it holds only while the bias follows the envelope.
-The record "Two tones against the memoryless model" (make record-twotone, commit d1ff7b3, extracted core) drives two equal tones 10 and 40 MHz apart at -13 and -7 dBm of available input a tone, at each corner at its own temperature, and reads the third- and fifth-order products on both sides beside the model fitted to the same corner's compression run.
-At -13 dBm a tone the two third-order products lie 0.96, 1.60 and 0.69 dB apart at 10 MHz (tt, slow, fast) and 3.73, 7.24 and 2.43 dB apart at 40 MHz, and the larger departure from the model is 0.85, 1.19 and 0.54 dB at 10 MHz and 2.99, 4.29 and 2.45 dB at 40 MHz.
+The record "Two tones against the memoryless model" (make record-twotone, commit a96bf31, extracted core) drives two equal tones 10 and 40 MHz apart at -13 and -7 dBm of available input a tone, at each corner at its own temperature, and reads the third- and fifth-order products on both sides beside the model fitted to the same corner's compression run.
+At -13 dBm a tone the two third-order products lie 0.95, 1.64 and 0.67 dB apart at 10 MHz (tt, slow, fast) and 3.69, 7.45 and 2.37 dB apart at 40 MHz, and the larger departure from the model is 0.86, 1.23 and 0.53 dB at 10 MHz and 3.00, 4.47 and 2.41 dB at 40 MHz.
 On the first drawn core, whose return settled with 11 to 13 ns, the sides stood 2.8 and 10.7 dB apart at tt, 27 C.
 The model's IM3 therefore holds within 1 dB up to an envelope bandwidth of 10 MHz at tt, 27 C and fast, 125 C, and not at slow, -40 C, and at 40 MHz at no corner.
 A 20 MHz OFDM channel lies between the two spacings, so the EVM and ACPR that the model predicts are a memoryless estimate: at tt and fast they rest on a model that holds over half the channel's envelope bandwidth, and at slow on one that is already 1.2 dB off at 10 MHz.

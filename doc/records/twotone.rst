@@ -11,9 +11,9 @@ At -13 dBm a tone, the two third-order products must lie within 1 dB of each oth
 ====== ========= ======================== ========================== ======================== ========================== ==========
 Corner Temp. (C) Sides apart, 10 MHz (dB) Off the model, 10 MHz (dB) Sides apart, 40 MHz (dB) Off the model, 40 MHz (dB) Target met
 ====== ========= ======================== ========================== ======================== ========================== ==========
-tt     27        0.96                     0.85                       3.73                     2.99                       no
-slow   -40       1.60                     1.19                       7.24                     4.29                       no
-fast   125       0.69                     0.54                       2.43                     2.45                       no
+tt     27        0.95                     0.86                       3.69                     3.00                       no
+slow   -40       1.64                     1.23                       7.45                     4.47                       no
+fast   125       0.67                     0.53                       2.37                     2.41                       no
 ====== ========= ======================== ========================== ======================== ========================== ==========
 
 At tt, 27 C the model's IM3 holds up to an envelope bandwidth of 10 MHz and fails at 40 MHz. At slow, -40 C the model's IM3 fails even at 10 MHz, the narrowest spacing of this record. At fast, 125 C the model's IM3 holds up to an envelope bandwidth of 10 MHz and fails at 40 MHz. The model's EVM and ACPR rest on the same complex gain, so at a corner that fails at 10 MHz they cannot be trusted for the 20 MHz OFDM channel either.
@@ -30,17 +30,17 @@ The model comes from the compression bench of signoff/scoutpa.toml, run at the s
 tt, 27 C
 --------
 
-The model is fitted to 11 held levels from -24.0 to 4.0 dBm of available input. The extracted pa_core of these runs has the netlist digest b007e16fd9.
+The model is fitted to 11 held levels from -24.0 to 4.0 dBm of available input. The extracted pa_core of these runs has the netlist digest e228fa0e5c.
 
 Third-order products:
 
 ============= =========== =========== ================= ================ =========== ================= ================ ================
 Spacing (MHz) Level (dBm) Lower (dBc) Lower model (dBc) Lower diff. (dB) Upper (dBc) Upper model (dBc) Upper diff. (dB) Sides apart (dB)
 ============= =========== =========== ================= ================ =========== ================= ================ ================
-10            -13         -23.62      -22.78            -0.85            -22.66      -22.78            +0.12            0.96
-10            -7          -16.91      -17.04            +0.14            -17.10      -17.04            -0.06            0.19
-40            -13         -25.77      -22.78            -2.99            -22.04      -22.78            +0.74            3.73
-40            -7          -16.49      -17.04            +0.55            -17.45      -17.04            -0.41            0.96
+10            -13         -23.49      -22.63            -0.86            -22.54      -22.63            +0.09            0.95
+10            -7          -16.95      -17.08            +0.13            -17.14      -17.08            -0.06            0.19
+40            -13         -25.63      -22.63            -3.00            -21.94      -22.63            +0.70            3.69
+40            -7          -16.52      -17.08            +0.56            -17.48      -17.08            -0.40            0.96
 ============= =========== =========== ================= ================ =========== ================= ================ ================
 
 Fifth-order products:
@@ -48,10 +48,10 @@ Fifth-order products:
 ============= =========== =========== ================= ================ =========== ================= ================ ================
 Spacing (MHz) Level (dBm) Lower (dBc) Lower model (dBc) Lower diff. (dB) Upper (dBc) Upper model (dBc) Upper diff. (dB) Sides apart (dB)
 ============= =========== =========== ================= ================ =========== ================= ================ ================
-10            -13         -31.53      -31.66            +0.14            -31.92      -31.66            -0.26            0.39
-10            -7          -34.03      -32.42            -1.61            -31.33      -32.42            +1.09            2.70
-40            -13         -32.38      -31.66            -0.72            -32.70      -31.66            -1.03            0.32
-40            -7          -38.79      -32.42            -6.38            -28.51      -32.42            +3.91            10.29
+10            -13         -31.58      -31.75            +0.16            -31.97      -31.75            -0.22            0.39
+10            -7          -33.78      -32.16            -1.62            -31.07      -32.16            +1.09            2.71
+40            -13         -32.43      -31.75            -0.69            -32.70      -31.75            -0.96            0.27
+40            -7          -39.07      -32.16            -6.91            -28.28      -32.16            +3.88            10.79
 ============= =========== =========== ================= ================ =========== ================= ================ ================
 
 Runs, with the output power of each tone and the time ngspice took on one thread, from the deck's writing to the waveform's:
@@ -59,27 +59,27 @@ Runs, with the output power of each tone and the time ngspice took on one thread
 ================= ============= =========== ========================================================================================================== ========================================== =============== ============= ===========
 Run               Spacing (MHz) Level (dBm) Folder                                                                                                     Output a tone, lower / upper (model) (dBm) Base swing (mV) Settling (dB) ngspice (s)
 ================= ============= =========== ========================================================================================================== ========================================== =============== ============= ===========
-compression sweep                           build/run/records-twotone-sweep-tt27/spec/compression/tt_temp_27.0                                                                                                                  368
-two tones         10            -13         build/run/records-twotone-tones-tt27/spec/twotone/tt_level_-13.0_settle_6e-08_spacing_10000000.0_temp_27.0 5.29 / 5.29 (5.24)                         11.04           +0.002        466
-two tones         10            -7          build/run/records-twotone-tones-tt27/spec/twotone/tt_level_-7.0_settle_6e-08_spacing_10000000.0_temp_27.0  8.94 / 8.97 (8.94)                         16.58           +0.002        625
-two tones         40            -13         build/run/records-twotone-tones-tt27/spec/twotone/tt_level_-13.0_settle_6e-08_spacing_40000000.0_temp_27.0 5.22 / 5.19 (5.24)                         10.90           +0.001        265
-two tones         40            -7          build/run/records-twotone-tones-tt27/spec/twotone/tt_level_-7.0_settle_6e-08_spacing_40000000.0_temp_27.0  8.91 / 8.98 (8.94)                         19.64           +0.000        366
+compression sweep                           build/run/records-twotone-sweep-tt27/spec/compression/tt_temp_27.0                                                                                                                  557
+two tones         10            -13         build/run/records-twotone-tones-tt27/spec/twotone/tt_level_-13.0_settle_6e-08_spacing_10000000.0_temp_27.0 5.26 / 5.26 (5.21)                         11.37           +0.002        923
+two tones         10            -7          build/run/records-twotone-tones-tt27/spec/twotone/tt_level_-7.0_settle_6e-08_spacing_10000000.0_temp_27.0  8.94 / 8.97 (8.94)                         16.39           +0.002        1122
+two tones         40            -13         build/run/records-twotone-tones-tt27/spec/twotone/tt_level_-13.0_settle_6e-08_spacing_40000000.0_temp_27.0 5.19 / 5.16 (5.21)                         11.23           +0.001        510
+two tones         40            -7          build/run/records-twotone-tones-tt27/spec/twotone/tt_level_-7.0_settle_6e-08_spacing_40000000.0_temp_27.0  8.91 / 8.98 (8.94)                         19.53           -0.000        620
 ================= ============= =========== ========================================================================================================== ========================================== =============== ============= ===========
 
 slow, -40 C
 -----------
 
-The model is fitted to 11 held levels from -24.0 to 4.0 dBm of available input. The extracted pa_core of these runs has the netlist digest b007e16fd9.
+The model is fitted to 11 held levels from -24.0 to 4.0 dBm of available input. The extracted pa_core of these runs has the netlist digest e228fa0e5c.
 
 Third-order products:
 
 ============= =========== =========== ================= ================ =========== ================= ================ ================
 Spacing (MHz) Level (dBm) Lower (dBc) Lower model (dBc) Lower diff. (dB) Upper (dBc) Upper model (dBc) Upper diff. (dB) Sides apart (dB)
 ============= =========== =========== ================= ================ =========== ================= ================ ================
-10            -13         -30.21      -29.02            -1.19            -28.62      -29.02            +0.40            1.60
-10            -7          -14.21      -14.28            +0.07            -14.33      -14.28            -0.05            0.12
-40            -13         -33.31      -29.02            -4.29            -26.07      -29.02            +2.95            7.24
-40            -7          -14.00      -14.28            +0.29            -14.63      -14.28            -0.34            0.63
+10            -13         -30.06      -28.83            -1.23            -28.42      -28.83            +0.41            1.64
+10            -7          -14.20      -14.27            +0.07            -14.32      -14.27            -0.05            0.12
+40            -13         -33.31      -28.83            -4.47            -25.86      -28.83            +2.97            7.45
+40            -7          -13.98      -14.27            +0.29            -14.62      -14.27            -0.35            0.64
 ============= =========== =========== ================= ================ =========== ================= ================ ================
 
 Fifth-order products:
@@ -87,10 +87,10 @@ Fifth-order products:
 ============= =========== =========== ================= ================ =========== ================= ================ ================
 Spacing (MHz) Level (dBm) Lower (dBc) Lower model (dBc) Lower diff. (dB) Upper (dBc) Upper model (dBc) Upper diff. (dB) Sides apart (dB)
 ============= =========== =========== ================= ================ =========== ================= ================ ================
-10            -13         -26.91      -26.59            -0.32            -27.10      -26.59            -0.51            0.19
-10            -7          -30.39      -30.93            +0.53            -30.95      -30.93            -0.03            0.56
-40            -13         -27.87      -26.59            -1.28            -28.83      -26.59            -2.24            0.96
-40            -7          -29.48      -30.93            +1.45            -29.80      -30.93            +1.13            0.32
+10            -13         -26.87      -26.56            -0.31            -27.07      -26.56            -0.51            0.20
+10            -7          -30.42      -30.96            +0.54            -30.97      -30.96            -0.01            0.55
+40            -13         -27.85      -26.56            -1.29            -28.81      -26.56            -2.25            0.96
+40            -7          -29.49      -30.96            +1.47            -29.71      -30.96            +1.25            0.22
 ============= =========== =========== ================= ================ =========== ================= ================ ================
 
 Runs, with the output power of each tone and the time ngspice took on one thread, from the deck's writing to the waveform's:
@@ -98,27 +98,27 @@ Runs, with the output power of each tone and the time ngspice took on one thread
 ================= ============= =========== ================================================================================================================ ========================================== =============== ============= ===========
 Run               Spacing (MHz) Level (dBm) Folder                                                                                                           Output a tone, lower / upper (model) (dBm) Base swing (mV) Settling (dB) ngspice (s)
 ================= ============= =========== ================================================================================================================ ========================================== =============== ============= ===========
-compression sweep                           build/run/records-twotone-sweep-slow-40/spec/compression/slow_temp_-40.0                                                                                                                  366
-two tones         10            -13         build/run/records-twotone-tones-slow-40/spec/twotone/slow_level_-13.0_settle_6e-08_spacing_10000000.0_temp_-40.0 5.75 / 5.75 (5.72)                         10.09           +0.001        600
-two tones         10            -7          build/run/records-twotone-tones-slow-40/spec/twotone/slow_level_-7.0_settle_6e-08_spacing_10000000.0_temp_-40.0  8.05 / 8.06 (8.05)                         31.56           +0.001        721
-two tones         40            -13         build/run/records-twotone-tones-slow-40/spec/twotone/slow_level_-13.0_settle_6e-08_spacing_40000000.0_temp_-40.0 5.74 / 5.70 (5.72)                         10.74           +0.000        307
-two tones         40            -7          build/run/records-twotone-tones-slow-40/spec/twotone/slow_level_-7.0_settle_6e-08_spacing_40000000.0_temp_-40.0  8.05 / 8.07 (8.05)                         33.75           -0.000        390
+compression sweep                           build/run/records-twotone-sweep-slow-40/spec/compression/slow_temp_-40.0                                                                                                                  665
+two tones         10            -13         build/run/records-twotone-tones-slow-40/spec/twotone/slow_level_-13.0_settle_6e-08_spacing_10000000.0_temp_-40.0 5.74 / 5.75 (5.72)                         10.55           +0.001        861
+two tones         10            -7          build/run/records-twotone-tones-slow-40/spec/twotone/slow_level_-7.0_settle_6e-08_spacing_10000000.0_temp_-40.0  8.04 / 8.06 (8.04)                         31.58           +0.001        1152
+two tones         40            -13         build/run/records-twotone-tones-slow-40/spec/twotone/slow_level_-13.0_settle_6e-08_spacing_40000000.0_temp_-40.0 5.73 / 5.70 (5.72)                         11.22           +0.000        514
+two tones         40            -7          build/run/records-twotone-tones-slow-40/spec/twotone/slow_level_-7.0_settle_6e-08_spacing_40000000.0_temp_-40.0  8.04 / 8.06 (8.04)                         33.87           +0.001        685
 ================= ============= =========== ================================================================================================================ ========================================== =============== ============= ===========
 
 fast, 125 C
 -----------
 
-The model is fitted to 11 held levels from -24.0 to 4.0 dBm of available input. The extracted pa_core of these runs has the netlist digest b007e16fd9.
+The model is fitted to 11 held levels from -24.0 to 4.0 dBm of available input. The extracted pa_core of these runs has the netlist digest e228fa0e5c.
 
 Third-order products:
 
 ============= =========== =========== ================= ================ =========== ================= ================ ================
 Spacing (MHz) Level (dBm) Lower (dBc) Lower model (dBc) Lower diff. (dB) Upper (dBc) Upper model (dBc) Upper diff. (dB) Sides apart (dB)
 ============= =========== =========== ================= ================ =========== ================= ================ ================
-10            -13         -23.49      -22.95            -0.54            -22.81      -22.95            +0.14            0.69
-10            -7          -23.72      -23.96            +0.24            -23.77      -23.96            +0.19            0.05
-40            -13         -25.40      -22.95            -2.45            -22.97      -22.95            -0.02            2.43
-40            -7          -23.09      -23.96            +0.87            -23.16      -23.96            +0.80            0.08
+10            -13         -23.46      -22.93            -0.53            -22.79      -22.93            +0.14            0.67
+10            -7          -24.00      -24.23            +0.24            -24.01      -24.23            +0.22            0.02
+40            -13         -25.34      -22.93            -2.41            -22.97      -22.93            -0.04            2.37
+40            -7          -23.35      -24.23            +0.88            -23.28      -24.23            +0.95            0.07
 ============= =========== =========== ================= ================ =========== ================= ================ ================
 
 Fifth-order products:
@@ -126,10 +126,10 @@ Fifth-order products:
 ============= =========== =========== ================= ================ =========== ================= ================ ================
 Spacing (MHz) Level (dBm) Lower (dBc) Lower model (dBc) Lower diff. (dB) Upper (dBc) Upper model (dBc) Upper diff. (dB) Sides apart (dB)
 ============= =========== =========== ================= ================ =========== ================= ================ ================
-10            -13         -34.83      -35.02            +0.19            -35.00      -35.02            +0.01            0.17
-10            -7          -26.57      -25.65            -0.91            -25.32      -25.65            +0.33            1.25
-40            -13         -35.62      -35.02            -0.60            -35.03      -35.02            -0.01            0.59
-40            -7          -29.21      -25.65            -3.55            -24.78      -25.65            +0.88            4.43
+10            -13         -34.94      -35.13            +0.19            -35.10      -35.13            +0.04            0.16
+10            -7          -26.44      -25.55            -0.90            -25.22      -25.55            +0.33            1.23
+40            -13         -35.73      -35.13            -0.60            -35.08      -35.13            +0.05            0.65
+40            -7          -29.06      -25.55            -3.51            -24.69      -25.55            +0.86            4.37
 ============= =========== =========== ================= ================ =========== ================= ================ ================
 
 Runs, with the output power of each tone and the time ngspice took on one thread, from the deck's writing to the waveform's:
@@ -137,11 +137,11 @@ Runs, with the output power of each tone and the time ngspice took on one thread
 ================= ============= =========== ================================================================================================================ ========================================== =============== ============= ===========
 Run               Spacing (MHz) Level (dBm) Folder                                                                                                           Output a tone, lower / upper (model) (dBm) Base swing (mV) Settling (dB) ngspice (s)
 ================= ============= =========== ================================================================================================================ ========================================== =============== ============= ===========
-compression sweep                           build/run/records-twotone-sweep-fast125/spec/compression/fast_temp_125.0                                                                                                                  290
-two tones         10            -13         build/run/records-twotone-tones-fast125/spec/twotone/fast_level_-13.0_settle_6e-08_spacing_10000000.0_temp_125.0 3.50 / 3.50 (3.42)                         9.32            +0.003        452
-two tones         10            -7          build/run/records-twotone-tones-fast125/spec/twotone/fast_level_-7.0_settle_6e-08_spacing_10000000.0_temp_125.0  9.18 / 9.21 (9.17)                         16.80           +0.005        569
-two tones         40            -13         build/run/records-twotone-tones-fast125/spec/twotone/fast_level_-13.0_settle_6e-08_spacing_40000000.0_temp_125.0 3.41 / 3.40 (3.42)                         9.07            +0.001        242
-two tones         40            -7          build/run/records-twotone-tones-fast125/spec/twotone/fast_level_-7.0_settle_6e-08_spacing_40000000.0_temp_125.0  9.14 / 9.21 (9.17)                         18.88           +0.000        309
+compression sweep                           build/run/records-twotone-sweep-fast125/spec/compression/fast_temp_125.0                                                                                                                  551
+two tones         10            -13         build/run/records-twotone-tones-fast125/spec/twotone/fast_level_-13.0_settle_6e-08_spacing_10000000.0_temp_125.0 3.43 / 3.43 (3.35)                         9.36            +0.003        803
+two tones         10            -7          build/run/records-twotone-tones-fast125/spec/twotone/fast_level_-7.0_settle_6e-08_spacing_10000000.0_temp_125.0  9.17 / 9.20 (9.16)                         17.25           +0.005        970
+two tones         40            -13         build/run/records-twotone-tones-fast125/spec/twotone/fast_level_-13.0_settle_6e-08_spacing_40000000.0_temp_125.0 3.34 / 3.33 (3.35)                         9.12            +0.001        427
+two tones         40            -7          build/run/records-twotone-tones-fast125/spec/twotone/fast_level_-7.0_settle_6e-08_spacing_40000000.0_temp_125.0  9.12 / 9.20 (9.16)                         19.37           +0.000        555
 ================= ============= =========== ================================================================================================================ ========================================== =============== ============= ===========
 
-The record comes from run folders build/run/records-twotone-* at commit d1ff7b3 with uncommitted changes (deck records/twotone.sp), made by ``make record-twotone``, and doc/records/twotone.log holds its console output.
+The record comes from run folders build/run/records-twotone-* at commit a96bf31 (deck records/twotone.sp), made by ``make record-twotone``, and doc/records/twotone.log holds its console output.

@@ -39,20 +39,20 @@ match) from their schematics, except in the detector bench, which uses the
 core's schematic because the specification holds VPD on schematic transistors.
 The rows still open are listed in signoff/pending.
 
-Key figures of the clean-clone sign-off run of commit d1ff7b3 (.ci/run under
+Key figures of the clean-clone sign-off run of commit a96bf31 (.ci/run under
 taskset -c 0,1), worst over tt, slow and fast at -40, 27 and 125 C:
 
 | Figure | Worst | Limit | Source |
 |---|---|---|---|
-| Small-signal gain at 2.45 GHz | 11.61 dB (slow, 125 C) | at least 11 dB | extracted core |
-| Output P1dB into 50 ohm | 11.61 dBm (slow, 125 C) | at least 5 dBm | extracted core |
-| Quiescent current at typical, 27 C | 8.95 mA | at most 10 mA | extracted core |
+| Small-signal gain at 2.45 GHz | 11.58 dB (slow, 125 C) | at least 11 dB | extracted core |
+| Output P1dB into 50 ohm | 11.60 dBm (slow, 125 C) | at least 5 dBm | extracted core |
+| Quiescent current at typical, 27 C | 8.99 mA | at most 10 mA | extracted core |
 | Largest quiescent drift, -40 to 125 C | 2.36% (slow) | at most 8% | extracted core |
 | Replica error, 30 mismatch samples a point | 4.07% (fast, 125 C, sample 19) | at most 5% | extracted core |
-| Model gain against the transistors at P1dB | 0.004 dB (slow) | within 0.5 dB | model |
+| Model gain against the transistors at P1dB | 0.005 dB (slow) | within 0.5 dB | model |
 | EVM, 64-QAM OFDM at 3 dB back-off | 15.3% (fast) | at most 4% (stretch, missed) | model |
 | AM-PM up to P1dB | 24.6 deg (fast, -40 C) | at most 5 deg (stretch, missed) | extracted core |
-| Gain expansion up to P1dB | 3.64 dB (fast, 125 C) | design target 0.5 dB (pending) | extracted core |
+| Gain expansion up to P1dB | 3.67 dB (fast, 125 C) | design target 0.5 dB (pending) | extracted core |
 | Return mirror's gate time constant | 2.52 ns (slow, 125 C; AC runs on copies of the sparam decks of 2b6d300, linearizer note) | design target 1.5 ns (pending) | extracted core |
 
 The full table, with VPD, K, start-up, stability and the project's own rows,
