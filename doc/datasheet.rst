@@ -233,14 +233,14 @@ Gain and phase
 
 .. figure:: plots/gain_phase.png
 
-   Gain and phase change against output power at tt (27 C), slow (-40 C) and fast (125 C), and at the point of the worst AM-PM (fast, -40 C, dashed), with the output P1dB marked by a cross. Compression testbench, extracted layout, the sign-off run of .ci/run on a clean clone of commit a96bf31 under taskset -c 0,1 (build/signoff/scoutpa).
+   Gain and phase change against output power at tt (27 C), slow (-40 C) and fast (125 C), at the point of the worst AM-PM (fast, -40 C, dashed) and at the point of the least P1dB (slow, 125 C, dashed), with the output P1dB marked by a cross. Compression testbench, extracted layout, the sign-off run of .ci/run on a clean clone of commit a96bf31 under taskset -c 0,1 (build/signoff/scoutpa).
 
 Detector
 ~~~~~~~~
 
 .. figure:: plots/detector_vpd.png
 
-   VPD against output power at tt and -40, 27 and 125 C. The shaded band is the -4 to 6 dBm range of the vpd_drift row. Detector testbench, schematic, the sign-off run of .ci/run on a clean clone of commit a96bf31 under taskset -c 0,1 (build/signoff/scoutpa).
+   VPD against output power at -40, 27 and 125 C at tt and at the corner of the largest vpd_drift (fast, dashed). The shaded band is the -4 to 6 dBm range of the vpd_drift row. Detector testbench, schematic, the sign-off run of .ci/run on a clean clone of commit a96bf31 under taskset -c 0,1 (build/signoff/scoutpa).
 
 Quiescent current
 ~~~~~~~~~~~~~~~~~

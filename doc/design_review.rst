@@ -202,9 +202,9 @@ it. Where the covering run belongs to a later part, the row says so.
        fast, 125 C. On the first drawn core it showed the old sweep reading
        the expansion 0.25 to 0.51 dB low, because the return mirror's gate D4
        settled with 11 to 13 ns. The bench spaces the expansion's levels
-       2 dB and holds them longest, at the same 63 ns, and the return now
-       settles with 1.9 to 2.5 ns, so the bench reads the expansion 0.042
-       and 0.027 dB below the record, inside the 0.05 dB aim.
+       2 dB and holds them longest, at the same 63 ns. On the core of
+       d1ff7b3, whose return settled with 1.9 to 2.6 ns, the bench read the
+       expansion 0.042 and 0.027 dB below the record, inside the 0.05 dB aim.
      - the record "Bias settling under a stepped tone" made at commit
        d1ff7b3 against the sign-off run of the clean-clone .ci/run of
        d1ff7b3; the linearizer note

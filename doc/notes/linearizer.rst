@@ -167,7 +167,7 @@ Attempt  Change                                                                 
 
 Attempt 2 could keep BASE's load only with C2 cut to about 0.48 pF, which leaves 0.62 of the base swing on Q4's emitter instead of 0.97 and so about a third of the lift, and attempt 1 moves the share of IREF into Q3 from 44 to 125 uA, which is where its drift and its lost operating points come from.
 The kept mirror has the least width that leaves Q4 about 0.47 V at 1.4 V and -40 C, since a narrower diode is faster but needs more VSG.
-The table below gives it with R3 at 371 ohm, and with R3 at 310 ohm, where Q4 runs at 10.85 uA, the AC figures are 1.86 to 2.52 ns over the nine points (copies of the sparam testbench at commit 2b6d300, build/run/tau-after).
+The table below gives it with R3 at 371 ohm. With R3 at 310 ohm Q4 runs at 10.85 uA (a copy of the quiescent testbench, tt, 27 C, extracted core), and the AC figures are 1.86 to 2.52 ns over the nine points (copies of the sparam testbench at commit 2b6d300, build/run/tau-after).
 The 1.5 ns aim is therefore missed by 0.4 to 1.0 ns with this topology and is listed in signoff/pending.
 
 =========== ====================== =====================
@@ -186,20 +186,21 @@ fast, 125 C 12.87 / 11.88          2.26 / 2.22
 
 Compression testbench at the nine points, extracted core, as P1dB (dBm) / expansion (dB) / AM-PM (deg) / technique_p1db (dB) / technique_lift (mV).
 Attempt 2 was not run there, since its S21 already missed the gain row.
+The last column is the kept mirror with R3 at 310 ohm (sign-off run of the clean-clone .ci/run of commit a96bf31).
 
-=========== ================================= =================================
-Point       Attempt 1                         Attempt 3 (kept)
-=========== ================================= =================================
-tt, -40 C   13.82 / 3.06 / 15.6 / 0.45 / 3.12 13.95 / 3.22 / 15.7 / 0.57 / 3.54
-tt, 27 C    13.64 / 3.32 / 8.4 / 0.67 / 3.66  13.76 / 3.52 / 8.4 / 0.79 / 3.94
-tt, 125 C   13.28 / 3.30 / 4.6 / 0.95 / 4.97  13.39 / 3.57 / 4.4 / 1.06 / 5.22
-slow, -40 C stopped (time step too small)     12.47 / 3.25 / 6.3 / 0.64 / 4.29
-slow, 27 C  11.95 / 3.01 / 2.7 / 0.71 / 3.85  12.03 / 3.34 / 2.4 / 0.79 / 4.56
-slow, 125 C 11.54 / 3.01 / 2.2 / 0.91 / 4.70  11.61 / 3.45 / 1.7 / 0.98 / 5.53
-fast, -40 C 14.97 / 2.94 / 24.2 / 0.48 / 2.51 15.09 / 3.01 / 24.6 / 0.60 / 2.69
-fast, 27 C  14.88 / 3.33 / 16.4 / 0.58 / 3.19 15.02 / 3.45 / 16.6 / 0.71 / 3.30
-fast, 125 C 14.72 / 3.53 / 9.2 / 0.89 / 4.46  14.86 / 3.64 / 9.2 / 1.03 / 4.40
-=========== ================================= =================================
+=========== ================================= ================================= =================================
+Point       Attempt 1                         Attempt 3 (kept)                  R3 at 310 ohm
+=========== ================================= ================================= =================================
+tt, -40 C   13.82 / 3.06 / 15.6 / 0.45 / 3.12 13.95 / 3.22 / 15.7 / 0.57 / 3.54 13.95 / 3.25 / 15.8 / 0.58 / 3.66
+tt, 27 C    13.64 / 3.32 / 8.4 / 0.67 / 3.66  13.76 / 3.52 / 8.4 / 0.79 / 3.94  13.76 / 3.56 / 8.5 / 0.79 / 4.04
+tt, 125 C   13.28 / 3.30 / 4.6 / 0.95 / 4.97  13.39 / 3.57 / 4.4 / 1.06 / 5.22  13.38 / 3.60 / 4.5 / 1.05 / 5.35
+slow, -40 C stopped (time step too small)     12.47 / 3.25 / 6.3 / 0.64 / 4.29  12.46 / 3.29 / 6.4 / 0.64 / 4.47
+slow, 27 C  11.95 / 3.01 / 2.7 / 0.71 / 3.85  12.03 / 3.34 / 2.4 / 0.79 / 4.56  12.02 / 3.37 / 2.5 / 0.78 / 4.77
+slow, 125 C 11.54 / 3.01 / 2.2 / 0.91 / 4.70  11.61 / 3.45 / 1.7 / 0.98 / 5.53  11.60 / 3.47 / 1.7 / 0.97 / 5.76
+fast, -40 C 14.97 / 2.94 / 24.2 / 0.48 / 2.51 15.09 / 3.01 / 24.6 / 0.60 / 2.69 15.10 / 3.04 / 24.6 / 0.61 / 2.76
+fast, 27 C  14.88 / 3.33 / 16.4 / 0.58 / 3.19 15.02 / 3.45 / 16.6 / 0.71 / 3.30 15.03 / 3.47 / 16.6 / 0.72 / 3.35
+fast, 125 C 14.72 / 3.53 / 9.2 / 0.89 / 4.46  14.86 / 3.64 / 9.2 / 1.03 / 4.40  14.86 / 3.67 / 9.3 / 1.03 / 4.46
+=========== ================================= ================================= =================================
 
 The figures of attempt 3 against the core before it (signoff sim runs on the extracted core, ``build/run/cost/a3-*``, and the sign-off run of the clean-clone .ci/run of 88e1d03):
 the quiescent current at tt, 27 C is 8.95 mA against 8.96 mA, the drift 2.02, 2.36 and 1.84% at tt, slow and fast against 1.94% at tt and at most 2.29% before, and the headroom 0.4627 V at slow (Q1; Q4 0.4695 V against 0.4716 V).

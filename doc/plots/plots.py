@@ -96,28 +96,35 @@ def save(figure, name, sources):
     print(f"{path.relative_to(ROOT)}: {', '.join(sorted(map(str, sources)))}")
 
 
-def worst_ampm(folders):
-    """Corner, temperature and run of the compression point with the largest printed AM-PM."""
+def worst(folders, bench, name, pick):
+    """(value, corner, temperature) of the run of a bench whose printed figure pick (min or max) chooses."""
     found = []
-    for corner, celsius, path in points(folders, "compression"):
+    for corner, celsius, path in points(folders, bench):
         figures = printed(path)
-        if "ampm_deg" not in figures:
-            raise PlotError(f"{path} printed no ampm_deg")
-        found.append((figures["ampm_deg"], corner, celsius if celsius is not None else corner_temperatures()[corner]))
+        if name not in figures:
+            raise PlotError(f"{path} printed no {name}")
+        found.append((figures[name], corner, celsius if celsius is not None else corner_temperatures()[corner]))
     if not found:
-        raise PlotError(f"no compression run in {', '.join(map(str, folders))}")
-    return max(found)
+        raise PlotError(f"no {bench} run in {', '.join(map(str, folders))}")
+    return pick(found, key=lambda entry: entry[0])
 
 
 def gain_and_phase(folders):
     own = corner_temperatures()
     figure, (gain_axis, phase_axis) = new_figure(2)
     sources = set()
-    shown = [(corner, own[corner], COLOURS[corner], "o-") for corner in CORNERS]
-    ampm, corner, celsius = worst_ampm(folders)
-    if (corner, celsius) not in [(name, temperature) for name, temperature, _, _ in shown]:
-        shown.append((corner, celsius, "black", "s--"))
-    for corner, celsius, colour, style in shown:
+    shown = [(corner, own[corner], COLOURS[corner], "o-", "") for corner in CORNERS]
+    ampm, corner, celsius = worst(folders, "compression", "ampm_deg", max)
+    p1db, low_corner, low_celsius = worst(folders, "compression", "p1db_dbm", min)
+    extra = [(corner, celsius, "black", "s--", f", worst AM-PM {ampm:.1f} deg"),
+             (low_corner, low_celsius, "tab:purple", "d--", f", least P1dB {p1db:.1f} dBm")]
+    for entry in extra:
+        if entry[:2] in [(name, temperature) for name, temperature, *_ in shown]:
+            index = [(name, temperature) for name, temperature, *_ in shown].index(entry[:2])
+            shown[index] = shown[index][:4] + (shown[index][4] + entry[4],)
+        else:
+            shown.append(entry)
+    for corner, celsius, colour, style, note in shown:
         path = run_of(folders, "compression", corner, celsius)
         sources.add(path.parents[2])
         rows = compression.levels(read(path / "compression.txt", compression.NAMES))
@@ -125,14 +132,13 @@ def gain_and_phase(folders):
         pout = np.array([row["pout"] for row in rows])
         phase = np.array([row["phase"] for row in rows])
         gain = pout - pin
-        label = f"{corner}, {celsius:g} C" + (f", worst AM-PM {ampm:.1f} deg" if style == "s--" else "")
-        gain_axis.plot(pout, gain, style, markersize=3, color=colour, label=label)
-        _, p1db = compression.compression_point(pin, pout)
-        gain_axis.plot(p1db, gain[0] - 1, "x", markersize=8, color=colour)
+        gain_axis.plot(pout, gain, style, markersize=3, color=colour, label=f"{corner}, {celsius:g} C{note}")
+        _, p1db_out = compression.compression_point(pin, pout)
+        gain_axis.plot(p1db_out, gain[0] - 1, "x", markersize=8, color=colour)
         phase_axis.plot(pout, (phase - phase[0] + 180) % 360 - 180, style, markersize=3, color=colour)
 
     gain_axis.set_ylabel("gain (dB)")
-    gain_axis.legend(fontsize=8, loc="lower left")
+    gain_axis.legend(fontsize=7, loc="lower left")
     phase_axis.set_ylabel("phase change (deg)")
     phase_axis.set_xlabel("output power (dBm)")
     for axis in (gain_axis, phase_axis):
@@ -141,19 +147,25 @@ def gain_and_phase(folders):
 
 
 def detector_levels(folders):
+    """VPD at tt, and at the corner of the largest vpd_drift_mv where that is another."""
     own = corner_temperatures()
-    path = run_of(folders, "detector", "tt", own["tt"])
+    drift, corner, _ = worst(folders, "detector", "vpd_drift_mv", max)
     figure, (axis,) = new_figure()
-    for celsius in detector.TEMPERATURES:
-        powers, vpd, _ = detector.level_points(read(path / f"detector_{celsius}.txt", detector.NAMES))
-        axis.plot(powers, 1e3 * vpd, "o-", markersize=3, color=COLOURS[celsius], label=f"{celsius} C")
+    sources = set()
+    for name, style in [("tt", "o-")] + ([(corner, "s--")] if corner != "tt" else []):
+        path = run_of(folders, "detector", name, own[name])
+        sources.add(path.parents[2])
+        note = f", largest drift {drift:.1f} mV" if name == corner else ""
+        for celsius in detector.TEMPERATURES:
+            powers, vpd, _ = detector.level_points(read(path / f"detector_{celsius}.txt", detector.NAMES))
+            axis.plot(powers, 1e3 * vpd, style, markersize=3, color=COLOURS[celsius], label=f"{name}, {celsius} C{note}")
     low, high = min(detector.OUTPUT_LEVELS_DBM), max(detector.OUTPUT_LEVELS_DBM)
     axis.axvspan(low, high, color="0.9", zorder=0)
     axis.set_xlabel("output power (dBm)")
     axis.set_ylabel("VPD (mV)")
-    axis.legend(fontsize=8, loc="upper left")
+    axis.legend(fontsize=7, loc="upper left")
     axis.grid(alpha=0.3)
-    save(figure, "detector_vpd.png", {path.parents[2]})
+    save(figure, "detector_vpd.png", sources)
 
 
 def quiescent(folders):
