@@ -24,13 +24,16 @@ $(PYTHON):
 
 layout: build/gds/pa_core.gds
 
-build/gds/pa_core.gds: layout/pa_core.py
+# the drawn core must hold rule LU.b at every part of its active, which the kit's DRC deck checks per shape only
+build/gds/pa_core.gds: layout/pa_core.py layout/latchup.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/pa_core.py $@
+	$(KLAYOUT_PYTHON) layout/latchup.py $@ || (rm -f $@; exit 1)
 
 picture: layout/pa_core.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/pa_core.py build/gds/pa_core.gds doc/plots/pa_core_layout.png
+	$(KLAYOUT_PYTHON) layout/latchup.py build/gds/pa_core.gds || (rm -f build/gds/pa_core.gds; exit 1)
 
 # RUN is one or more run folders of signoff run or signoff sim, in quotes
 plots: $(PYTHON)

@@ -98,6 +98,7 @@ Drawn core
 
 pa_core is drawn by the klayout.db script layout/pa_core.py from the kit's npn13G2 cell and PCells.
 It is 702 um by 355 um, passes the kit's DRC deck with no violation and matches its schematic in LVS.
+Every part of its N+ active outside NWell lies within 20 um of a substrate tie (rule LU.b, measured at every part by layout/latchup.py in `make layout`).
 Every testbench simulates the core as Magic extracts it, with wiring capacitance, except the detector testbench, which holds the core as its schematic because the specification holds VPD on schematic transistors, and the plain-diode-mirror copy of the cascode in the compression testbench.
 
 .. figure:: plots/pa_core_layout.png

@@ -750,10 +750,12 @@ def draw_replica(layout, cell, x, y):
     for y1, y2 in ((24.2, 25.2), (71.1, 71.9)):
         pen.cuts("Via2", 57, y1, 58.5, y2, MARGIN)
 
-    # XSWN
+    # XSWN, its 33.5 um of active between two substrate ties, because LU.b wants a tie within 20 um of every part
     strips, comb = mos(pen, "nmosHV", 0.45, 25.0, 40, 20, 46)
     pen.tap("ptap1", 18, 46, 1, 25)
     pen.box("Metal1", 0.5, 46.1, 19, 47)
+    pen.tap("ptap1", 55, 46, 1, 25)
+    pen.box("Metal1", 55, 10.5, 56, 46.5)        # east tie down to the GND rail
     pen.box("ThickGateOx", 19.4, 45.4, 54.1, 72.2)
     bars = bar_rows(25.0)
     for by1, by2, parity in bars:
@@ -768,7 +770,7 @@ def draw_replica(layout, cell, x, y):
     pen.cuts("Via2", 40, 77, 44, 81, MARGIN)
 
     # test buffer, XOFFB and XOFFG
-    pen.box("Metal1", 0.5, 10.5, 52, 12)         # GND rail
+    pen.box("Metal1", 0.5, 10.5, 56, 12)         # GND rail
     pen.tap("ptap1", 3, 10.75, 48, 1)
     pen.box("Metal1", 5, 38, 52, 39.5)           # VCC rail
     pen.tap("ntap1", 5.5, 38.25, 46, 1)

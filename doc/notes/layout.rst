@@ -10,6 +10,11 @@ The wiring is straight metal.
 All three regions are drawn with the same primitives, relative to the region's own origin: boxes, paths, cut arrays centred in their box on the 5 nm grid, pad stacks with full cut arrays, the kit's via_stack PCell and the kit's devices.
 `make layout` writes build/gds/pa_core.gds, and `make picture` redraws doc/plots/pa_core_layout.png.
 
+Rule LU.b wants a substrate tie within 20 um of every part of N+Activ outside NWell.
+The kit's DRC deck flags an N+Activ shape only when the whole shape lies beyond 20 um of every tie, so a wide nMOS tied on one side passes it.
+`make layout` therefore measures every part with layout/latchup.py, which grows each tie by a 20 um polygon inscribed in the circle and fails on any N+Activ left outside, and XSWN, whose active is 33.5 um wide, has a tie on each side.
+A pytest test draws a copy of the script with XSWN's east tie taken out (tests/faults/xswn_west_tie_only.patch) and expects the measure to report the east 14.5 um of that active.
+
 The core is 702 um by 355 um (249,000 um2 in the pa_core configuration's DRC and LVS run).
 Three regions sit side by side, joined by two 30 um routing channels:
 

@@ -63,7 +63,10 @@ is doc/datasheet_figures.rst.
 pa_core (the cascode, the linearizer and the replica) is drawn by one klayout.db
 script, layout/pa_core.py, from the kit's npn13G2 cell and PCells. It is 702 um by
 355 um (249,000 um2), passes the kit's DRC deck with no violation and matches its
-schematic in LVS under `signoff run signoff/pa_core.toml`. Every testbench of the
+schematic in LVS under `signoff run signoff/pa_core.toml`. Every part of its N+
+active outside NWell lies within 20 um of a substrate tie (rule LU.b), which
+layout/latchup.py measures each time `make layout` draws the core, since the
+kit's DRC deck checks that rule per shape only. Every testbench of the
 signoff/scoutpa.toml configuration simulates its netlist as Magic extracts it,
 with wiring capacitance, except the detector testbench, whose row the
 specification holds on schematic transistors, and the plain-diode-mirror
@@ -89,11 +92,11 @@ describe the floorplan and the matching.
 
 Two commands set the project up and check it:
 
-- `make` draws pa_core, runs the whole-circuit bench at the nominal operating
-  point (VCC 1.5 V, VBC 0.25 V, TEST low, 27 C, typical) through
-  `signoff sim`, and prints its figures.
+- `make` draws pa_core and measures rule LU.b on it, runs the whole-circuit
+  bench at the nominal operating point (VCC 1.5 V, VBC 0.25 V, TEST low, 27 C,
+  typical) through `signoff sim`, and prints its figures.
 - `make test` makes a Python venv with numpy, scipy, pytest and matplotlib,
-  draws pa_core, runs the pytest tests of the measurement scripts, then
+  draws pa_core and measures rule LU.b on it, runs the pytest tests, then
   `signoff run` on every configuration in signoff/ (crossing_ss_bcs and pa_core
   side by side on half the cores of the process's affinity each, then scoutpa
   on all of them), and prints signoff/pending.
@@ -103,7 +106,7 @@ Two commands set the project up and check it:
 | Target | What it does |
 |---|---|
 | `make bench BENCH=compression CORNER=slow` | one bench at one locked corner through `signoff sim` |
-| `make layout` | writes build/gds/pa_core.gds (never committed) |
+| `make layout` | writes build/gds/pa_core.gds (never committed) and measures rule LU.b on it |
 | `make picture` | redraws doc/plots/pa_core_layout.png |
 | `make crossings` | each block's shortest bench at the crossing corners of signoff/crossings/crossings.toml |
 | `make tester` | the detector and replica benches at the three corners, then the VPD and ITEST limits for the production tester (doc/tester.rst) |
@@ -127,12 +130,12 @@ part not met or not built yet, each with its reason.
 | Folder | Contents |
 |---|---|
 | design/ | one block per SPICE file, pa_core.sp and scoutpa.sp above them |
-| layout/ | pa_core.py, the script that draws pa_core |
+| layout/ | pa_core.py, the script that draws pa_core, and latchup.py, which measures rule LU.b on it |
 | benches/ | ngspice decks, one per bench |
 | measure/ | measurement scripts that the benches run as their post step |
 | model/ | the behavioural model and its command bench |
 | tester/ | the tester limits script |
 | records/ | the generators of the records in doc/records/ |
-| tests/ | pytest tests of the measurement scripts, the model and the tester script; faults/ holds the planted faults |
+| tests/ | pytest tests of the measurement scripts, the model, the tester script and the LU.b measure; faults/ holds the planted faults |
 | signoff/ | the sign-off configurations, the locked limits, the crossing corners and the pending list |
 | doc/ | the design review table, the design notes and the plots |
