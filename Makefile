@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all bench test pytest layout picture plots crossings tester pending clean kit-newton
+.PHONY: all bench test pytest patch-tool layout picture plots crossings tester pending clean kit-newton
 .PHONY: records record-sweep record-ofdm record-vbc record-settling record-evm-floor record-twotone
 
 all: $(PYTHON) layout
@@ -44,7 +44,7 @@ plots: $(PYTHON)
 # that no core is shared; a failed one is reported, the rest still run, and the pending list is printed last
 SHORT_CONFIGS := $(filter-out signoff/scoutpa.toml,$(CONFIGS))
 
-test: $(PYTHON) layout
+test: $(PYTHON) layout patch-tool
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/logs; rm -f build/logs/*.rc; half=$$(( ($$(nproc) + 1) / 2 )); \
 	sign() { \
@@ -59,8 +59,12 @@ test: $(PYTHON) layout
 	@$(MAKE) --no-print-directory pending
 	@for config in $(CONFIGS); do test "$$(cat build/logs/$$(basename $$config .toml).rc 2>/dev/null)" = 0 || exit 1; done
 
-pytest: $(PYTHON)
+pytest: $(PYTHON) patch-tool
 	$(PYTHON) -m pytest -q tests
+
+# the LU.b measure's pytest test applies its planted bug with patch
+patch-tool:
+	@command -v patch >/dev/null || (apt-get update && apt-get install -y patch)
 
 # each block's shortest bench at the crossings that the locked corners leave out
 CROSSINGS := ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high,ff_bcs_low,ss_wcs_high
