@@ -43,7 +43,7 @@ The slopes, gains and interpolation errors of this section come from the `make t
 Limits
 ------
 
-The table below was printed by tester/limits.py on build/signoff/scoutpa, the folder of the sign-off run of the clean-clone .ci/run of commit a96bf31, whose detector and replica testbenches are those that `make tester` runs.
+The table below was printed by tester/limits.py on build/signoff/scoutpa, the folder of the sign-off run of the clean-clone .ci/run of commit a258ad4, whose detector and replica testbenches are those that `make tester` runs.
 The VPD figures come from the schematic of pa_core, the ITEST figures from its extracted layout.
 Least and greatest give the spread over the runs.
 Low and high are the limits with the guard band added, rounded outward to 0.1.

@@ -63,6 +63,8 @@ quiescent, ngspice alone, four decks at once 251 s   306 s   1.22
 The quiescent decks split the cost: the copy of Q4 on the old core took 252 s and 8333 iterations against 251 s and 8263, and the new core without the copy 286 s and 8748 iterations, so the operating points of the resized core take about 6% more Newton iterations in gmin stepping.
 Weighted by the run-minutes of d1ff7b3, the change adds about 9 run-minutes, near 5% of `make test`.
 
+The clean-clone .ci/run of commit a258ad4 (a second substrate tie at XSWN and the LU.b measure) under `taskset -c 0,1`, with an empty HOME, nothing beside the clone and no other run on the machine, passed with SIGNOFF PASS for all three configurations and took 156.0 minutes: `make` 315 s and `make test` 9047 s and 286.5 CPU-minutes, with scoutpa's sign-off run at 8591 s.
+
 The LU.b measure of layout/latchup.py runs each time `make layout` draws the core, and its pytest test draws and measures a copy with a planted bug.
 Side by side on one core each (cores 4 and 5), `make -B layout` followed by the pytest tests took 47.1 s and 42.4 s in two runs of f886a8c against 51.2 s and 46.6 s with the measure (ratios 1.09 and 1.10), about 5 s more, which is under 0.1% of the 8856 s of `make test` of a96bf31.
 

@@ -108,12 +108,12 @@ Comparison with the compression bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each model corner runs at its own temperature, so the model at tt, slow and fast is set against the compression levels at tt, 27 C, slow, -40 C and fast, 125 C.
-The tables give the model's gain and phase at each compression level, less the bench's, from the sign-off run of the clean-clone .ci/run of commit a96bf31 under taskset -c 0,1 (build/signoff/scoutpa), extracted core, made by doc/model_comparison.py from the model's sweep waveform and the compression bench's waveform of the same run.
+The tables give the model's gain and phase at each compression level, less the bench's, from the sign-off run of the clean-clone .ci/run of commit a258ad4 under taskset -c 0,1 (build/signoff/scoutpa), extracted core, made by doc/model_comparison.py from the model's sweep waveform and the compression bench's waveform of the same run.
 The phase of each bench level is brought onto the model's turn of 360 deg before the difference.
 
 .. include:: model_comparison.rst
 
-Up to the bench's input P1dB the model lies within 0.021 dB of gain and 0.34 deg of phase of the compression levels at every corner, and within 0.056 dB and 0.66 deg over all levels up to 4 dBm, so the aim of 0.25 dB and 1 deg is reached at every corner, from 0.69 dB and 2.3 deg before the sweep ran the bench's levels.
+Up to the bench's input P1dB the model lies within 0.021 dB of gain and 0.34 deg of phase of the compression levels at every corner, and within 0.055 dB and 0.66 deg over all levels up to 4 dBm, so the aim of 0.25 dB and 1 deg is reached at every corner, from 0.69 dB and 2.3 deg before the sweep ran the bench's levels.
 At the levels that the model fits, its sweep and the compression bench run the same deck lines, so what remains comes from the spline and from the compression bench's second copy, the plain mirror, which shares its time step; the phase difference grows with drive, to 0.7 deg at 4 dBm.
 
 The drive levels that the model did not fit give, in the same run (model less transistors):
@@ -122,12 +122,12 @@ The drive levels that the model did not fit give, in the same run (model less tr
 Corner       Gain at P1dB    Phase at P1dB     Gain 3 dB below P1dB  Phase 3 dB below P1dB
 ============ =============== ================= ===================== =======================
 tt, 27 C     +0.002 dB       -0.015 deg        -0.004 dB             +0.020 deg
-slow, -40 C  +0.005 dB       -0.034 deg        +0.001 dB             +0.021 deg
-fast, 125 C  +0.002 dB       -0.005 deg        -0.004 dB             -0.001 deg
+slow, -40 C  +0.004 dB       -0.032 deg        +0.001 dB             +0.023 deg
+fast, 125 C  +0.002 dB       -0.006 deg        -0.003 dB             -0.001 deg
 ============ =============== ================= ===================== =======================
 
-The drive holds each level 10 ns from a standing start, shorter than the compression levels' history, and still meets the model within 0.005 dB and 0.04 deg, where the core before the faster return gave 0.07 dB and 0.04 deg (clean-clone sign-off of 88e1d03).
-gain_error_db, the row model_gain, went from 0.04 to 0.12 dB (clean-clone sign-off of 79ff959) to 0.011 to 0.028 dB (88e1d03), to 0.001 to 0.004 dB (d1ff7b3) and to 0.002 to 0.005 dB (a96bf31).
+The drive holds each level 10 ns from a standing start, shorter than the compression levels' history, and still meets the model within 0.004 dB and 0.03 deg, where the core before the faster return gave 0.07 dB and 0.04 deg (clean-clone sign-off of 88e1d03).
+gain_error_db, the row model_gain, went from 0.04 to 0.12 dB (clean-clone sign-off of 79ff959) to 0.011 to 0.028 dB (88e1d03), to 0.001 to 0.004 dB (d1ff7b3), to 0.002 to 0.005 dB (a96bf31) and to 0.002 to 0.004 dB (a258ad4).
 
 EVM against back-off
 --------------------
@@ -136,7 +136,7 @@ The stretch row evm reads the EVM at 3 dB back-off, the stream's average output 
 The bench prints beside it the EVM at 6 dB back-off (evm_6db_pct) and the back-off at which the predicted EVM falls to 4% (backoff_4pct_db), found by Brent's method between 0 and 30 dB of back-off, with the output noise floor added as in evm_pct.
 The datasheet's table "Model against the transistors, and the EVM it predicts" gives them at the three corners.
 
-In the sign-off run of the clean-clone .ci/run of commit a96bf31 under taskset -c 0,1 (build/signoff/scoutpa), the EVM at 3 dB back-off is 15.05 to 15.29%, at 6 dB back-off 7.36 to 7.90%, and it falls to 4% only at 18.7 dB (slow, -40 C) to 20.6 dB (fast, 125 C) of back-off.
+In the sign-off run of the clean-clone .ci/run of commit a258ad4 under taskset -c 0,1 (build/signoff/scoutpa), the EVM at 3 dB back-off is 15.05 to 15.29%, at 6 dB back-off 7.36 to 7.90%, and it falls to 4% only at 18.7 dB (slow, -40 C) to 20.6 dB (fast, 125 C) of back-off.
 The back-off is so deep because the gain expands before it compresses, by 3.3 to 3.7 dB at the three model corners (gain_expansion_db of the compression bench in the same run): the gain rises from -24 dBm of input up to -8.5 to -4.5 dBm, and 17 dB below P1dB the stream's peaks, 9.6 dB above its average, still reach into that rise.
 Flat gain below compression is the lever; the linearizer note records the three attempts at it, and the floor below bounds what flat gain alone can give.
 

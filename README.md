@@ -39,7 +39,7 @@ match) from their schematics, except in the detector bench, which uses the
 core's schematic because the specification holds VPD on schematic transistors.
 The rows still open are listed in signoff/pending.
 
-Key figures of the clean-clone sign-off run of commit a96bf31 (.ci/run under
+Key figures of the clean-clone sign-off run of commit a258ad4 (.ci/run under
 taskset -c 0,1), worst over tt, slow and fast at -40, 27 and 125 C:
 
 | Figure | Worst | Limit | Source |
@@ -49,7 +49,7 @@ taskset -c 0,1), worst over tt, slow and fast at -40, 27 and 125 C:
 | Quiescent current at typical, 27 C | 8.99 mA | at most 10 mA | extracted core |
 | Largest quiescent drift, -40 to 125 C | 2.36% (slow) | at most 8% | extracted core |
 | Replica error, 30 mismatch samples a point | 4.07% (fast, 125 C, sample 19) | at most 5% | extracted core |
-| Model gain against the transistors at P1dB | 0.005 dB (slow) | within 0.5 dB | model |
+| Model gain against the transistors at P1dB | 0.004 dB (slow) | within 0.5 dB | model |
 | EVM, 64-QAM OFDM at 3 dB back-off | 15.3% (fast) | at most 4% (stretch, missed) | model |
 | AM-PM up to P1dB | 24.6 deg (fast, -40 C) | at most 5 deg (stretch, missed) | extracted core |
 | Gain expansion up to P1dB | 3.67 dB (fast, 125 C) | design target 0.5 dB (pending) | extracted core |
