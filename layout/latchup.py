@@ -4,8 +4,9 @@ when the whole shape lies that far from every tie, so a wide device with a tie o
 
 Usage: latchup.py LAYOUT.gds   (prints each part out of reach; exit 1 if there is one or the file can't be read)
 
-Layers are derived as the kit's deck derives them: PWell is the chip less NWell and the PWell block,
-N+Activ is Activ less pSD and the nSD block, and a substrate tie is Activ under pSD in PWell. A tie's
+Layers are derived as the kit's deck derives them: PWell is the chip less NWell, the PWell block and the
+outline of DigiSub, N+Activ is Activ less pSD and the nSD block, and a substrate tie is Activ under pSD in
+PWell. A layout with no N+Activ in PWell is reported as not measured, since the core has nMOS. A tie's
 reach is the tie grown by a 64-sided polygon whose corners lie on a 20 um circle, so no point is taken
 as reached that lies farther than 20 um from the tie.
 """
@@ -32,11 +33,14 @@ def out_of_reach(path):
         raise RuntimeError(f"{path} has {len(tops)} top cells, not one")
     top = tops[0]
     activ, psd, nsd_block = layer(layout, top, 1), layer(layout, top, 14), layer(layout, top, 7, 21)
-    nwell, pwell_block = layer(layout, top, 31), layer(layout, top, 46, 21)
+    nwell, pwell_block, digisub = layer(layout, top, 31), layer(layout, top, 46, 21), layer(layout, top, 60)
     if activ.is_empty():
         raise RuntimeError(f"{path} has no Activ")
-    pwell = db.Region(top.bbox()) - pwell_block - nwell
+    digisub_outline = digisub - digisub.sized(-1)
+    pwell = db.Region(top.bbox()) - pwell_block - nwell - digisub_outline
     n_activ = (activ - (psd + nsd_block)) & pwell
+    if n_activ.is_empty():
+        raise RuntimeError(f"{path} has no N+Activ in PWell to measure")
     ties = activ & psd & pwell
 
     radius = REACH / layout.dbu

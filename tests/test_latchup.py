@@ -33,3 +33,20 @@ def test_unread_layout_fails(tmp_path):
     measured = run([KLAYOUT_PYTHON, str(ROOT / "layout" / "latchup.py"), str(tmp_path / "missing.gds")], tmp_path)
     assert measured.returncode == 1
     assert "LU.b: not measured" in measured.stdout
+
+
+def test_layout_without_n_activ_fails(tmp_path):
+    """A layout whose only active is a substrate tie has nothing to measure, which is not a pass."""
+    gds = tmp_path / "tie_only.gds"
+    script = (
+        "import klayout.db as db, sys\n"
+        "layout = db.Layout(); layout.dbu = 0.001; top = layout.create_cell('tie_only')\n"
+        "for number in (1, 14):\n"
+        "    top.shapes(layout.layer(number, 0)).insert(db.DBox(0, 0, 1, 5))\n"
+        "layout.write(sys.argv[1])\n"
+    )
+    drawn = run([KLAYOUT_PYTHON, "-c", script, str(gds)], tmp_path)
+    assert drawn.returncode == 0, drawn.stdout + drawn.stderr
+    measured = run([KLAYOUT_PYTHON, str(ROOT / "layout" / "latchup.py"), str(gds)], tmp_path)
+    assert measured.returncode == 1
+    assert "LU.b: not measured" in measured.stdout and "no N+Activ" in measured.stdout
